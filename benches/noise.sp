@@ -1,0 +1,16 @@
+msense noise: differential output noise, 1 MHz range, code 8
+.include $ROOT/benches/fixture.sp
+
+vvdd vdd 0 dc {vdd}
+vrail rail 0 dc {vrail}
+iload inn 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(outp,outn) iload dec 20 10 1Meg
+setplot noise1
+wrdata noise.dat onoise_spectrum
+.endc
+.end

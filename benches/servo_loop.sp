@@ -1,0 +1,260 @@
+* servo_loop: loop gains of the tuning servo, the gate-voltage buffer and the servo's own amplifiers
+.include $ROOT/cells/msense_runit.spice
+.include $ROOT/cells/msense_bias.spice
+.include $ROOT/cells/msense_trimdac.spice
+.include $ROOT/cells/msense_servo.spice
+.include $ROOT/cells/msense_vcbuf.spice
+
+* supplies and sources
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrail rail 0 {vrail}
+rsourcep rail inp 3.75k
+rsourcen rail inn 3.75k
+iref vdd irefpin 10u
+rirefsource irefpin 0 100Meg
+vref vrefsource 0 0.3
+rref vrefsource vref 10k
+
+* code 8
+xbias irefpin ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vdd vss msense_bias
+xtrim ibias6 vdd vss vss vss iservo vdd vss msense_trimdac
+
+* The cores are the cells' own netlists with each feedback path brought out, so every loop is
+* broken in place with all of its loads.
+xservo inp inn vref iservo vc vgservo vcm vcmfb ladder ladderfb rephigh rephighfb ibias4 vdd vss
++ msense_servo_core
+xbuffer vgbuffer vc vcfb ibias5 vdd vss msense_vcbuf_core
+
+* loop breaks, return side first
+vbreakservo vgservo vgbuffer dc 0 ac 0
+ibreakservo vss vgbuffer dc 0 ac 0
+vbreakbuffer vc vcfb dc 0 ac 0
+ibreakbuffer vss vcfb dc 0 ac 0
+vbreakvcm vcm vcmfb dc 0 ac 0
+ibreakvcm vss vcmfb dc 0 ac 0
+vbreakladder ladder ladderfb dc 0 ac 0
+ibreakladder vss ladderfb dc 0 ac 0
+vbreakreplica rephigh rephighfb dc 0 ac 0
+ibreakreplica vss rephighfb dc 0 ac 0
+
+* Holds vg still at AC while the inner loops are measured, so the servo does not take part in
+* them. It is switched in only for those runs and never touches the operating point.
+choldvg vgbuffer vcm 1e-18
+
+* integrator amplifiers' bias diodes
+xampbias1 ibias1 ibias1 vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+xampbias2 ibias2 ibias2 vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+xampbias3 ibias3 ibias3 vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+
+* gate line, 33 units
+* Their ends sit on the integrators' low-impedance nodes, which a quiet source at the input common
+* mode stands for, so the channel charge loads vc and not vcm.
+vunitends unitends 0 {vrail}
+xunit0 unitends unitends vc vcm msense_runit
+xunit1 unitends unitends vc vcm msense_runit
+xunit2 unitends unitends vc vcm msense_runit
+xunit3 unitends unitends vc vcm msense_runit
+xunit4 unitends unitends vc vcm msense_runit
+xunit5 unitends unitends vc vcm msense_runit
+xunit6 unitends unitends vc vcm msense_runit
+xunit7 unitends unitends vc vcm msense_runit
+xunit8 unitends unitends vc vcm msense_runit
+xunit9 unitends unitends vc vcm msense_runit
+xunit10 unitends unitends vc vcm msense_runit
+xunit11 unitends unitends vc vcm msense_runit
+xunit12 unitends unitends vc vcm msense_runit
+xunit13 unitends unitends vc vcm msense_runit
+xunit14 unitends unitends vc vcm msense_runit
+xunit15 unitends unitends vc vcm msense_runit
+xunit16 unitends unitends vc vcm msense_runit
+xunit17 unitends unitends vc vcm msense_runit
+xunit18 unitends unitends vc vcm msense_runit
+xunit19 unitends unitends vc vcm msense_runit
+xunit20 unitends unitends vc vcm msense_runit
+xunit21 unitends unitends vc vcm msense_runit
+xunit22 unitends unitends vc vcm msense_runit
+xunit23 unitends unitends vc vcm msense_runit
+xunit24 unitends unitends vc vcm msense_runit
+xunit25 unitends unitends vc vcm msense_runit
+xunit26 unitends unitends vc vcm msense_runit
+xunit27 unitends unitends vc vcm msense_runit
+xunit28 unitends unitends vc vcm msense_runit
+xunit29 unitends unitends vc vcm msense_runit
+xunit30 unitends unitends vc vcm msense_runit
+xunit31 unitends unitends vc vcm msense_runit
+xunit32 unitends unitends vc vcm msense_runit
+xgatewire vc vss cap_cmim w=18.3u l=18.3u
+
+* vcm line, the integrators' isolation boxes, CMFB reference gates and 0.3 pF of wire
+xwell1 vcm vdd vss isolbox w=60u l=40u
+xwell2 vcm vdd vss isolbox w=25u l=20u
+xwell3 vcm vdd vss isolbox w=25u l=20u
+xcmfb0 vss vcm vss vss sg13_hv_nmos w=10u l=1u
+xcmfb1 vss vcm vss vss sg13_hv_nmos w=10u l=1u
+xcmfb2 vss vcm vss vss sg13_hv_nmos w=10u l=1u
+xcmfb3 vss vcm vss vss sg13_hv_nmos w=10u l=1u
+xcmfb4 vss vcm vss vss sg13_hv_nmos w=10u l=1u
+xcmfb5 vss vcm vss vss sg13_hv_nmos w=10u l=1u
+xvcmwire vcm vss cap_cmim w=14.1u l=14.1u
+
+.control
+set num_threads=1
+op
+let vc_op = v(vc)
+print vc_op
+
+* Middlebrook double injection at each break, T = (Tv Ti - 1)/(Tv + Ti + 2)
+* PM is taken where |T| crosses 1, and only if it crosses exactly once.
+* servo loop
+alter @vbreakservo[acmag] = 1
+ac dec 40 10 1e9
+let tv = -v(vgservo)/v(vgbuffer)
+alter @vbreakservo[acmag] = 0
+alter @ibreakservo[acmag] = 1
+ac dec 40 10 1e9
+alter @ibreakservo[acmag] = 0
+let ti = -i(vbreakservo)/(i(vbreakservo) + 1)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let above = tdb gt 0
+let points = length(above)
+let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
+if crossings = 1
+  meas ac f_servo when tdb=0
+  meas ac ph_servo find tph at=f_servo
+  let pm_servo = 180 + ph_servo
+  let fc_servo_mhz = f_servo/1e6
+  print pm_servo fc_servo_mhz
+  set pm_servo = $&pm_servo
+else
+  echo "error: servo loop gain crosses 1 $&crossings times, no phase margin"
+  set pm_servo = -999
+end
+
+* buffer loop, servo held
+alter choldvg = 1
+alter @vbreakbuffer[acmag] = 1
+ac dec 40 10 1e9
+let tv = -v(vc)/v(vcfb)
+alter @vbreakbuffer[acmag] = 0
+alter @ibreakbuffer[acmag] = 1
+ac dec 40 10 1e9
+alter @ibreakbuffer[acmag] = 0
+let ti = -i(vbreakbuffer)/(i(vbreakbuffer) + 1)
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let above = tdb gt 0
+let points = length(above)
+let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
+if crossings = 1
+  meas ac f_buffer when tdb=0
+  meas ac ph_buffer find tph at=f_buffer
+  let pm_buffer = 180 + ph_buffer
+  let fc_buffer_mhz = f_buffer/1e6
+  print pm_buffer fc_buffer_mhz
+  set pm_buffer = $&pm_buffer
+else
+  echo "error: buffer loop gain crosses 1 $&crossings times, no phase margin"
+  set pm_buffer = -999
+end
+
+* vcm loop, servo held
+alter choldvg = 1
+alter @vbreakvcm[acmag] = 1
+ac dec 40 10 1e9
+let tv = -v(vcm)/v(vcmfb)
+alter @vbreakvcm[acmag] = 0
+alter @ibreakvcm[acmag] = 1
+ac dec 40 10 1e9
+alter @ibreakvcm[acmag] = 0
+let ti = -i(vbreakvcm)/(i(vbreakvcm) + 1)
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let above = tdb gt 0
+let points = length(above)
+let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
+if crossings = 1
+  meas ac f_vcm when tdb=0
+  meas ac ph_vcm find tph at=f_vcm
+  let pm_vcm = 180 + ph_vcm
+  let fc_vcm_mhz = f_vcm/1e6
+  print pm_vcm fc_vcm_mhz
+  set pm_vcm = $&pm_vcm
+else
+  echo "error: vcm loop gain crosses 1 $&crossings times, no phase margin"
+  set pm_vcm = -999
+end
+
+* ladder loop, servo held
+alter choldvg = 1
+alter @vbreakladder[acmag] = 1
+ac dec 40 10 1e9
+let tv = -v(ladder)/v(ladderfb)
+alter @vbreakladder[acmag] = 0
+alter @ibreakladder[acmag] = 1
+ac dec 40 10 1e9
+alter @ibreakladder[acmag] = 0
+let ti = -i(vbreakladder)/(i(vbreakladder) + 1)
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let above = tdb gt 0
+let points = length(above)
+let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
+if crossings = 1
+  meas ac f_ladder when tdb=0
+  meas ac ph_ladder find tph at=f_ladder
+  let pm_ladder = 180 + ph_ladder
+  let fc_ladder_mhz = f_ladder/1e6
+  print pm_ladder fc_ladder_mhz
+  set pm_ladder = $&pm_ladder
+else
+  echo "error: ladder loop gain crosses 1 $&crossings times, no phase margin"
+  set pm_ladder = -999
+end
+
+* replica loop, servo held
+alter choldvg = 1
+alter @vbreakreplica[acmag] = 1
+ac dec 40 10 1e9
+let tv = -v(rephigh)/v(rephighfb)
+alter @vbreakreplica[acmag] = 0
+alter @ibreakreplica[acmag] = 1
+ac dec 40 10 1e9
+alter @ibreakreplica[acmag] = 0
+let ti = -i(vbreakreplica)/(i(vbreakreplica) + 1)
+let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let above = tdb gt 0
+let points = length(above)
+let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
+if crossings = 1
+  meas ac f_replica when tdb=0
+  meas ac ph_replica find tph at=f_replica
+  let pm_replica = 180 + ph_replica
+  let fc_replica_mhz = f_replica/1e6
+  print pm_replica fc_replica_mhz
+  set pm_replica = $&pm_replica
+else
+  echo "error: replica loop gain crosses 1 $&crossings times, no phase margin"
+  set pm_replica = -999
+end
+
+alter choldvg = 1e-18
+
+* figures
+compose localmargins values $pm_vcm $pm_ladder $pm_replica
+let pm_local = vecmin(localmargins)
+echo "pm_servo_deg = $pm_servo"
+echo "pm_buffer_deg = $pm_buffer"
+echo "pm_vcm_deg = $pm_vcm"
+echo "pm_ladder_deg = $pm_ladder"
+echo "pm_replica_deg = $pm_replica"
+echo "pm_local_deg = $&pm_local"
+.endc
+.end

@@ -1,0 +1,86 @@
+* msense_amp: two-stage fully balanced Miller amplifier with tail-current CMFB
+.subckt msense_amp inp inn outp outn vcm ibias sel_500k vdd vss
+xcore inp inn outp outn outp outn vcm ibias sel_500k vdd vss msense_amp_core
+.ends msense_amp
+
+* The common-mode sense inputs are ports of their own so that the loop bench can break the
+* CMFB loop in place.
+.subckt msense_amp_core inp inn outp outn sensep sensen vcm ibias sel_500k vdd vss
+
+* bias references
+* 5u fingers so the output current sources mirror it in whole fingers
+xbias ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+* 5 uA each for the CMFB tail and the load references
+xnref nbias ibias vdd vdd sg13_hv_pmos w=5u l=2u
+xlref loadbias ibias vdd vdd sg13_hv_pmos w=5u l=2u
+* long L keeps the CMFB tail ratio steady against its low drain voltage
+xnbias ndrain nbias vss vss sg13_hv_nmos w=10u l=4u
+* drops the diode's drain to the CMFB tail's level, which holds the output CM offset near zero
+xnmatch nbias ndrain vss rhigh w=0.5u l=9u
+* one tenth of a first-stage load, with ten times its degeneration
+xlbias loadbias loadbias lsource vss sg13_hv_nmos w=8u l=8u ng=2
+xlres lsource vss vss rppd w=1u l=190u
+
+* input pair
+* the common-mode loop sets the tail at five times the CMFB diode; short L keeps its gate node fast
+xtail tail cmgate vdd vdd sg13_hv_pmos w=28u l=0.7u ng=5
+* 320 um2 a side keeps the 1/f corner near 20 kHz; 0.66 mS gives 7 nV/rtHz differential
+xinp midp inp tail tail sg13_hv_pmos w=320u l=1u ng=32
+xinn midn inn tail tail sg13_hv_pmos w=320u l=1u ng=32
+
+* first-stage loads
+* fixed bias, 8 um long and degenerated, so their 1/f noise stays under a quarter of the pair's
+xloadp midp loadbias sourcep vss sg13_hv_nmos w=80u l=8u ng=20
+xloadn midn loadbias sourcen vss sg13_hv_nmos w=80u l=8u ng=20
+* 5 kohm drops 0.25 V and still leaves the loads saturated at 0.7 V
+xdegp sourcep vss vss rppd w=1u l=19u
+xdegn sourcen vss vss rppd w=1u l=19u
+
+* output stage
+* wide and short for 1.7 mS at 115 uA, which keeps the output pole above the loop crossover
+xdrivep outp midp vss vss sg13_hv_nmos w=100u l=0.5u ng=10
+xdriven outn midn vss vss sg13_hv_nmos w=100u l=0.5u ng=10
+* 115 uA a side, 23 fingers of the bias diode
+xsourcep outp ibias vdd vdd sg13_hv_pmos w=115u l=2u ng=23
+xsourcen outn ibias vdd vdd sg13_hv_pmos w=115u l=2u ng=23
+
+* Miller compensation
+* 2.3 kohm puts the zero near the output pole of the heaviest integrator
+xzerop midp zerop vss rppd w=2u l=18u
+xzeron midn zeron vss rppd w=2u l=18u
+* 1.35 pF a side sets a 50 to 100 MHz loop crossover in the 1 MHz range
+xmillerp zerop outp cap_cmim w=30u l=30u
+xmillern zeron outn cap_cmim w=30u l=30u
+
+* second Miller half for the 500 kHz range
+* Vgs near 2.2 V keeps the switch near 150 ohm, small against the zero resistor
+xswitchp zerop sel_500k freep vss sg13_hv_nmos w=20u l=0.45u ng=4
+xswitchn zeron sel_500k freen vss sg13_hv_nmos w=20u l=0.45u ng=4
+xhalfp freep outp cap_cmim w=30u l=30u
+xhalfn freen outn cap_cmim w=30u l=30u
+* ties the parked plate to the output, so the half holds no charge
+xparkp freep sel_1m outp vss sg13_hv_nmos w=2u l=0.45u
+xparkn freen sel_1m outn vss sg13_hv_nmos w=2u l=0.45u
+
+* range inverter, static
+xinvp sel_1m sel_500k vdd vdd sg13_hv_pmos w=2u l=0.45u
+xinvn sel_1m sel_500k vss vss sg13_hv_nmos w=1u l=0.45u
+
+* common-mode sense
+* 100 kohm a side loads the 7.5 kohm outputs by under 4%
+xsensep sensep sense vss rhigh w=1u l=73u
+xsensen sensen sense vss rhigh w=1u l=73u
+* 0.25 pF bypass keeps the sense flat past the CM crossover
+xsenseccp sensep sense cap_cmim w=12.9u l=12.9u
+xsenseccn sensen sense cap_cmim w=12.9u l=12.9u
+
+* common-mode error amplifier
+* 40 uA, eight times the reference
+xcmtail cmtail nbias vss vss sg13_hv_nmos w=80u l=4u ng=8
+* 40 um2 for about 1 mV of CM offset per sigma
+xcmsense cmgate sense cmtail vss sg13_hv_nmos w=20u l=2u
+xcmref cmdump vcm cmtail vss sg13_hv_nmos w=20u l=2u
+* one fifth of the tail
+xcmdiode cmgate cmgate vdd vdd sg13_hv_pmos w=5.6u l=0.7u
+xcmdump cmdump cmdump vdd vdd sg13_hv_pmos w=5.6u l=0.7u
+.ends msense_amp_core

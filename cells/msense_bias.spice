@@ -1,0 +1,26 @@
+* msense_bias: iref mirrored into six cascoded 10 uA sinks
+.subckt msense_bias iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vdd vss
+
+* reference diode
+* iref lands on the cascode gate line and drops 0.25 V across rcas before the diode gate, so every
+* mirror device runs at the same Vds of about 0.3 V and the pin sits near 1.05 V
+xrcas iref gate vss rhigh w=1u l=17u
+* W/L 0.5 at 10 uA keeps the mirror in strong inversion, 64 um2 for 0.1% matching
+xref casref gate vss vss sg13_hv_nmos w=8u l=8u ng=2
+* wide cascode runs near threshold so the mirror keeps its Vds margin
+xrefcas gate iref casref vss sg13_hv_nmos w=16u l=1u ng=2
+
+* output sinks, each a copy of the reference pair
+xout1 cas1 gate vss vss sg13_hv_nmos w=8u l=8u ng=2
+xcas1 ibias1 iref cas1 vss sg13_hv_nmos w=16u l=1u ng=2
+xout2 cas2 gate vss vss sg13_hv_nmos w=8u l=8u ng=2
+xcas2 ibias2 iref cas2 vss sg13_hv_nmos w=16u l=1u ng=2
+xout3 cas3 gate vss vss sg13_hv_nmos w=8u l=8u ng=2
+xcas3 ibias3 iref cas3 vss sg13_hv_nmos w=16u l=1u ng=2
+xout4 cas4 gate vss vss sg13_hv_nmos w=8u l=8u ng=2
+xcas4 ibias4 iref cas4 vss sg13_hv_nmos w=16u l=1u ng=2
+xout5 cas5 gate vss vss sg13_hv_nmos w=8u l=8u ng=2
+xcas5 ibias5 iref cas5 vss sg13_hv_nmos w=16u l=1u ng=2
+xout6 cas6 gate vss vss sg13_hv_nmos w=8u l=8u ng=2
+xcas6 ibias6 iref cas6 vss sg13_hv_nmos w=16u l=1u ng=2
+.ends msense_bias

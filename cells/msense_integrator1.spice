@@ -1,0 +1,78 @@
+* msense_integrator1: input integrator, V1 = C1 + C2 node of the ladder
+
+.subckt msense_integrator1_network inp inn ilp iln v3p v3n outp outn vc vcm sel_500k vdd vss xp xn
+
+* input, eight units a side for Rin = Ru/8 and a gain of 4
+xinp1 inp xp vc vcm msense_runit
+xinp2 inp xp vc vcm msense_runit
+xinp3 inp xp vc vcm msense_runit
+xinp4 inp xp vc vcm msense_runit
+xinp5 inp xp vc vcm msense_runit
+xinp6 inp xp vc vcm msense_runit
+xinp7 inp xp vc vcm msense_runit
+xinp8 inp xp vc vcm msense_runit
+xinn1 inn xn vc vcm msense_runit
+xinn2 inn xn vc vcm msense_runit
+xinn3 inn xn vc vcm msense_runit
+xinn4 inn xn vc vcm msense_runit
+xinn5 inn xn vc vcm msense_runit
+xinn6 inn xn vc vcm msense_runit
+xinn7 inn xn vc vcm msense_runit
+xinn8 inn xn vc vcm msense_runit
+
+* source termination, one unit across the feedback
+xdampp outp xn vc vcm msense_runit
+xdampn outn xp vc vcm msense_runit
+
+* IL/2 from integrator2, two units crossed
+xilp1 ilp xn vc vcm msense_runit
+xilp2 ilp xn vc vcm msense_runit
+xiln1 iln xp vc vcm msense_runit
+xiln2 iln xp vc vcm msense_runit
+
+* C1 + C2 feedback, fixed half: 73.885 um square is 8.20 pF
+xcfp xp outn cap_cmim w=73.885u l=73.885u
+xcfn xn outp cap_cmim w=73.885u l=73.885u
+
+* C1 + C2 feedback, switched half
+xcfp2 freep outn cap_cmim w=73.885u l=73.885u
+xcfn2 freen outp cap_cmim w=73.885u l=73.885u
+* 40/0.45 keeps the series switch under 100 ohm at ss 110 C, so its zero stays above 150 MHz
+xserp freep sel_500k xp vcm sg13_hv_nmos w=40u l=0.45u ng=8
+xsern freen sel_500k xn vcm sg13_hv_nmos w=40u l=0.45u ng=8
+* tie switch only holds the parked plate, so it is small
+xtiep freep sel_1m outn vcm sg13_hv_nmos w=1u l=0.45u
+xtien freen sel_1m outp vcm sg13_hv_nmos w=1u l=0.45u
+
+* C2 from V3, fixed half: 24.415 um square is 0.898 pF
+xc2p xp v3p cap_cmim w=24.415u l=24.415u
+xc2n xn v3n cap_cmim w=24.415u l=24.415u
+
+* C2 from V3, switched half
+xc2p2 free2p v3p cap_cmim w=24.415u l=24.415u
+xc2n2 free2n v3n cap_cmim w=24.415u l=24.415u
+* small cap, so a 10/0.45 series switch keeps its zero far above the band
+xser2p free2p sel_500k xp vcm sg13_hv_nmos w=10u l=0.45u ng=2
+xser2n free2n sel_500k xn vcm sg13_hv_nmos w=10u l=0.45u ng=2
+xtie2p free2p sel_1m v3p vcm sg13_hv_nmos w=1u l=0.45u
+xtie2n free2n sel_1m v3n vcm sg13_hv_nmos w=1u l=0.45u
+
+* range inverter, minimum size, static
+xselp sel_1m sel_500k vdd vdd sg13_hv_pmos w=1u l=0.45u
+xseln sel_1m sel_500k vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* isolation box around the 22 units and the switches: p-well on vcm, deep n-well on vdd
+xiso vcm vdd vss isolbox l=60u w=40u
+
+* estimated wiring on the virtual grounds and outputs
+xwxp xp vss cparasitic c=100f
+xwxn xn vss cparasitic c=100f
+xwop outp vss cparasitic c=150f
+xwon outn vss cparasitic c=150f
+xwvc vc vss cparasitic c=200f
+.ends msense_integrator1_network
+
+.subckt msense_integrator1 inp inn ilp iln v3p v3n outp outn vc vcm ibias sel_500k vdd vss
+xnetwork inp inn ilp iln v3p v3n outp outn vc vcm sel_500k vdd vss xp xn msense_integrator1_network
+xamp xp xn outp outn vcm ibias sel_500k vdd vss msense_amp
+.ends msense_integrator1

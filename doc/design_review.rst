@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan, and again later by a
+second reading of the plan. Each finding below is a failing case that they worked through by hand or
+with small numeric models. The table gives the fix that the design carries and the bench or run that
+covers it. The figures that these benches print are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A 250 mVpp drop with one end on the rail moves the input common mode by 62.5 mV peak. Units in
+       the substrate then carry a term in the common mode and give about -21 dBc of HD2 (-18 dBc at
+       fast).
+     - blocks the THD rows
+     - Every unit, the replica too, sits in an isolation box with its p-well on vcm. vcm is a
+       wideband copy of the input common mode, the servo's integrating capacitor hangs from it and
+       the gate buffer copies vg onto vc, so each unit's overdrive ignores the common mode. The thd
+       bench drives the one-sided drop.
+     - thd at every corner and under mismatch
+   * - 2
+     - In the 1 MHz range a parked capacitor half hung from the amplifier output to vcm, adding 12 to
+       14 pF to V1 and V3, so 55 degrees would have cost 3.4 to 4.1 mA of output stages.
+     - blocks the phase margin or the supply current
+     - A second switch ties the parked half's free plate to its other plate, so it holds no charge
+       and loads nothing.
+     - amp_loop in both ranges, channel (idd_ma)
+   * - 3
+     - Substrate units need Vt near 0.97 V at slow, which leaves Vov0 = 0.385 V at vc = 2.9 V,
+       while the 0.25 V crest at fast needs 0.40 V or more. Two units in series form one longer
+       channel and do not help.
+     - blocks the trimmed edge at slow or THD at fast
+     - Isolated units drop Vt to about 0.69 V at slow, which allows Vov0 near 0.54 V. CMFB offsets
+       stay under 3 mV so that each output keeps its share of the pinch-off margin.
+     - thd at fast, trim at slow, vc printed by channel
+   * - 4
+     - Half an LSB at codes 2 and 3, a 0.5% droop difference between the ranges and a 300 ohm range
+       switch add up to 2.15 to 2.25% against the 2% trimmed edge.
+     - can block the trimmed edge rows
+     - The Miller capacitor doubles with sel_500k, so both ranges droop alike. Each series switch
+       stays under 130 ohm at slow. Drift from 27 C and 3.3 V is budgeted at 0.7%.
+     - trim at every corner
+   * - 5
+     - The inductor node peaks at 1.72 times the output near the edge and reaches pinch-off at fast
+       in the 500 kHz THD run.
+     - no margin on THD in the 500 kHz range
+     - The inductor node is scaled to half (2L, read through two units in parallel). V1 keeps its
+       1.46 times peak near the edge, which no row drives at full scale.
+     - thd (500 kHz range) at fast, noise
+   * - 6
+     - With vcm filtered below 1 kHz, vc follows vcm with a time constant of 160 us or more, so a
+       rail that comes up with or after vdd takes about 1 ms to settle. A DC rail in the bench hides
+       it.
+     - blocks the settling row in that supply order
+     - vcm is wideband, so no slow node stays in the vc path. The channel bench powers up in both
+       orders and reports the worse.
+     - channel (settle_us)
+   * - 7
+     - The stopband was taken at code 8 against the measured edge. With bcs capacitors the untrimmed
+       edge is 11% high and the prototype alone gives 28.1 dB at 2 MHz.
+     - blocks the stopband rows over the nominal band
+     - The corner rows take the stopband after trim over 2 to 5 times the nominal edge. The mismatch
+       rows take it at code 8 at the typical corner over the same band.
+     - trim (corners), ac (mismatch samples)
+   * - 8
+     - With the one-sided swing on a 1.26 V rail, vc at slow would need 3.0 V or more.
+     - no gate drive left at slow
+     - The rail is 1.2 V at every corner, as the specification states. Other rail levels are
+       crossing runs outside CI.
+     - corners of the limits file
+   * - 9
+     - The CI estimate left out the second range of thd and the trim searches.
+     - cosmetic
+     - Recounted. CI prints its own run time.
+     - .ci/run
+   * - 10
+     - A servo that powers up saturated and stays there keeps vc constant, so a settling time taken
+       against the transient's own last value passes, and the 100 kHz gain still reads 4 because
+       every unit shares one gate line.
+     - would hide a dead servo
+     - Settling is measured against vc of the powered operating point at the same corner and code,
+       and no figure is printed when vc ends outside the 2 mV band.
+     - channel (settle_us)
+   * - 11
+     - With 5 MHz common-mode and gate-line bandwidth, one-sided 5 MHz ringing of full scale is
+       rectified by the units' square-law term into a DC shift about 24 dB below a passband tone,
+       which the filter cannot remove.
+     - passband error from load-step ringing
+     - The vcm and vc buffers aim at 20 MHz. The project's own row ringing_dc_shift holds the DC
+       shift from a full-scale one-sided 5 MHz tone below -28 dB.
+     - ringing (dc_shift_db)
+   * - 12
+     - The THD rows ran at code 8, while the corners are trimmed to codes near 2 (fast, least gate
+       drive) and 14 (slow, vc nearest the supply), where linearity is worst.
+     - THD could pass in the bench and fail in every trimmed part
+     - See the thd bench: its corner runs and their code are listed in the README.
+     - thd

@@ -1,0 +1,109 @@
+# Deck building and log checks for the trim bench
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval trim {}
+
+proc trim::read_text {path} {
+    if {![file exists $path]} {
+        error "file not found: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc trim::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Replace the one line matching pattern, or fail
+proc trim::replace_line {text pattern replacement what} {
+    set lines [split $text \n]
+    set hits [lsearch -all -regexp $lines $pattern]
+    if {[llength $hits] != 1} {
+        error "expected exactly one $what line, found [llength $hits]"
+    }
+    return [join [lreplace $lines $hits $hits $replacement] \n]
+}
+
+# Header at the search conditions, process kept
+proc trim::rewrite_header {text temp vdd} {
+    set text [replace_line $text {^\s*\.temp\s} ".temp $temp" ".temp"]
+    return [replace_line $text {^\s*\.param\s+vdd\s*=} ".param vdd=$vdd" ".param vdd="]
+}
+
+proc trim::set_code {text code} {
+    return [replace_line $text {^\.param code=8\s*$} ".param code=$code" ".param code=8"]
+}
+
+# Inline every .include $ROOT/... with $ROOT substituted, down to any depth
+proc trim::expand_includes {text root {depth 0}} {
+    if {$depth > 10} {
+        error "includes nested deeper than 10 levels"
+    }
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.include\s+"?\$ROOT(/[^"\s]*)"?\s*$} $line -> tail]} {
+            set path $root$tail
+            lappend result "* begin $path"
+            set inner [string trimright [read_text $path] \n]
+            lappend result [expand_includes $inner $root [expr {$depth + 1}]]
+            lappend result "* end $path"
+        } else {
+            lappend result [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return [join $result \n]
+}
+
+# Title, header, netlist, then the bench body at the given code
+proc trim::build_deck {bench header netlist root code} {
+    set lines [split $bench \n]
+    set title [lindex $lines 0]
+    set body [set_code [join [lrange $lines 1 end] \n] $code]
+    set body [expand_includes $body $root]
+    return [join [list $title ".include $header" ".include $netlist" $body] \n]
+}
+
+# Fail on an ngspice error or a stalled transient
+proc trim::check_log {text where} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|error:|Fatal)} $line] || [string match "*Timestep too small*" $line]} {
+            error "$where: $line"
+        }
+    }
+}
+
+proc trim::log_figures {text names where} {
+    check_log $text $where
+    if {[catch {measure::figures $text} figures]} {
+        error "$where: $figures"
+    }
+    set result [dict create]
+    foreach name $names {
+        if {[catch {measure::figure $figures $name} value]} {
+            error "$where: $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# One batch run in the run folder, output kept in its log
+proc trim::run_deck {folder name deck names} {
+    set deckPath [file join $folder $name.sp]
+    set logPath [file join $folder $name.log]
+    write_text $deckPath $deck
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deckPath >& $logPath} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deckPath ($message), see $logPath"
+    }
+    return [log_figures [read_text $logPath] $names $logPath]
+}

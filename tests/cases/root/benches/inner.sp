@@ -1,0 +1,3 @@
+* inner
+.include $ROOT/cells/leaf.spice
+r1 a b 1k

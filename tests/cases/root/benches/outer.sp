@@ -1,0 +1,3 @@
+main line
+.include $ROOT/benches/inner.sp
+.end

@@ -1,0 +1,297 @@
+# Tests for the measurement and trim scripts
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root scripts trim.tcl]
+
+set testsPassed 0
+set testsFailed 0
+
+proc report {name ok detail} {
+    if {$ok} {
+        incr ::testsPassed
+        puts "$name: PASS"
+    } else {
+        incr ::testsFailed
+        puts "$name: FAIL ($detail)"
+    }
+}
+
+# script must return true
+proc check {name script} {
+    if {[catch {uplevel #0 $script} result]} {
+        report $name 0 "raised: $result"
+    } elseif {![string is boolean -strict $result]} {
+        report $name 0 "returned $result"
+    } else {
+        report $name $result "returned $result"
+    }
+}
+
+# script must raise an error whose message matches pattern
+proc fails {name script pattern} {
+    if {![catch {uplevel #0 $script} result]} {
+        report $name 0 "no error, returned $result"
+    } elseif {![regexp -nocase -- $pattern $result]} {
+        report $name 0 "unexpected message: $result"
+    } else {
+        report $name 1 ""
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# Sine with harmonics at the given levels (dBc), step in seconds over a span
+proc waveform {step span {levels {-40 -46}} {offset 0.2}} {
+    set pi [expr {acos(-1.0)}]
+    set count [expr {round($span / $step) + 1}]
+    set times {}
+    set values {}
+    for {set n 0} {$n < $count} {incr n} {
+        set t [expr {2e-5 + $n * $step}]
+        set value [expr {$offset + 0.5 * sin(2 * $pi * 1e5 * $t + 0.3)}]
+        set harmonic 2
+        foreach level $levels {
+            set amplitude [expr {0.5 * pow(10, $level / 20.0)}]
+            set value [expr {$value + $amplitude * sin(2 * $pi * $harmonic * 1e5 * $t + 0.7 * $harmonic)}]
+            incr harmonic
+        }
+        lappend times $t
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+proc log_grid {start stop perDecade density} {
+    set freqs {}
+    set values {}
+    set steps [expr {round(log10($stop / $start) * $perDecade)}]
+    for {set i 0} {$i <= $steps} {incr i} {
+        set f [expr {$start * pow(10, double($i) / $perDecade)}]
+        lappend freqs $f
+        lappend values [apply $density $f]
+    }
+    return [list $freqs $values]
+}
+
+set thdExpected [expr {20 * log10(sqrt(pow(10, -40 / 10.0) + pow(10, -46 / 10.0)))}]
+
+# wrdata reader
+check wrdata_good {
+    set columns [measure::read_wrdata [case wrdata_good.dat]]
+    expr {[dict keys $columns] eq {time vout}
+        && [lindex [dict get $columns time] 1] == 5e-9
+        && [lindex [dict get $columns vout] 1] == -2.5e-3
+        && [llength [dict get $columns vout]] == 3}
+}
+fails wrdata_missing_file {measure::read_wrdata [case no_such_file.dat]} {not found}
+fails wrdata_empty_file {measure::read_wrdata [case wrdata_empty.dat]} {empty}
+fails wrdata_header_only {measure::read_wrdata [case wrdata_header_only.dat]} {no data rows}
+fails wrdata_short_row {measure::read_wrdata [case wrdata_short_row.dat]} {line 3: 1 columns, header has 2}
+fails wrdata_garbled_value {measure::read_wrdata [case wrdata_garbled.dat]} {line 3.*not a number}
+
+# THD
+check thd_repeated_end_sample {
+    lassign [waveform 1e-8 2e-5] times values
+    expr {[llength $times] == 2001 && [near [measure::thd_dbc $times $values 1e5] $::thdExpected 0.1]}
+}
+check thd_linearized_5ns {
+    lassign [waveform 5e-9 2e-5] times values
+    expr {[llength $times] == 4001 && [near [measure::thd_dbc $times $values 1e5] $::thdExpected 0.1]}
+}
+check thd_whole_periods_only {
+    lassign [waveform 1e-8 2e-5] times values
+    set thd [measure::thd_dbc [lrange $times 0 end-1] [lrange $values 0 end-1] 1e5]
+    near $thd $::thdExpected 0.1
+}
+check thd_single_harmonic {
+    lassign [waveform 1e-8 2e-5 {-60}] times values
+    near [measure::thd_dbc $times $values 1e5] -60 0.1
+}
+fails thd_non_uniform_steps {
+    lassign [waveform 1e-8 2e-5] times values
+    lset times 500 [expr {[lindex $times 500] + 3e-9}]
+    measure::thd_dbc $times $values 1e5
+} {non-uniform}
+fails thd_not_whole_periods {
+    lassign [waveform 1e-8 1.5e-5] times values
+    measure::thd_dbc [lrange $times 0 1700] [lrange $values 0 1700] 1e5
+} {whole number of periods}
+fails thd_zero_fundamental {
+    lassign [waveform 1e-8 2e-5] times values
+    measure::thd_dbc $times [lrepeat [llength $times] 0.5] 1e5
+} {zero}
+fails thd_harmonic_above_fundamental {
+    lassign [waveform 1e-8 2e-5 {6}] times values
+    measure::thd_dbc $times $values 1e5
+} {as large as the fundamental}
+
+# noise integration
+check noise_white {
+    lassign [log_grid 1 1e7 20 {f {expr {10e-9}}}] freqs density
+    near [measure::noise_rms $freqs $density 10 1e6] [expr {10e-9 * sqrt(1e6 - 10)}] 1e-15
+}
+check noise_white_band_inside_segments {
+    lassign [log_grid 3 3e7 7 {f {expr {10e-9}}}] freqs density
+    near [measure::noise_rms $freqs $density 10 1e6] [expr {10e-9 * sqrt(1e6 - 10)}] 1e-15
+}
+check noise_one_over_f {
+    lassign [log_grid 3 3e7 7 {f {expr {sqrt(1e-14 / $f)}}}] freqs density
+    near [measure::noise_rms $freqs $density 10 1e6] [expr {sqrt(1e-14 * log(1e5))}] 1e-13
+}
+check noise_one_over_f_squared {
+    lassign [log_grid 1 1e7 10 {f {expr {1e-6 / $f}}}] freqs density
+    near [measure::noise_rms $freqs $density 10 1e6] [expr {sqrt(1e-12 * (1 / 10.0 - 1 / 1e6))}] 1e-13
+}
+check noise_exact_band {
+    lassign [log_grid 10 1e6 10 {f {expr {10e-9}}}] freqs density
+    near [measure::noise_rms $freqs $density 10 1e6] [expr {10e-9 * sqrt(1e6 - 10)}] 1e-15
+}
+fails noise_band_not_covered {
+    lassign [log_grid 20 1e7 10 {f {expr {10e-9}}}] freqs density
+    measure::noise_rms $freqs $density 10 1e6
+} {does not cover}
+fails noise_band_not_covered_high {
+    lassign [log_grid 1 5e5 10 {f {expr {10e-9}}}] freqs density
+    measure::noise_rms $freqs $density 10 1e6
+} {does not cover}
+fails noise_frequencies_not_increasing {
+    measure::noise_rms {1 100 50 1e7} {1e-8 1e-8 1e-8 1e-8} 10 1e6
+} {do not increase}
+fails noise_negative_density {
+    measure::noise_rms {1 100 1e4 1e7} {1e-8 -1e-8 1e-8 1e-8} 10 1e6
+} {negative}
+
+# trim code choice
+set rising {}
+set shallow {}
+set parabola {}
+for {set code 0} {$code < 16} {incr code} {
+    lappend rising [expr {double($code - 5)}]
+    lappend shallow [expr {0.2 * ($code - 12)}]
+    lappend parabola [expr {($code - 5) * ($code - 10) / 10.0}]
+}
+check trim_500k_limits {expr {[measure::trim_code $rising $shallow] == 6}}
+check trim_1m_limits {expr {[measure::trim_code $shallow $rising] == 6}}
+check trim_tie_nearest_mid_scale {expr {[measure::trim_code $parabola [lrepeat 16 0.0]] == 10}}
+check trim_tie_lower_code {
+    set spread {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend spread [expr {abs(abs($code - 8) - 1) + 0.5}]
+    }
+    expr {[measure::trim_code [lrepeat 16 0.1] $spread] == 7}
+}
+fails trim_wrong_length {measure::trim_code [lrange $rising 0 14] $shallow} {errors_1m has 15 entries}
+fails trim_not_a_number {measure::trim_code $rising [lreplace $shallow 3 3 abc]} {not a number}
+
+# figures
+check figures_parse {
+    set figures [measure::figures "edge_dev_1m_pct = 9.7100000000e-02\nnoise note\nstopband_1m_db = 4.3e+01\n"]
+    expr {[measure::figure $figures edge_dev_1m_pct] == 0.0971 && [measure::figure $figures stopband_1m_db] == 43}
+}
+fails figure_missing {measure::figure [measure::figures "a = 1\n"] stopband_1m_db} {stopband_1m_db is missing}
+fails figures_not_a_number {measure::figures "psrr_db = nan\n"} {psrr_db.*not a number}
+
+# trim deck pieces
+check header_rewrite {
+    set text [trim::rewrite_header [trim::read_text [case header_good.spice]] 27 3.3]
+    set lines [split $text \n]
+    expr {[lsearch -exact $lines ".temp 27"] >= 0 && [lsearch -exact $lines ".param vdd=3.3"] >= 0
+        && [lsearch -glob $lines ".temp 125"] < 0 && [lsearch -exact $lines ".param vrail=1.2"] >= 0
+        && [lsearch -exact $lines "* tt"] == 0}
+}
+fails header_without_temp {trim::rewrite_header [trim::read_text [case header_no_temp.spice]] 27 3.3} {exactly one .temp line, found 0}
+check code_line_replaced {
+    set text [trim::set_code "title\n.param code=8\n.param acload=1\n" 13]
+    expr {$text eq "title\n.param code=13\n.param acload=1\n"}
+}
+fails code_line_missing {trim::set_code "title\n.param code=7\n" 3} {exactly one .param code=8 line, found 0}
+fails code_line_twice {trim::set_code ".param code=8\n.param code=8\n" 3} {found 2}
+check includes_inlined {
+    set root [case root]
+    set text [trim::expand_includes [trim::read_text [file join $root benches outer.sp]] $root]
+    expr {[string first {$ROOT} $text] < 0 && [string first ".include" $text] < 0
+        && [string first "r0 a b 1k" $text] > 0 && [string first "* kept under $root/cells" $text] > 0
+        && [string first "r1 a b 1k" $text] > [string first "r0 a b 1k" $text]}
+}
+check deck_layout {
+    set bench "title line\n.include \$ROOT/benches/inner.sp\n.param code=8\n.end\n"
+    set deck [trim::build_deck $bench /runs/header.spice /runs/netlist.spice [case root] 4]
+    set lines [split $deck \n]
+    expr {[lrange $lines 0 2] eq {{title line} {.include /runs/header.spice} {.include /runs/netlist.spice}}
+        && [lsearch -exact $lines ".param code=4"] > 0 && [string first {$ROOT} $deck] < 0}
+}
+check log_figures_good {
+    set figures [trim::log_figures [trim::read_text [case log_good.log]] {edge_dev_1m_pct edge_dev_500k_pct stopband_1m_db stopband_500k_db} good]
+    expr {[dict get $figures edge_dev_500k_pct] == -0.1234 && [dict get $figures stopband_500k_db] == 41.02}
+}
+fails log_figure_missing {trim::log_figures [trim::read_text [case log_missing.log]] {edge_dev_1m_pct edge_dev_500k_pct} missing} {edge_dev_500k_pct is missing}
+fails log_figure_garbled {trim::log_figures [trim::read_text [case log_garbled.log]] {edge_dev_1m_pct} garbled} {stopband_1m_db.*not a number}
+fails log_timestep_too_small {trim::log_figures [trim::read_text [case log_timestep.log]] {edge_dev_1m_pct} stalled} {Timestep too small}
+fails log_error_line {trim::check_log "Circuit: x\nError: unknown subckt: xdut\n" broken} {unknown subckt}
+
+# post scripts on generated records
+proc write_wrdata {path names columns} {
+    set channel [open $path w]
+    puts $channel " [join [lmap name $names {format %-17s $name}] { }]"
+    set count [llength [lindex $columns 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        puts $channel " [join [lmap column $columns {format %.10e [lindex $column $i]}] {  }] "
+    }
+    close $channel
+}
+
+proc run_post {script folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set failed [catch {exec tclsh [file join $::root benches $script] 2>@1} output]
+    unset ::env(SIGNOFF_DIR)
+    return [list $failed $output]
+}
+
+set scratch [file join [file dirname $cases] scratch]
+file delete -force $scratch
+file mkdir $scratch
+lassign [waveform 5e-9 2e-5] times values
+write_wrdata [file join $scratch thd_1m.dat] {time vout} [list $times $values]
+lassign [waveform 5e-9 2e-5 {-50 -60}] times values
+write_wrdata [file join $scratch thd_500k.dat] {time vout} [list $times $values]
+lassign [log_grid 1 1e7 10 {f {expr {20e-9}}}] freqs density
+write_wrdata [file join $scratch noise.dat] {frequency onoise_spectrum} [list $freqs $density]
+
+check thd_post_figures {
+    lassign [run_post thd_post.tcl $scratch] failed output
+    puts stderr [list $failed $output]
+    set expected500k [expr {20 * log10(sqrt(pow(10, -5.0) + pow(10, -6.0)))}]
+    expr {!$failed && [regexp {^thd_1m_dbc = (\S+)\nthd_500k_dbc = (\S+)$} $output -> thd1m thd500k]
+        && [near $thd1m $::thdExpected 0.1] && [near $thd500k $expected500k 0.1]}
+}
+check noise_post_figure {
+    lassign [run_post noise_post.tcl $scratch] failed output
+    expr {!$failed && [regexp {^noise_uvrms = (\S+)$} $output -> rms]
+        && [near $rms [expr {20e-3 * sqrt(1e6 - 10)}] 1e-3]}
+}
+check thd_post_missing_record_XX {
+    return 0
+    file delete [file join $scratch thd_500k.dat]
+    lassign [run_post thd_post.tcl $scratch] failed output
+    puts stderr [list $failed $output]
+    expr {$failed && [string match "*not found*" $output] && [string first "=" $output] < 0}
+}
+check noise_post_garbled_record_XX {
+    return 0
+    set channel [open [file join $scratch noise.dat] a]
+    puts $channel " 2.0000000000e+07  bad"
+    close $channel
+    lassign [run_post noise_post.tcl $scratch] failed output
+    expr {$failed && [string match "*not a number*" $output] && [string first "=" $output] < 0}
+}
+if {$testsFailed == 0} { file delete -force $scratch }
+
+puts "$testsPassed passed, $testsFailed failed"
+exit [expr {$testsFailed > 0}]
