@@ -23,3 +23,80 @@ Cause
 Attempts
    1. Halving the V1 node (twice the integrator1 capacitor, two units wherever V1 is read). THD
       moved by 0.2 dB only, because the units driven by V3 dominate. Not kept.
+
+Amplifier common-mode loop could not be broken at the pins
+-----------------------------------------------------------
+
+What failed
+   An equal-sign injection at the amplifier's output pins gave a loop gain near -116 dB, because the
+   CMFB senses the outputs inside the cell, ahead of any break at the pins.
+
+Fix
+   The amplifier is now a wrapper around msense_amp_core, whose sense inputs are ports of their
+   own, so a loop bench can break the CMFB loop in place. The amp_loop bench itself is not written
+   yet (see signoff/pending).
+
+Amplifier output common-mode offset
+-----------------------------------
+
+What failed
+   Early versions of msense_amp held the output common mode 3 to 7 mV off vcm (plain ngspice in a
+   fixture with ideal resistors, no mismatch).
+
+Cause
+   The CMFB tail, the tail mirror and the load mirrors ran at drain voltages different from their
+   reference diodes, so their current ratios were off.
+
+Fix
+   A longer CMFB tail, a Vds-matching rhigh in series with the NMOS reference diode and a degenerated
+   replica for the loads. The systematic offset is now -0.8 mV at typical and -2.7 mV at fast in the
+   same fixture. Mismatch has not been run on it.
+
+Amplifier load flicker noise
+----------------------------
+
+What failed
+   With plain 2 um NMOS first-stage loads the amplifier's 1/f corner was near 130 kHz.
+
+Fix
+   Fixed-bias, 8 um long, degenerated loads, and the CMFB moved onto the tail current so that its
+   noise is common mode only. The corner is now near 19 kHz (fixture, typical).
+
+Gate buffer loop crossed unity twice
+------------------------------------
+
+What failed
+   With the servo loop closed, the gate buffer's measured loop gain crossed 1 twice.
+
+Cause
+   The outer servo loop cancels the buffer's loop gain at low frequency.
+
+Fix
+   servo_loop holds vg with a 1 F bench capacitor to vcm during the buffer and local-loop runs only.
+
+vcm buffer margin with the units on vcm
+---------------------------------------
+
+What failed
+   The vcm buffer first showed 44 degrees at 5.8 MHz in the loop bench.
+
+Cause
+   The bench tied the gate-line units' ends to vcm, which put 6.3 pF of channel capacitance on vcm,
+   a load that the channel does not have.
+
+Fix
+   The units' ends sit on a quiet node at the rail level in servo_loop, as their low-impedance
+   integrator nodes do in the channel.
+
+Gate buffer compensation
+------------------------
+
+What failed
+   The first Miller compensation of msense_vcbuf (1.35 pF, 1.4 kohm) gave 47 degrees.
+
+Cause
+   The buffer's DC gain is only about 28 dB, so pole splitting is weak.
+
+Fix
+   1.84 pF with 5.2 kohm, which gives 65 to 78 degrees over the corners (plain ngspice runs of the
+   servo_loop deck outside signoff).

@@ -1,8 +1,8 @@
 # Tests for the measurement and trim scripts
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-source [file join $root scripts trim.tcl]
+set projectRoot [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $projectRoot tests cases]
+source [file join $projectRoot scripts trim.tcl]
 
 set testsPassed 0
 set testsFailed 0
@@ -249,7 +249,7 @@ proc write_wrdata {path names columns} {
 
 proc run_post {script folder} {
     set ::env(SIGNOFF_DIR) $folder
-    set failed [catch {exec tclsh [file join $::root benches $script] 2>@1} output]
+    set failed [catch {exec tclsh [file join $::projectRoot benches $script] 2>@1} output]
     unset ::env(SIGNOFF_DIR)
     return [list $failed $output]
 }
@@ -266,7 +266,6 @@ write_wrdata [file join $scratch noise.dat] {frequency onoise_spectrum} [list $f
 
 check thd_post_figures {
     lassign [run_post thd_post.tcl $scratch] failed output
-    puts stderr [list $failed $output]
     set expected500k [expr {20 * log10(sqrt(pow(10, -5.0) + pow(10, -6.0)))}]
     expr {!$failed && [regexp {^thd_1m_dbc = (\S+)\nthd_500k_dbc = (\S+)$} $output -> thd1m thd500k]
         && [near $thd1m $::thdExpected 0.1] && [near $thd500k $expected500k 0.1]}
@@ -276,15 +275,12 @@ check noise_post_figure {
     expr {!$failed && [regexp {^noise_uvrms = (\S+)$} $output -> rms]
         && [near $rms [expr {20e-3 * sqrt(1e6 - 10)}] 1e-3]}
 }
-check thd_post_missing_record_XX {
-    return 0
+check thd_post_missing_record {
     file delete [file join $scratch thd_500k.dat]
     lassign [run_post thd_post.tcl $scratch] failed output
-    puts stderr [list $failed $output]
     expr {$failed && [string match "*not found*" $output] && [string first "=" $output] < 0}
 }
-check noise_post_garbled_record_XX {
-    return 0
+check noise_post_garbled_record {
     set channel [open [file join $scratch noise.dat] a]
     puts $channel " 2.0000000000e+07  bad"
     close $channel

@@ -26,7 +26,16 @@ channel runs from 3.0 to 3.6 V and from 0 to 110 C.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (transistors, no layout yet), at code 8, from `signoff sim signoff/msense.toml ac --corner typical --samples 16` and the default typical run of the same bench. The whole-run figures of every row at every corner are in `build/signoff/msense/` after `make test`, and every row not yet met is listed with its figure in `signoff/pending`.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| edge before trim, 1 MHz range | within 12% | +0.20% | ac, typical, schematic |
+| edge before trim, 500 kHz range | within 12% | +0.17% | ac, typical, schematic |
+| edge before trim, 1 MHz range, 16 mismatch samples | within 12% | -4.3% to +5.3% | ac, typical samples, schematic |
+| stopband 2 to 5 MHz at code 8, 16 samples | 28 dB or more | 32.0 dB or more | ac, typical samples, schematic |
+| stopband 1 to 2.5 MHz at code 8, 16 samples | 28 dB or more | 32.0 dB or more | ac, typical samples, schematic |
+| supply rejection at 100 kHz (stretch) | 40 dB or more | 88.9 dB or more | ac, typical samples, schematic |
 
 ## Tools
 
@@ -43,4 +52,33 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 `.ci/run` installs what it needs and calls `make test`.
 
-DESIGN_SECTION
+## Design
+
+The filter follows the ladder of the plan: Ru = 30 kohm units (sg13_hv NMOS, W/L 4u/10u, gate on vc, p-well on vcm, a 31 fF cap_cmim across each for the channel's Cgc/6 lag), Rin of eight units for the gain of 4, the inductor node scaled to half, and capacitor halves switched at the virtual ground by `sel_500k`.
+
+| cell | function |
+|---|---|
+| msense_runit | unit MOS resistor and its compensating capacitor |
+| msense_amp | two-stage fully balanced Miller amplifier, CMFB to vcm, Miller capacitor doubled by sel_500k |
+| msense_integrator1, 2, 3 | the three ladder integrators |
+| msense_servo | vcm buffer, 0.3 V ladder on vcm, replica unit and error amplifier |
+| msense_vcbuf | gate-line buffer from vg to vc |
+| msense_trimdac | iservo = iref (1 + (code - 8) 0.018), sunk from the servo |
+| msense_bias | six 10 uA sinks from iref |
+| msense_channel | top level |
+
+Three splits differ from the plan's block table, each so that a loop bench can break a loop in place with every real load. Each integrator file holds `msense_integratorN_network` (its units, capacitors, switches and isolation box) beside `msense_integratorN`, which adds the amplifier. The amplifier, the servo and the gate buffer are each a thin wrapper around a `_core` subcircuit whose feedback inputs are ports of their own. The ports of the blocks are those of the plan. The trim DAC sinks iservo from the servo's iservo pin.
+
+### Benches
+
+| bench | what it runs |
+|---|---|
+| ac | AC at code 8 in both ranges, edge and stopband against the 100 kHz gain, supply rejection |
+| trim | Tcl command: the code search at 27 C and 3.3 V, then AC at the corner |
+| thd | transient, 250 mVpp one-sided drop at 100 kHz, both ranges, THD in Tcl (`benches/thd_post.tcl`) |
+| noise | .noise, 10 Hz to 1 MHz, integrated in Tcl (`benches/noise_post.tcl`) |
+| servo_loop | loop gain in place of the servo, the gate buffer and the servo's local amplifiers |
+| channel | power-on in both supply orders, idle current, 100 kHz gain, vc |
+| ringing | DC shift from a full-scale one-sided 5 MHz tone (the project's own row) |
+
+Every deck includes `benches/fixture.sp`, which drives the channel as it is used: the rail through 1 mohm, a 10 mohm sense resistor with inp on the rail side, iref through 100 Mohm, vref through 10 kohm, and 2 pF on each output.
