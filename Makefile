@@ -1,14 +1,18 @@
 # msense: benches at the typical corner, tests and sign-off
 
 CONFIG := signoff/msense.toml
-BENCHES := ac trim thd noise amp_loop servo_loop channel
+BENCHES := ac trim thd noise amp_loop servo_loop channel ringing
 
 .PHONY: sim test unit signoff lock clean
 
+# Every bench runs even after a miss, so the whole channel's figures are printed; the target
+# still fails at the end and names the benches with a missed or unmeasured row.
 sim:
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner typical || exit 1; \
-	done
+	@missed=""; \
+	for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner typical --samples 0 || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "make sim: missed or unmeasured rows in:$$missed"; exit 1; fi
 
 unit:
 	tclsh tests/run.tcl

@@ -1,34 +1,11 @@
-* msense_channel as used: the rail, the sense resistor, the references, the trim pins and the load.
-* The deck adds the sources: vdd, the rail ("vrail" into node rail) and the load current ("iload" from inn to 0).
+* msense_channel as used, with its surroundings and a 2 pF load on each output
 
 .include $ROOT/cells/msense_integrator1.spice
 .include $ROOT/cells/msense_integrator2.spice
 .include $ROOT/cells/msense_integrator3.spice
 .include $ROOT/cells/msense_channel.spice
+.include $ROOT/benches/sources.sp
 
-.param sel=0 code=8
-.param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
-.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
-
-* rail with its own resistance, sense resistor with inp on the rail side
-rrail rail inp 1m
-rsense inp inn 10m
-
-* references through source impedances
-iiref 0 iref dc 10u
-riref iref 0 100Meg
-ciref iref 0 0.5p
-vvref vrefsrc 0 dc 0.3
-rvref vrefsrc vref 10k
-
-* static pins, tied to vss or to the vdd net so they follow a supply ramp
-btrim3 trim3 0 v={bit3}*v(vdd)
-btrim2 trim2 0 v={bit2}*v(vdd)
-btrim1 trim1 0 v={bit1}*v(vdd)
-btrim0 trim0 0 v={bit0}*v(vdd)
-bsel sel_500k 0 v={sel}*v(vdd)
-
-* device under test and its load
 xdut inp inn outp outn iref vref trim3 trim2 trim1 trim0 sel_500k vdd 0 msense_channel
 coutp outp 0 2p
 coutn outn 0 2p

@@ -93,12 +93,16 @@ covers it. The figures that these benches print are in the README's results tabl
        rectified by the units' square-law term into a DC shift about 24 dB below a passband tone,
        which the filter cannot remove.
      - passband error from load-step ringing
-     - The vcm and vc buffers aim at 20 MHz. The project's own row ringing_dc_shift holds the DC
-       shift from a full-scale one-sided 5 MHz tone below -28 dB.
+     - Still open. The project's own row ringing_dc_shift holds the DC shift from a full-scale
+       one-sided 5 MHz tone below -28 dB. The vcm and vc buffers reach only 6 to 10 MHz, so the
+       row misses and is listed in signoff/pending. The passive vcm of the next revision is the
+       planned fix.
      - ringing (dc_shift_db)
    * - 12
      - The THD rows ran at code 8, while the corners are trimmed to codes near 2 (fast, least gate
        drive) and 14 (slow, vc nearest the supply), where linearity is worst.
      - THD could pass in the bench and fail in every trimmed part
-     - See the thd bench: its corner runs and their code are listed in the README.
-     - thd
+     - Not fixed yet. The thd bench still runs at code 8 and the case is listed in signoff/pending.
+       A run at fast confirms it. The trim search picks code 2 there, and THD at code 2 is
+       -45.1 dBc (1 MHz range) and -43.6 dBc (500 kHz range), about 2 dB worse than at code 8.
+     - thd, once it runs the corner rows at the searched code

@@ -24,6 +24,24 @@ Attempts
    1. Halving the V1 node (twice the integrator1 capacitor, two units wherever V1 is read). THD
       moved by 0.2 dB only, because the units driven by V3 dominate. Not kept.
 
+THD at the trimmed code
+-----------------------
+
+What failed
+   THD at fast at the code that the trim search picks there. `signoff sim signoff/msense.toml trim
+   --corner fast` picks code 2. `signoff sim signoff/msense.toml thd --corner fast --samples 0
+   --at code=2` then gives -45.1 dBc in the 1 MHz range and -43.6 dBc in the 500 kHz range
+   (schematic), and code 3 gives -45.4 and -44.0 dBc. The thd bench at its fixed code 8 reads
+   about 2 dB better, so it flatters every trimmed part at fast.
+
+Cause
+   A lower code means less servo current, so more replica resistance and less gate overdrive. The
+   units' third-order term grows as the overdrive falls (see the entry above).
+
+Fix
+   Not made yet. The corner THD rows must run at the searched code, and the gate bootstrap of the
+   next revision is the planned cure for the third-order term. Listed in signoff/pending.
+
 Amplifier common-mode loop could not be broken at the pins
 -----------------------------------------------------------
 
@@ -100,3 +118,39 @@ Cause
 Fix
    1.84 pF with 5.2 kohm, which gives 65 to 78 degrees over the corners (plain ngspice runs of the
    servo_loop deck outside signoff).
+
+Operating point at the fast corner
+----------------------------------
+
+What failed
+   At ff, 3.6 V (0 C and 27 C) in the 1 MHz range the channel's DC operating point does not
+   converge. Dynamic gmin stepping, true gmin stepping and source stepping all fail, and ngspice
+   falls back to a transient operating point. With the PWL supplies of the channel bench that
+   fallback solves the unpowered circuit, so vc came out at 1.6 mV and no settling or gain figure
+   was printed. The channel bench now withholds every figure when vdd is not at its DC value in the
+   reference operating point.
+
+Cause
+   Not fixed yet. What we know comes from plain ngspice op runs of the fast channel deck with DC
+   supplies.
+
+   - Plain Newton from zero fails at every corner, typical included, so every operating point of
+     this channel rests on gmin stepping. At fast the dynamic step sizes stop finding a way past.
+   - Sweeping an explicit conductance from every node to ground from 1e-2 S to 1e-13 S (a B source
+     per node) shows a fold near 6e-6 S at ff 3.6 V, and the same fold at ff 3.45 V and at tt
+     3.3 V. Under that load the CMFB diode and the load references of each amplifier are fed by
+     the conductance, the tails stay on, and the three integrators' outputs sit near 0 V. The
+     outputs of integrators 2 and 3 then jump together from below 0.1 V to 0.85 V, because each
+     feeds the other's virtual ground and, with its input pair in triode, each inverts common mode.
+   - A slow supply ramp (all sources scaled together, as source stepping does) has a real second
+     state between 1.07 V and 1.68 V of vdd at fast. Integrators 2 and 3 hold each other's
+     virtual grounds above the PMOS pair's input range and their outputs sit at vdd. A ramp up
+     leaves it at 1.7 V and a ramp down enters it at 1.5 V, so source stepping cannot pass.
+   - At 3.6 V there is one state. A transient started with integrators 2 and 3 at the rail returns
+     to vc 2.2947 V, vcm 1.2001 V and outputs at 1.1974 V within 3 us.
+
+Attempts
+   1. Tie and park switches replaced by 5 kohm resistors, the tie switches 4 um wide, their gates
+      on vdd, their wells on vss. No change, the fallback still runs.
+   2. Nodesets of 1.9 V on the three amplifier tails. Fast at 0 C then converges, at 27 C it still
+      falls back, so this is not kept.

@@ -47,7 +47,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 | command | what it does |
 |---|---|
-| `make sim` | runs every bench of the whole channel at the typical corner and prints its figures |
+| `make sim` | runs every bench of the whole channel at the typical corner, without mismatch samples, and prints its figures; it fails at the end and names the benches with a missed row |
 | `make test` | runs the Tcl tests, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what it needs and calls `make test`.
@@ -77,8 +77,9 @@ Three splits differ from the plan's block table, each so that a loop bench can b
 | trim | Tcl command: the code search at 27 C and 3.3 V, then AC at the corner |
 | thd | transient, 250 mVpp one-sided drop at 100 kHz, both ranges, THD in Tcl (`benches/thd_post.tcl`) |
 | noise | .noise, 10 Hz to 1 MHz, integrated in Tcl (`benches/noise_post.tcl`) |
+| amp_loop | loop gain of each integrator's amplifier in place in the whole channel, differential (broken at its inputs) and common mode (broken at its CMFB sense inputs), both ranges |
 | servo_loop | loop gain in place of the servo, the gate buffer and the servo's local amplifiers |
 | channel | power-on in both supply orders, idle current, 100 kHz gain, vc |
 | ringing | DC shift from a full-scale one-sided 5 MHz tone (the project's own row) |
 
-Every deck includes `benches/fixture.sp`, which drives the channel as it is used: the rail through 1 mohm, a 10 mohm sense resistor with inp on the rail side, iref through 100 Mohm, vref through 10 kohm, and 2 pF on each output.
+Every deck of the whole channel includes `benches/sources.sp` (through `benches/fixture.sp`, except amp_loop, which wires the blocks itself so that it can break each amplifier's loops). It drives the channel as it is used: the rail through 1 mohm, a 10 mohm sense resistor with inp on the rail side, iref through 100 Mohm, vref through 10 kohm, and 2 pF on each output.
