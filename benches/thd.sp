@@ -1,5 +1,6 @@
-msense thd: 250 mVpp one-sided drop at 100 kHz, both ranges, at code 8
+msense thd: 250 mVpp one-sided drop at 100 kHz, both ranges, at the code that benches/thd.tcl sets
 .include $ROOT/benches/fixture.sp
+.param code=8
 
 vvdd vdd 0 dc {vdd}
 vrail rail 0 dc {vrail}

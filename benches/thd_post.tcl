@@ -15,8 +15,11 @@ proc main {} {
                 error "thd_$range.dat has no $name column"
             }
         }
-        set thd [measure::thd_dbc [dict get $columns time] [dict get $columns vout] 100e3]
-        lappend lines [format "thd_%s_dbc = %.4f" $range $thd]
+        set times [dict get $columns time]
+        set values [dict get $columns vout]
+        lappend lines [format "thd_%s_dbc = %.4f" $range [measure::thd_dbc $times $values 100e3]]
+        lappend lines [format "hd2_%s_dbc = %.4f" $range [measure::harmonic_dbc $times $values 100e3 2]]
+        lappend lines [format "hd3_%s_dbc = %.4f" $range [measure::harmonic_dbc $times $values 100e3 3]]
     }
     puts [join $lines \n]
 }

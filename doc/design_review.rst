@@ -102,7 +102,8 @@ covers it. The figures that these benches print are in the README's results tabl
      - The THD rows ran at code 8, while the corners are trimmed to codes near 2 (fast, least gate
        drive) and 14 (slow, vc nearest the supply), where linearity is worst.
      - THD could pass in the bench and fail in every trimmed part
-     - Not fixed yet. The thd bench still runs at code 8 and the case is listed in signoff/pending.
-       A run at fast confirms it. The trim search picks code 2 there, and THD at code 2 is
-       -45.1 dBc (1 MHz range) and -43.6 dBc (500 kHz range), about 2 dB worse than at code 8.
-     - thd, once it runs the corner rows at the searched code
+     - The thd bench runs its own trim search and takes the corner rows at the code it picks,
+       while the mismatch samples stay at code 8. The case held: at fast the search picks code 2,
+       where THD is -45.1 dBc (1 MHz range) and -43.6 dBc (500 kHz range), about 2 dB worse than
+       at code 8. The THD rows themselves are still missed and listed in signoff/pending.
+     - thd (code printed beside THD, HD2 and HD3)

@@ -39,8 +39,11 @@ Cause
    units' third-order term grows as the overdrive falls (see the entry above).
 
 Fix
-   Not made yet. The corner THD rows must run at the searched code, and the gate bootstrap of the
-   next revision is the planned cure for the third-order term. Listed in signoff/pending.
+   The thd bench is now a Tcl command that runs the trim search at 27 C and 3.3 V and then the
+   transient at the code it picks, so the corner rows see the trimmed part. At fast it picks
+   code 2 and prints -45.1 dBc (HD3 -45.8 dBc) and -43.6 dBc (HD3 -44.3 dBc), the same as the
+   run above. The gate bootstrap of the next revision is the planned cure for the third-order
+   term; until then the THD rows stay in signoff/pending.
 
 Amplifier common-mode loop could not be broken at the pins
 -----------------------------------------------------------

@@ -65,8 +65,8 @@ proc measure::read_wrdata {path} {
     return $columns
 }
 
-# Total harmonic distortion (harmonics 2 to 9) in dBc
-proc measure::thd_dbc {times values f0} {
+# Amplitudes of the fundamental and harmonics 2 to 9, as far as the record resolves them
+proc measure::harmonics {times values f0} {
     set count [llength $times]
     if {$count != [llength $values]} {
         error "thd: [llength $times] times but [llength $values] values"
@@ -134,7 +134,12 @@ proc measure::thd_dbc {times values f0} {
         }
         lappend amplitudes [expr {2.0 * hypot($real, $imaginary) / $length}]
     }
+    return $amplitudes
+}
 
+# Total harmonic distortion (harmonics 2 to 9) in dBc
+proc measure::thd_dbc {times values f0} {
+    set amplitudes [harmonics $times $values $f0]
     set fundamental [lindex $amplitudes 0]
     if {$fundamental == 0} {
         error "thd: fundamental amplitude at $f0 Hz is zero"
@@ -150,6 +155,26 @@ proc measure::thd_dbc {times values f0} {
         error "thd: no harmonic content, THD is minus infinity"
     }
     return [expr {20.0 * log10(sqrt($power) / $fundamental)}]
+}
+
+# One harmonic against the fundamental in dBc
+proc measure::harmonic_dbc {times values f0 order} {
+    if {![string is integer -strict $order] || $order < 2 || $order > 9} {
+        error "harmonic: order must be a whole number from 2 to 9, got \"$order\""
+    }
+    set amplitudes [harmonics $times $values $f0]
+    if {$order > [llength $amplitudes]} {
+        error "harmonic: the record does not resolve harmonic $order of $f0 Hz"
+    }
+    set fundamental [lindex $amplitudes 0]
+    set amplitude [lindex $amplitudes [expr {$order - 1}]]
+    if {$fundamental == 0} {
+        error "harmonic: fundamental amplitude at $f0 Hz is zero"
+    }
+    if {$amplitude == 0} {
+        error "harmonic: harmonic $order is exactly zero, its level is minus infinity"
+    }
+    return [expr {20.0 * log10($amplitude / $fundamental)}]
 }
 
 # Integral of a power density over one segment, as a power law between its ends

@@ -4,6 +4,13 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval trim {}
 
+proc trim::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
 proc trim::read_text {path} {
     if {![file exists $path]} {
         error "file not found: $path"
@@ -106,4 +113,21 @@ proc trim::run_deck {folder name deck names} {
         error "ngspice failed on $deckPath ($message), see $logPath"
     }
     return [log_figures [read_text $logPath] $names $logPath]
+}
+
+# Code search at 27 C and 3.3 V, the process and any mismatch of the header kept
+proc trim::search {folder header netlist root} {
+    set bench [read_text [file join $root benches ac.sp]]
+    set searchHeader [file join $folder trim_search_header.spice]
+    write_text $searchHeader [rewrite_header [read_text $header] 27 3.3]
+
+    set errors1m {}
+    set errors500k {}
+    for {set code 0} {$code < 16} {incr code} {
+        set deck [build_deck $bench $searchHeader $netlist $root $code]
+        set figures [run_deck $folder trim_search_$code $deck {edge_dev_1m_pct edge_dev_500k_pct}]
+        lappend errors1m [dict get $figures edge_dev_1m_pct]
+        lappend errors500k [dict get $figures edge_dev_500k_pct]
+    }
+    return [measure::trim_code $errors1m $errors500k]
 }

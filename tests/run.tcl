@@ -132,6 +132,29 @@ fails thd_harmonic_above_fundamental {
     measure::thd_dbc $times $values 1e5
 } {as large as the fundamental}
 
+# single harmonics, both orders of the two levels so a swapped order shows
+check harmonic_second {
+    lassign [waveform 1e-8 2e-5 {-40 -46}] times values
+    near [measure::harmonic_dbc $times $values 1e5 2] -40 0.05
+}
+check harmonic_third {
+    lassign [waveform 1e-8 2e-5 {-40 -46}] times values
+    near [measure::harmonic_dbc $times $values 1e5 3] -46 0.05
+}
+check harmonic_orders_swapped {
+    lassign [waveform 1e-8 2e-5 {-46 -40}] times values
+    expr {[near [measure::harmonic_dbc $times $values 1e5 2] -46 0.05]
+        && [near [measure::harmonic_dbc $times $values 1e5 3] -40 0.05]}
+}
+fails harmonic_order_garbled {
+    lassign [waveform 1e-8 2e-5] times values
+    measure::harmonic_dbc $times $values 1e5 two
+} {order must be}
+fails harmonic_unresolved {
+    lassign [waveform 1e-6 2e-5] times values
+    measure::harmonic_dbc $times $values 1e5 6
+} {does not resolve harmonic 6}
+
 # noise integration
 check noise_white {
     lassign [log_grid 1 1e7 20 {f {expr {10e-9}}}] freqs density
@@ -267,8 +290,9 @@ write_wrdata [file join $scratch noise.dat] {frequency onoise_spectrum} [list $f
 check thd_post_figures {
     lassign [run_post thd_post.tcl $scratch] failed output
     set expected500k [expr {20 * log10(sqrt(pow(10, -5.0) + pow(10, -6.0)))}]
-    expr {!$failed && [regexp {^thd_1m_dbc = (\S+)\nthd_500k_dbc = (\S+)$} $output -> thd1m thd500k]
-        && [near $thd1m $::thdExpected 0.1] && [near $thd500k $expected500k 0.1]}
+    expr {!$failed && [regexp {^thd_1m_dbc = (\S+)\nhd2_1m_dbc = (\S+)\nhd3_1m_dbc = (\S+)\nthd_500k_dbc = (\S+)\nhd2_500k_dbc = (\S+)\nhd3_500k_dbc = (\S+)$} $output -> thd1m hd2a hd3a thd500k hd2b hd3b]
+        && [near $thd1m $::thdExpected 0.1] && [near $thd500k $expected500k 0.1]
+        && [near $hd2a -40 0.1] && [near $hd3a -46 0.1] && [near $hd2b -50 0.1] && [near $hd3b -60 0.1]}
 }
 check noise_post_figure {
     lassign [run_post noise_post.tcl $scratch] failed output

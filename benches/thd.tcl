@@ -1,0 +1,34 @@
+# THD at the corner's trimmed code, or at code 8 for a mismatch sample
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts trim.tcl]
+
+proc main {root} {
+    set folder [file normalize [trim::environment SIGNOFF_DIR]]
+    set header [file normalize [trim::environment SIGNOFF_HEADER]]
+    set netlist [file normalize [trim::environment SIGNOFF_NETLIST]]
+
+    # A trimmed part runs at the code its own search picks, and the cold and fast corners pick
+    # the codes where linearity is worst. Mismatch samples (SIGNOFF_SEED set) stay at code 8.
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        set code 8
+    } else {
+        set code [trim::search $folder $header $netlist $root]
+    }
+
+    set bench [trim::read_text [file join $root benches thd.sp]]
+    set deck [trim::build_deck $bench $header $netlist $root $code]
+    set figures [trim::run_deck $folder thd $deck {}]
+    set post [exec tclsh [file join $root benches thd_post.tcl] 2>@1]
+
+    puts "code = $code"
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+    puts $post
+}
+
+if {[catch {main $root} message]} {
+    puts stderr "thd: $message"
+    exit 1
+}

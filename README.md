@@ -75,7 +75,7 @@ Three splits differ from the plan's block table, each so that a loop bench can b
 |---|---|
 | ac | AC at code 8 in both ranges, edge and stopband against the 100 kHz gain, supply rejection |
 | trim | Tcl command: the code search at 27 C and 3.3 V, then AC at the corner |
-| thd | transient, 250 mVpp one-sided drop at 100 kHz, both ranges, THD in Tcl (`benches/thd_post.tcl`) |
+| thd | Tcl command: the trim search at 27 C and 3.3 V, then a transient with a 250 mVpp one-sided drop at 100 kHz at the chosen code, both ranges; mismatch samples run at code 8. THD, HD2 and HD3 in Tcl (`benches/thd_post.tcl`) |
 | noise | .noise, 10 Hz to 1 MHz, integrated in Tcl (`benches/noise_post.tcl`) |
 | amp_loop | loop gain of each integrator's amplifier in place in the whole channel, differential (broken at its inputs) and common mode (broken at its CMFB sense inputs), both ranges |
 | servo_loop | loop gain in place of the servo, the gate buffer and the servo's local amplifiers |
