@@ -1,5 +1,6 @@
 msense amp_loop: loop gain of each integrator amplifier in place, differential and common mode, both ranges
 .include $ROOT/cells/msense_amp.spice
+.include $ROOT/cells/msense_servo.spice
 .include $ROOT/cells/msense_integrator1.spice
 .include $ROOT/cells/msense_integrator2.spice
 .include $ROOT/cells/msense_integrator3.spice

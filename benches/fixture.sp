@@ -1,5 +1,6 @@
 * msense_channel as used, with its surroundings and a 2 pF load on each output
 
+.include $ROOT/cells/msense_servo.spice
 .include $ROOT/cells/msense_integrator1.spice
 .include $ROOT/cells/msense_integrator2.spice
 .include $ROOT/cells/msense_integrator3.spice
