@@ -1,10 +1,10 @@
-msense ac: edge and stopband at code 8, both ranges, and supply rejection
+msense ac: edge and stopband at code 8, both ranges, supply rejection and common-mode tracking
 .include $ROOT/benches/fixture.sp
 .param code=8
-.param acload=1 acsupply=0
+.param acload=1 acsupply=0 acrail=0
 
 vvdd vdd 0 dc {vdd} ac {acsupply}
-vrail rail 0 dc {vrail}
+vrail rail 0 dc {vrail} ac {acrail}
 * 1 A of load current is 10 mV across the sense resistor
 iload inn 0 dc 0 ac {acload}
 
@@ -50,5 +50,18 @@ ac lin 1 100k 100k
 let psupply = mag(v(outp,outn))
 let psrr_db = db($gainref/psupply)
 print psrr_db
+
+* tracking of the input common mode by vcm and vc, 1 MHz range
+alterparam acsupply=0
+alterparam acrail=1
+reset
+ac dec 20 10k 10Meg
+let vincm = (v(inp) + v(inn))/2
+let vcmerr = 100*mag(1 - v(xdut.vcm)/vincm)
+let vcerr = 100*mag(1 - v(xdut.vc)/vincm)
+meas ac cm_vcm_err_100k_pct find vcmerr at=100k
+meas ac cm_vcm_err_5m_pct find vcmerr at=5Meg
+meas ac cm_vc_err_100k_pct find vcerr at=100k
+meas ac cm_vc_err_5m_pct find vcerr at=5Meg
 .endc
 .end

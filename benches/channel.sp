@@ -1,4 +1,4 @@
-msense channel: power-on in both supply orders, idle current, 100 kHz gain
+msense channel: power-on in both supply orders, unpowered sense pin current, idle current, 100 kHz gain
 .include $ROOT/benches/fixture.sp
 
 * supply order: railfirst=1 brings the rail up at 1 us and vdd at 5 us, railfirst=0 the other way
@@ -45,6 +45,14 @@ else
   meas tran vinpp pp vin from=50u to=60u
   meas tran voutpp pp vout from=50u to=60u
   meas tran vcfinal find v(xdut.vc) at=38.9u
+
+  * sense pin current with the rail up and vdd still at 0 V
+  * Taken from 3 us, after the rail's ramp, so the charging of the pins' capacitance is left out.
+  let isense = abs(i(vpininp)) + abs(i(vpininn))
+  meas tran isensemax max isense from=3u to=5u
+  let sense_current_ua = isensemax*1e6
+  print sense_current_ua
+
   let settlea = (tlasta - tvdd90a)*1e6
   let idd_ma = -idda*1e3
   let gain_error_pct = (voutpp/vinpp/4 - 1)*100

@@ -6,6 +6,9 @@
 .include $ROOT/cells/msense_channel.spice
 .include $ROOT/benches/sources.sp
 
-xdut inp inn outp outn iref vref trim3 trim2 trim1 trim0 sel_500k vdd 0 msense_channel
+* ammeters on the sense pins
+vpininp inp pininp 0
+vpininn inn pininn 0
+xdut pininp pininn outp outn iref vref trim3 trim2 trim1 trim0 sel_500k vdd 0 msense_channel
 coutp outp 0 2p
 coutn outn 0 2p

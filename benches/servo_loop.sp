@@ -9,8 +9,9 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vrail rail 0 {vrail}
-rsourcep rail inp 3.75k
-rsourcen rail inn 3.75k
+* vcm is the midpoint of inp and inn, so they keep the channel's milliohm source
+rrail rail inp 1m
+rsense inp inn 10m
 iref vdd irefpin 10u
 rirefsource irefpin 0 100Meg
 vref vrefsource 0 0.3
@@ -22,7 +23,7 @@ xtrim ibias6 vdd vss vss vss iservo vdd vss msense_trimdac
 
 * The cores are the cells' own netlists with each feedback path brought out, so every loop is
 * broken in place with all of its loads.
-xservo inp inn vref iservo vc vgservo vcm vcmfb ladder ladderfb rephigh rephighfb ibias4 vdd vss
+xservo inp inn vref iservo vc vgservo vcm ladder ladderfb rephigh rephighfb ibias4 vdd vss
 + msense_servo_core
 xbuffer vgbuffer vc vcfb ibias5 vdd vss msense_vcbuf_core
 
@@ -31,8 +32,6 @@ vbreakservo vgservo vgbuffer dc 0 ac 0
 ibreakservo vss vgbuffer dc 0 ac 0
 vbreakbuffer vc vcfb dc 0 ac 0
 ibreakbuffer vss vcfb dc 0 ac 0
-vbreakvcm vcm vcmfb dc 0 ac 0
-ibreakvcm vss vcmfb dc 0 ac 0
 vbreakladder ladder ladderfb dc 0 ac 0
 ibreakladder vss ladderfb dc 0 ac 0
 vbreakreplica rephigh rephighfb dc 0 ac 0
@@ -161,34 +160,6 @@ else
   set pm_buffer = -999
 end
 
-* vcm loop, servo held
-alter choldvg = 1
-alter @vbreakvcm[acmag] = 1
-ac dec 40 10 1e9
-let tv = -v(vcm)/v(vcmfb)
-alter @vbreakvcm[acmag] = 0
-alter @ibreakvcm[acmag] = 1
-ac dec 40 10 1e9
-alter @ibreakvcm[acmag] = 0
-let ti = -i(vbreakvcm)/(i(vbreakvcm) + 1)
-let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let above = tdb gt 0
-let points = length(above)
-let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
-if crossings = 1
-  meas ac f_vcm when tdb=0
-  meas ac ph_vcm find tph at=f_vcm
-  let pm_vcm = 180 + ph_vcm
-  let fc_vcm_mhz = f_vcm/1e6
-  print pm_vcm fc_vcm_mhz
-  set pm_vcm = $&pm_vcm
-else
-  echo "error: vcm loop gain crosses 1 $&crossings times, no phase margin"
-  set pm_vcm = -999
-end
-
 * ladder loop, servo held
 alter choldvg = 1
 alter @vbreakladder[acmag] = 1
@@ -199,7 +170,7 @@ alter @ibreakladder[acmag] = 1
 ac dec 40 10 1e9
 alter @ibreakladder[acmag] = 0
 let ti = -i(vbreakladder)/(i(vbreakladder) + 1)
-let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let above = tdb gt 0
@@ -227,7 +198,7 @@ alter @ibreakreplica[acmag] = 1
 ac dec 40 10 1e9
 alter @ibreakreplica[acmag] = 0
 let ti = -i(vbreakreplica)/(i(vbreakreplica) + 1)
-let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let above = tdb gt 0
@@ -248,11 +219,10 @@ end
 alter choldvg = 1e-18
 
 * figures
-compose localmargins values $pm_vcm $pm_ladder $pm_replica
+compose localmargins values $pm_ladder $pm_replica
 let pm_local = vecmin(localmargins)
 echo "pm_servo_deg = $pm_servo"
 echo "pm_buffer_deg = $pm_buffer"
-echo "pm_vcm_deg = $pm_vcm"
 echo "pm_ladder_deg = $pm_ladder"
 echo "pm_replica_deg = $pm_replica"
 echo "pm_local_deg = $&pm_local"

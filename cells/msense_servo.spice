@@ -1,29 +1,29 @@
-* msense_servo: common-mode sense, replica servo and its ladder
+* msense_servo: common-mode average, replica servo and its ladder
 .subckt msense_servo inp inn vref iservo vc vg vcm ibias vdd vss
-xcore inp inn vref iservo vc vg vcm vcm ladder ladder rephigh rephigh ibias vdd vss msense_servo_core
+xcore inp inn vref iservo vc vg vcm ladder ladder rephigh rephigh ibias vdd vss msense_servo_core
 .ends msense_servo
 
-* The three local feedback paths come out as port pairs (vcm/vcmfb, ladder/ladderfb,
-* rephigh/rephighfb) so that the loop bench can break them in place.
-.subckt msense_servo_core inp inn vref iservo vc vg vcm vcmfb ladder ladderfb rephigh rephighfb
+* The two local feedback paths come out as port pairs (ladder/ladderfb, rephigh/rephighfb) so that
+* the loop bench can break them in place.
+.subckt msense_servo_core inp inn vref iservo vc vg vcm ladder ladderfb rephigh rephighfb
 + ibias vdd vss
 
 * bias
 xbiasdiode ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 
-* common-mode sense
-* rhigh keeps 100 kohm at bcs in 85 um of length, with little capacitance on the inputs
-xsensep inp sense vss rhigh w=1u l=85u
-xsensen inn sense vss rhigh w=1u l=85u
-
-* vcm buffer
-* single stage, so the 2 to 3 pF of wells on vcm is its dominant pole; 50 uA buys 0.35 mS for 20 MHz
-xcmtail cmtail ibias vdd vdd sg13_hv_pmos w=50u l=2u ng=10
-xcmin1 cmdiode sense cmtail vdd sg13_hv_pmos w=40u l=1u ng=4
-xcmin2 vcm vcmfb cmtail vdd sg13_hv_pmos w=40u l=1u ng=4
-* W/L 1 puts the mirror near 1.1 V, close to vcm, which keeps the systematic offset low
-xcmload1 cmdiode cmdiode vss vss sg13_hv_nmos w=3u l=3u
-xcmload2 vcm cmdiode vss vss sg13_hv_nmos w=3u l=3u
+* common-mode average
+* vcm is the plain midpoint of inp and inn, which sit on a milliohm node of the rail. Near 3.3 pF
+* of wells, wire and gates hang on vcm, so the path is held to 1.1 kohm a side (1.3 kohm at slow)
+* to keep the 5 MHz tracking error under 10%. Each half is 144 um2 for matching, because a mismatch
+* between them puts a quarter of it times the input drop onto vcm.
+xavgp inp avgp vss rppd w=6u l=24u
+xavgn inn avgn vss rppd w=6u l=24u
+* The switches open with vdd off. Otherwise, with the rail up first, the resistors would
+* forward-bias every isolation box's p-well into its deep n-well (vdd) and draw up to 0.7 mA from
+* the sense pins. They sit on the vcm side so that both run at the same Vgs. W/L 89 is 110 ohm
+* at slow, a tenth of the path.
+xavgswp avgp vdd vcm vss sg13_hv_nmos w=40u l=0.45u ng=8
+xavgswn avgn vdd vcm vss sg13_hv_nmos w=40u l=0.45u ng=8
 
 * ladder V-to-I, vref/Ra = 5 uA
 xvitail vitail ibias vdd vdd sg13_hv_pmos w=5u l=2u

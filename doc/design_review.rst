@@ -93,11 +93,11 @@ covers it. The figures that these benches print are in the README's results tabl
        rectified by the units' square-law term into a DC shift about 24 dB below a passband tone,
        which the filter cannot remove.
      - passband error from load-step ringing
-     - Still open. The project's own row ringing_dc_shift holds the DC shift from a full-scale
-       one-sided 5 MHz tone below -28 dB. The vcm and vc buffers reach only 6 to 10 MHz, so the
-       row misses and is listed in signoff/pending. The passive vcm of the next revision is the
-       planned fix.
-     - ringing (dc_shift_db)
+     - The project's own row ringing_dc_shift holds the DC shift from a full-scale one-sided
+       5 MHz tone below -28 dB. vcm is now the passive average of inp and inn, within 8% of the
+       input common mode at 5 MHz, and the row reads -30.5 dB at slow_cold, its worst corner. vc
+       still follows through the gate buffer's 6 to 10 MHz.
+     - ringing (dc_shift_db), ac (cm_vcm_err_5m_pct)
    * - 12
      - The THD rows ran at code 8, while the corners are trimmed to codes near 2 (fast, least gate
        drive) and 14 (slow, vc nearest the supply), where linearity is worst.

@@ -154,3 +154,67 @@ Attempts
       on vdd, their wells on vss. No change, the fallback still runs.
    2. Nodesets of 1.9 V on the three amplifier tails. Fast at 0 C then converges, at 27 C it still
       falls back, so this is not kept.
+
+Ringing DC shift with the buffered vcm
+--------------------------------------
+
+What failed
+   The ringing_dc_shift row. `signoff sim signoff/msense.toml ringing --corner slow_cold` gave
+   -23.5 dB against -28 dB, and `--corner typical,slow,fast` gave -24.8, -26.4 and -25.3 dB
+   (schematic).
+
+Cause
+   vcm was copied from a 100 kohm rhigh average by a single-stage buffer of 6 to 10 MHz. A
+   one-sided 5 MHz tone moves the input common mode, and a single pole at 6 to 10 MHz leaves vcm
+   off it by about half of that swing. The units' square-law term then rectifies the difference
+   into a DC shift.
+
+Fix
+   vcm is now the passive midpoint of inp and inn through two rppd resistors, each with an NMOS
+   switch gated from vdd, and the buffer is gone. With the final 1.1 kohm halves (see the next
+   entry) the same commands give -30.5 dB at slow_cold, -31.7 dB at typical, -32.7 dB at slow and
+   -32.7 dB at fast (schematic). The first cut with 1.5 kohm halves gave -30.3 dB at slow_cold.
+
+vcm tracking at 5 MHz at slow
+-----------------------------
+
+What failed
+   With 1.5 kohm rppd halves (w=4u, l=21u) and 140 ohm switches (w=20u), `signoff sim
+   signoff/msense.toml ac --corner slow --samples 0` gave cm_vcm_err_5m_pct = 10.1% against
+   10% (schematic). Typical gave 7.8% and fast 6.5%.
+
+Cause
+   vcm carries about 3.3 pF in the channel (from the 5 MHz error at typical) rather than the
+   2.4 pF estimated, and at 110 C with wcs resistors each side of the average is near 1.7 kohm.
+
+Fix
+   rppd w=6u, l=24u and switches of w=40u, about 1.1 kohm a side at typical and 1.3 kohm at slow.
+   The same command at every corner now gives 5.0% (fast) to 7.6% (slow) at 5 MHz and 0.10% to
+   0.13% at 100 kHz.
+
+Second harmonic after the passive vcm
+-------------------------------------
+
+What failed
+   The THD rows still miss. `signoff sim signoff/msense.toml thd --corner typical,fast --samples 0`
+   gives -52.6 and -50.8 dBc at typical (1 MHz and 500 kHz ranges) and -47.8 and -46.7 dBc at
+   fast, where the buffered vcm gave -51.1, -49.6, -47.2 and -46.1 dBc. `--corner slow,slow_cold`
+   gives -55.0, -52.2, -48.7 and -46.7 dBc (schematic). Splitting the records into harmonics, HD2
+   moved from -53.6 to -56.8 dBc at typical in the 1 MHz range, and HD3 did not move. Eight
+   typical mismatch samples (`--corner typical --samples 8`) give -47.5 and -46.0 dBc at worst,
+   where the first cut gave -45.9 and -44.9 dBc.
+
+Cause
+   HD3 is the units' own term (see the first entry). The HD2 that is left most likely comes from
+   vc rather than vcm. `signoff sim signoff/msense.toml ac --corner typical,slow,slow_cold,fast
+   --samples 0` puts vcm within 0.10% to 0.13% of the input common mode at 100 kHz, but vc is off
+   by 0.9% at fast, 1.6% at typical, 1.5% at slow_cold and 4.0% at slow (cm_vc_err_100k_pct). At
+   slow, where HD3 is -64.8 dBc, HD2 of -52.4 dBc in the 500 kHz range sets THD. HD2 is still
+   worse at slow_cold (-50.1 dBc), so the vc error is not the whole story. Probing vg in the
+   same deck (plain ngspice on the typical and slow run folders) shows most of it on vg itself,
+   2.7% at typical and 5.3% at slow, so vg does not ride on vcm as the integrating capacitor
+   intends. The gate buffer alone is 1.2% to 1.6% from vg to vc.
+
+Fix
+   Not made yet. The next step is to find what loads vg against vdd or ground at 100 kHz (the
+   error amplifier's output, the gate buffer's input pair) and to hang it from vcm as well.

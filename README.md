@@ -21,12 +21,12 @@ channel runs from 3.0 to 3.6 V and from 0 to 110 C.
       |                                                               |
  iref -> bias --> trimdac --iservo--> servo (replica at 0.3 V) --vg--> vcbuf --> vc
  vref ---------------------------------^      ^
- inp, inn --> common-mode sense ---------> vcm (wideband): CMFB references, unit wells, gate line
+ inp, inn --> passive average ----------> vcm (wideband): CMFB references, unit wells, gate line
 ```
 
 ## Results
 
-Figures from the schematic (transistors, no layout yet), at code 8, from `signoff sim signoff/msense.toml ac --corner typical --samples 16` and the default typical run of the same bench. The whole-run figures of every row at every corner are in `build/signoff/msense/` after `make test`, and every row not yet met is listed with its figure in `signoff/pending`.
+Figures from the schematic (transistors, no layout yet), at code 8, from `signoff sim signoff/msense.toml ac --corner typical --samples 16` and the default typical run of the same bench, and for the last row from `signoff sim signoff/msense.toml channel --corner typical`. The whole-run figures of every row at every corner are in `build/signoff/msense/` after `make test`, and every row not yet met is listed with its figure in `signoff/pending`.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -36,6 +36,9 @@ Figures from the schematic (transistors, no layout yet), at code 8, from `signof
 | stopband 2 to 5 MHz at code 8, 16 samples | 28 dB or more | 32.0 dB or more | ac, typical samples, schematic |
 | stopband 1 to 2.5 MHz at code 8, 16 samples | 28 dB or more | 32.0 dB or more | ac, typical samples, schematic |
 | supply rejection at 100 kHz (stretch) | 40 dB or more | 88.9 dB or more | ac, typical samples, schematic |
+| vcm against the input common mode at 100 kHz (own row) | 0.3% or less | 0.11% | ac, typical, schematic |
+| vcm against the input common mode at 5 MHz (own row) | 10% or less | 6.0% | ac, typical, schematic |
+| sense pin current, rail up and vdd at 0 V (own row) | 3 uA or less | 59 pA | channel, typical, schematic |
 
 ## Tools
 
@@ -61,11 +64,13 @@ The filter follows the ladder of the plan: Ru = 30 kohm units (sg13_hv NMOS, W/L
 | msense_runit | unit MOS resistor and its compensating capacitor |
 | msense_amp | two-stage fully balanced Miller amplifier, CMFB to vcm, Miller capacitor doubled by sel_500k |
 | msense_integrator1, 2, 3 | the three ladder integrators |
-| msense_servo | vcm buffer, 0.3 V ladder on vcm, replica unit and error amplifier |
+| msense_servo | passive common-mode average with its supply switches, 0.3 V ladder on vcm, replica unit and error amplifier |
 | msense_vcbuf | gate-line buffer from vg to vc |
 | msense_trimdac | iservo = iref (1 + (code - 8) 0.018), sunk from the servo |
 | msense_bias | six 10 uA sinks from iref |
 | msense_channel | top level |
+
+vcm is the midpoint of inp and inn through two 1.1 kohm rppd halves, with no buffer after it. The sense pins are a milliohm node of the rail, so the halves can be small, and against the 3.3 pF on vcm they give 0.1% of tracking error at 100 kHz and 5 to 8% at 5 MHz. Each half has an NMOS switch in series, gated from vdd. With the rail up and vdd at 0 V the halves would otherwise forward-bias every isolation box's p-well into its deep n-well and draw about 0.7 mA from the sense pins. The switches hold it to 3 nA or less, the most at 110 C.
 
 Three splits differ from the plan's block table, each so that a loop bench can break a loop in place with every real load. Each integrator file holds `msense_integratorN_network` (its units, capacitors, switches and isolation box) beside `msense_integratorN`, which adds the amplifier. The amplifier, the servo and the gate buffer are each a thin wrapper around a `_core` subcircuit whose feedback inputs are ports of their own. The ports of the blocks are those of the plan. The trim DAC sinks iservo from the servo's iservo pin.
 
@@ -73,13 +78,13 @@ Three splits differ from the plan's block table, each so that a loop bench can b
 
 | bench | what it runs |
 |---|---|
-| ac | AC at code 8 in both ranges, edge and stopband against the 100 kHz gain, supply rejection |
+| ac | AC at code 8 in both ranges, edge and stopband against the 100 kHz gain, supply rejection, tracking of the input common mode by vcm and vc |
 | trim | Tcl command: the code search at 27 C and 3.3 V, then AC at the corner |
 | thd | transient, 250 mVpp one-sided drop at 100 kHz, both ranges, THD in Tcl (`benches/thd_post.tcl`) |
 | noise | .noise, 10 Hz to 1 MHz, integrated in Tcl (`benches/noise_post.tcl`) |
 | amp_loop | loop gain of each integrator's amplifier in place in the whole channel, differential (broken at its inputs) and common mode (broken at its CMFB sense inputs), both ranges |
 | servo_loop | loop gain in place of the servo, the gate buffer and the servo's local amplifiers |
-| channel | power-on in both supply orders, idle current, 100 kHz gain, vc |
+| channel | power-on in both supply orders, sense pin current with the rail up and vdd off, idle current, 100 kHz gain, vc |
 | ringing | DC shift from a full-scale one-sided 5 MHz tone (the project's own row) |
 
-Every deck of the whole channel includes `benches/sources.sp` (through `benches/fixture.sp`, except amp_loop, which wires the blocks itself so that it can break each amplifier's loops). It drives the channel as it is used: the rail through 1 mohm, a 10 mohm sense resistor with inp on the rail side, iref through 100 Mohm, vref through 10 kohm, and 2 pF on each output.
+Every deck of the whole channel includes `benches/sources.sp` (through `benches/fixture.sp`, except amp_loop, which wires the blocks itself so that it can break each amplifier's loops). It drives the channel as it is used: the rail through 1 mohm, a 10 mohm sense resistor with inp on the rail side, iref through 100 Mohm, vref through 10 kohm, and 2 pF on each output. Zero-volt sources in series with inp and inn measure the channel's own pin currents.
