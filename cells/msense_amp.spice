@@ -10,16 +10,18 @@ xcore inp inn outp outn outp outn vcm ibias sel_500k vdd vss msense_amp_core
 * bias references
 * 5u fingers so the output current sources mirror it in whole fingers
 xbias ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-* 5 uA each for the CMFB tail and the load references
-xnref nbias ibias vdd vdd sg13_hv_pmos w=5u l=2u
-xlref loadbias ibias vdd vdd sg13_hv_pmos w=5u l=2u
+* 20 uA each for the CMFB tail and the load references. At 5 uA the conductance that gmin
+* stepping puts on every node starved both near 6 uS, and the operating point at fast folded
+* there (Design failures, Operating point at the fast corner).
+xnref nbias ibias vdd vdd sg13_hv_pmos w=20u l=2u ng=4
+xlref loadbias ibias vdd vdd sg13_hv_pmos w=20u l=2u ng=4
 * long L keeps the CMFB tail ratio steady against its low drain voltage
-xnbias ndrain nbias vss vss sg13_hv_nmos w=10u l=4u
+xnbias ndrain nbias vss vss sg13_hv_nmos w=40u l=4u ng=4
 * drops the diode's drain to the CMFB tail's level, which holds the output CM offset near zero
-xnmatch nbias ndrain vss rhigh w=0.5u l=9u
-* one tenth of a first-stage load, with ten times its degeneration
-xlbias loadbias loadbias lsource vss sg13_hv_nmos w=8u l=8u ng=2
-xlres lsource vss vss rppd w=1u l=190u
+xnmatch nbias ndrain vss rhigh w=2u l=9u
+* four tenths of a first-stage load, with 2.5 times its degeneration
+xlbias loadbias loadbias lsource vss sg13_hv_nmos w=32u l=8u ng=8
+xlres lsource vss vss rppd w=1u l=47.5u
 
 * input pair
 * the common-mode loop sets the tail at five times the CMFB diode; short L keeps its gate node fast
@@ -75,7 +77,7 @@ xsenseccp sensep sense cap_cmim w=12.9u l=12.9u
 xsenseccn sensen sense cap_cmim w=12.9u l=12.9u
 
 * common-mode error amplifier
-* 40 uA, eight times the reference
+* 40 uA, twice the reference
 xcmtail cmtail nbias vss vss sg13_hv_nmos w=80u l=4u ng=8
 * 40 um2 for about 1 mV of CM offset per sigma
 xcmsense cmgate sense cmtail vss sg13_hv_nmos w=20u l=2u

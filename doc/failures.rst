@@ -123,34 +123,87 @@ Operating point at the fast corner
 ----------------------------------
 
 What failed
-   At ff, 3.6 V (0 C and 27 C) in the 1 MHz range the channel's DC operating point does not
-   converge. Dynamic gmin stepping, true gmin stepping and source stepping all fail, and ngspice
-   falls back to a transient operating point. With the PWL supplies of the channel bench that
-   fallback solves the unpowered circuit, so vc came out at 1.6 mV and no settling or gain figure
+   At ff, 3.6 V (0 C and 27 C) in the 1 MHz range the channel's DC operating point did not
+   converge. Dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice
+   fell back to a transient operating point. With the PWL supplies of the channel bench that
+   fallback solved the unpowered circuit, so vc came out at 1.6 mV and no settling or gain figure
    was printed. The channel bench now withholds every figure when vdd is not at its DC value in the
-   reference operating point.
+   reference operating point. In amp_loop the fallback itself stopped on 'timestep too small', so
+   neither phase margin had a figure at fast.
 
 Cause
-   Not fixed yet. What we know comes from plain ngspice op runs of the fast channel deck with DC
-   supplies.
+   The amplifier's two 5 uA bias references (nbias for the CMFB tail, loadbias for the first-stage
+   loads) are too weak to hold against the conductance that gmin stepping puts on every node. What
+   follows comes from plain ngspice runs of the fast ac deck (1 MHz range) outside signoff, with a
+   B source conductance from every node to ground swept by a DC sweep from 1e-2 S to 1e-14 S, and
+   it is all from the schematic.
 
    - Plain Newton from zero fails at every corner, typical included, so every operating point of
-     this channel rests on gmin stepping. At fast the dynamic step sizes stop finding a way past.
-   - Sweeping an explicit conductance from every node to ground from 1e-2 S to 1e-13 S (a B source
-     per node) shows a fold near 6e-6 S at ff 3.6 V, and the same fold at ff 3.45 V and at tt
+     this channel rests on gmin stepping.
+   - The sweep shows a fold near 6e-6 S at ff 3.6 V, and the same fold at ff 3.45 V and at tt
      3.3 V. Under that load the CMFB diode and the load references of each amplifier are fed by
      the conductance, the tails stay on, and the three integrators' outputs sit near 0 V. The
      outputs of integrators 2 and 3 then jump together from below 0.1 V to 0.85 V, because each
      feeds the other's virtual ground and, with its input pair in triode, each inverts common mode.
+   - Leaving the conductance off selected nodes finds the culprits. Without it on the amplifiers'
+     internal nodes the sweep is smooth. Without it on nbias, ndrain, loadbias and lsource alone it
+     is smooth as well, and leaving off either pair alone still folds. The tail, mid, cmgate and
+     Miller nodes make no difference.
    - A slow supply ramp (all sources scaled together, as source stepping does) has a real second
      state between 1.07 V and 1.68 V of vdd at fast. Integrators 2 and 3 hold each other's
      virtual grounds above the PMOS pair's input range and their outputs sit at vdd. A ramp up
-     leaves it at 1.7 V and a ramp down enters it at 1.5 V, so source stepping cannot pass.
-   - At 3.6 V there is one state. A transient started with integrators 2 and 3 at the rail returns
-     to vc 2.2947 V, vcm 1.2001 V and outputs at 1.1974 V within 3 us.
+     leaves it at 1.7 V and a ramp down enters it at 1.5 V. The same continuation as a DC sweep of
+     all sources stops near 0.04 V of vdd, where nothing is biased, so source stepping is no route
+     to this operating point whatever the amplifier does.
+   - At 3.6 V there is one state: vc 2.2947 V, vcm 1.2001 V, outputs 1.1974 V.
+
+Fix
+   Both references now run at 20 uA (xnref and xlref 20/2 in four fingers, xnbias 40/4, xnmatch
+   2/9 rhigh, xlbias 32/8 with a 47.5 um rppd), with the same current densities as before, so the
+   CMFB tail stays at 40 uA and the loads at their old current. The conductance sweep of the fast
+   ac deck is then smooth, and the sweep with references at 10 uA still folds near 2.6e-5 S.
+   The supply current rises by 91 uA. The table gives the typical figures of the same command
+   before and after the change. `signoff sim signoff/msense.toml ac thd noise ringing
+   channel amp_loop servo_loop trim --corner typical,slow,slow_cold,fast --samples 0` then reaches
+   every operating point of ac, thd, noise, ringing, channel and servo_loop, and of trim except one
+   search deck, by gmin stepping at every corner. The typical mismatch samples of ac
+   (`--samples 16`) need no fallback either (schematic).
+
+   ======================  ==========  =========
+   figure, typical         before      after
+   ======================  ==========  =========
+   edge_dev_1m_pct         +0.196      +0.008
+   edge_dev_500k_pct       +0.171      -0.042
+   stopband_1m_db          32.14       32.13
+   stopband_500k_db        32.12       32.12
+   noise_uvrms             82.73       82.81
+   thd_1m_dbc              -51.05      -51.08
+   thd_500k_dbc            -49.57      -49.59
+   pm_diff_deg             69.59       69.56
+   pm_cm_deg               62.45       62.25
+   settle_us               5.62        6.06
+   idd_ma                  1.397       1.488
+   gain_error_pct          -0.570      -0.376
+   pm_servo_deg            87.85       87.85
+   ======================  ==========  =========
+
+   At fast amp_loop now gives 65.1 degrees differential and 57.6 degrees common mode, and the
+   slow and slow_cold margins moved by 0.4 degrees at most.
+
+Still open
+   Six of the 24 operating points of amp_loop (the first of each break in the 1 MHz range) still
+   reach the transient fallback at typical and at fast, and so do two of the trim search deck at
+   code 9 at typical. The fallback now finishes and the margins above come from it. The same
+   conductance sweep of the amp_loop deck at fast is smooth, with one steep stretch near 1.8e-6 S
+   where the servo moves vc from 3.5 V to 1.6 V within 0.15 decade, so the next suspect is the
+   servo's own bias rather than the amplifier.
 
 Attempts
    1. Tie and park switches replaced by 5 kohm resistors, the tie switches 4 um wide, their gates
       on vdd, their wells on vss. No change, the fallback still runs.
    2. Nodesets of 1.9 V on the three amplifier tails. Fast at 0 C then converges, at 27 C it still
       falls back, so this is not kept.
+   3. A clamp pair in each amplifier (80/1 PMOS, source on the tail, gate on vcm, well on vdd,
+      drains on midp and midn), which takes the tail current when the inputs rise above vcm and
+      so pulls the outputs down. It shrank the low-supply state to between 1.19 V and 1.21 V of
+      vdd but left the gmin fold where it was, so the fallback still ran. Not kept.

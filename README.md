@@ -30,12 +30,12 @@ Figures from the schematic (transistors, no layout yet), at code 8, from `signof
 
 | row | limit | figure | run |
 |---|---|---|---|
-| edge before trim, 1 MHz range | within 12% | +0.20% | ac, typical, schematic |
-| edge before trim, 500 kHz range | within 12% | +0.17% | ac, typical, schematic |
-| edge before trim, 1 MHz range, 16 mismatch samples | within 12% | -4.3% to +5.3% | ac, typical samples, schematic |
-| stopband 2 to 5 MHz at code 8, 16 samples | 28 dB or more | 32.0 dB or more | ac, typical samples, schematic |
-| stopband 1 to 2.5 MHz at code 8, 16 samples | 28 dB or more | 32.0 dB or more | ac, typical samples, schematic |
-| supply rejection at 100 kHz (stretch) | 40 dB or more | 88.9 dB or more | ac, typical samples, schematic |
+| edge before trim, 1 MHz range | within 12% | +0.01% | ac, typical, schematic |
+| edge before trim, 500 kHz range | within 12% | -0.04% | ac, typical, schematic |
+| edge before trim, 1 MHz range, 16 mismatch samples | within 12% | -4.1% to +5.1% | ac, typical samples, schematic |
+| stopband 2 to 5 MHz at code 8, 16 samples | 28 dB or more | 31.9 dB or more | ac, typical samples, schematic |
+| stopband 1 to 2.5 MHz at code 8, 16 samples | 28 dB or more | 31.9 dB or more | ac, typical samples, schematic |
+| supply rejection at 100 kHz (stretch) | 40 dB or more | 88.7 dB or more | ac, typical samples, schematic |
 
 ## Tools
 
