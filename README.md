@@ -57,7 +57,20 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 ## Design
 
-The filter follows the ladder of the plan: Ru = 30 kohm units (sg13_hv NMOS, W/L 4u/10u, gate on vc, p-well on vcm, a 31 fF cap_cmim across each for the channel's Cgc/6 lag), Rin of eight units for the gain of 4, the inductor node scaled to half, and capacitor halves switched at the virtual ground by `sel_500k`.
+The filter is a doubly terminated third-order elliptic ladder (C1 = C3 = 1.0933, C2 = 0.1345, L = 1.0199, 0.18 dB ripple, transmission zero at 2.70 times the ripple edge) turned into three balanced integrators by signal-flow-graph synthesis. Its -3 dB point, 1.2594 times the ripple edge, is scaled onto the channel's edge, so the ripple edge sits at 794 kHz in the 1 MHz range. Every resistor is one or more units of Ru = 30 kohm, an sg13_hv NMOS of W/L 4u/10u with its gate on vc, its isolated p-well on vcm and a 31 fF cap_cmim across it that cancels the channel's distributed lag (about Cgc/6). Eight units in parallel make the input resistor, which sets the gain of 4. C2 becomes two transcapacitors, one from V3 into integrator1's virtual ground and one from V1 into integrator3's, cross-coupled for sign. The inductor node would peak at 1.72 times the output near the edge, so it is scaled to half: integrator2's capacitor is 2L and its current is read through two units in parallel.
+
+| element (per side) | 1 MHz range | 500 kHz range | made of |
+|---|---|---|---|
+| damping, V1 and V3 into integrator2 | 30 kohm | same | one unit |
+| IL/2 into integrators 1 and 3 | 15 kohm | same | two units in parallel |
+| input resistor | 3.75 kohm | same | eight units in parallel |
+| integrator1 and integrator3 feedback | 8.20 pF | 16.40 pF | cap_cmim, two halves |
+| integrator2 feedback, 2L | 13.62 pF | 27.24 pF | cap_cmim, two halves |
+| transcapacitors C2 | 0.898 pF | 1.796 pF | cap_cmim, two halves |
+
+In the 1 MHz range the second half of every capacitor is cut off at the virtual-ground end by an NMOS series switch, and a small tie switch joins its free plate to its other plate, so the parked half holds no charge and loads nothing. The series switches are sized for under 130 ohm at the slow corner, so their zeros sit far above the band. The Miller capacitor of every amplifier doubles with `sel_500k` too, so the amplifiers' bandwidth scales with the edge and both ranges droop alike.
+
+The units' resistance is held by a servo. One replica unit in the servo sits between vcm + vref/2 and vcm - vref/2, and an error amplifier integrates the difference between its current and iservo onto vg. The integrating capacitor hangs from vcm, so vg = vcm + control, and msense_vcbuf copies vg onto vc, the gate line of every unit. Each unit's overdrive then follows neither the rail's level nor the drop. iservo comes from the trim DAC, so the code moves every unit's resistance at once; one code step is 1.8% of iref.
 
 | cell | function |
 |---|---|
@@ -67,12 +80,12 @@ The filter follows the ladder of the plan: Ru = 30 kohm units (sg13_hv NMOS, W/L
 | msense_servo | passive common-mode average with its supply switches, 0.3 V ladder on vcm, replica unit and error amplifier |
 | msense_vcbuf | gate-line buffer from vg to vc |
 | msense_trimdac | iservo = iref (1 + (code - 8) 0.018), sunk from the servo |
-| msense_bias | six 10 uA sinks from iref |
+| msense_bias | cascoded 10 uA sinks from iref, one for each block |
 | msense_channel | top level |
 
 vcm is the midpoint of inp and inn through two 1.1 kohm rppd halves, with no buffer after it. The sense pins are a milliohm node of the rail, so the halves can be small, and against the 3.3 pF on vcm they give 0.1% of tracking error at 100 kHz and 5 to 8% at 5 MHz. Each half has an NMOS switch in series, gated from vdd. With the rail up and vdd at 0 V the halves would otherwise forward-bias every isolation box's p-well into its deep n-well and draw about 0.7 mA from the sense pins. The switches hold it to 3 nA or less, the most at 110 C.
 
-Three splits differ from the plan's block table, each so that a loop bench can break a loop in place with every real load. Each integrator file holds `msense_integratorN_network` (its units, capacitors, switches and isolation box) beside `msense_integratorN`, which adds the amplifier. The amplifier, the servo and the gate buffer are each a thin wrapper around a `_core` subcircuit whose feedback inputs are ports of their own. The ports of the blocks are those of the plan. The trim DAC sinks iservo from the servo's iservo pin.
+Three splits let a loop bench break a loop in place with every real load. Each integrator file holds `msense_integratorN_network` (its units, capacitors, switches and isolation box) beside `msense_integratorN`, which adds the amplifier. The amplifier, the servo and the gate buffer are each a thin wrapper around a `_core` subcircuit whose feedback inputs are ports of their own. The trim DAC sinks iservo from the servo's iservo pin.
 
 ### Benches
 
