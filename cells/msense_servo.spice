@@ -66,19 +66,29 @@ xreplica rephigh iservo vc vcm msense_runit
 xrepbox vcm vdd vss isolbox w=12u l=16u
 
 * replica top follower
-* holds rephigh at the ladder top while it sources iservo into the replica
+* Holds rephigh at the ladder top while it sources iservo into the replica. rephigh must ride on
+* vcm as closely as top does, because the servo answers any difference with about twice that error
+* on vc (the replica drops 0.3 V at 0.6 V of overdrive). So rtgate hangs from vcm, its drivers are
+* cascoded, and the follower sits in its own well on its source.
 xrttail rttail ibias vdd vdd sg13_hv_pmos w=5u l=2u
 xrtin1 rtd1 top rttail vdd sg13_hv_pmos w=10u l=2u
 xrtin2 rtd2 rephighfb rttail vdd sg13_hv_pmos w=10u l=2u
 xrtload1 rtd1 rtd1 vss vss sg13_hv_nmos w=2u l=2u
 xrtload2 rtd2 rtd2 vss vss sg13_hv_nmos w=2u l=2u
-xrtdown rtgate rtd1 vss vss sg13_hv_nmos w=2u l=2u
-xrtcopy rtp rtd2 vss vss sg13_hv_nmos w=2u l=2u
-xrtpdiode rtp rtp vdd vdd sg13_hv_pmos w=4u l=2u
-xrtup rtgate rtp vdd vdd sg13_hv_pmos w=4u l=2u
+* Both mirror paths are cascoded alike from the ladder mirrors' bias, so that every copy runs at
+* its reference's Vds and the follower keeps its offset under 0.1 mV.
+xrtdown rtdowncas rtd1 vss vss sg13_hv_nmos w=2u l=2u
+xrtdowncas rtgate lnpin rtdowncas vss sg13_hv_nmos w=4u l=1u
+xrtcopy rtcopycas rtd2 vss vss sg13_hv_nmos w=2u l=2u
+xrtcopycas rtp lnpin rtcopycas vss sg13_hv_nmos w=4u l=1u
+xrtpdiode rtpdiodecas rtp vdd vdd sg13_hv_pmos w=4u l=2u
+xrtpdiodecas rtp ladderpin rtpdiodecas vdd sg13_hv_pmos w=8u l=1u
+xrtup rtupcas rtp vdd vdd sg13_hv_pmos w=4u l=2u
+xrtupcas rtgate ladderpin rtupcas vdd sg13_hv_pmos w=8u l=1u
 * dominant pole of the follower loop, about 15 MHz
-xrtcomp rtgate vss cap_cmim w=18u l=18u
-xrtfollow vdd rtgate rephigh vss sg13_hv_nmos w=20u l=1u
+xrtcomp rtgate vcm cap_cmim w=18u l=18u
+xrtfollow vdd rtgate rephigh rephigh sg13_hv_nmos w=20u l=1u
+xrtbox rephigh vdd vss isolbox w=24u l=6u
 
 * error amplifier
 * compares the replica low end with the ladder bottom and integrates onto vg; gm near 40 uS into 4 pF puts the

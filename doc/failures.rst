@@ -272,5 +272,76 @@ Cause
    intends. The gate buffer alone is 1.2% to 1.6% from vg to vc.
 
 Fix
-   Not made yet. The next step is to find what loads vg against vdd or ground at 100 kHz (the
-   error amplifier's output, the gate buffer's input pair) and to hang it from vcm as well.
+   See the next entry.
+
+Gate line off the input common mode at 100 kHz
+----------------------------------------------
+
+What failed
+   vc did not ride on vcm. `signoff sim signoff/msense.toml ac --corner typical,slow,slow_cold,fast
+   --samples 0` gave cm_vc_err_100k_pct of 1.6%, 4.0%, 1.5% and 0.9% (schematic), against 0.10% to
+   0.13% for vcm.
+
+Cause
+   The replica top follower. Probing its nodes in the typical ac run folder (plain ngspice, AC at
+   100 kHz with the rail driven) put rephigh 1.9% off the ladder top, while the top itself was
+   within 0.2% of the input common mode. Its compensation capacitor went to ground, so the follower
+   loop had to recharge it at the signal frequency, and the uncascoded drivers of rtgate held its
+   low-frequency gain to about 250. The servo reads any error at rephigh as a mistuned replica and
+   answers it with about twice that error on vg, because the replica drops 0.3 V at 0.6 V of
+   overdrive. The servo crossover of 0.2 to 0.5 MHz leaves enough gain at 100 kHz for that. With
+   the replica's gate held on a copy of vc that tracks vcm exactly (a stand-in, not part of the
+   design), vg was off by 5.5% at typical, and with an ideal follower in place of xrtfollow vc was
+   within 0.16%.
+
+Fix
+   rtcomp hangs from vcm, the rtgate drivers and both mirror paths of the follower's amplifier are
+   cascoded from the ladder mirrors' bias (lnpin, ladderpin), and xrtfollow sits in its own
+   isolation box on its source. rephigh now follows top within 0.05% at 100 kHz, and the follower's
+   DC offset is under 0.1 mV at every corner (it was 1.7 mV at fast, with the cascodes on the
+   output side only it was 8.8 mV at typical). The ac command above now gives 0.10%, 0.13%, 0.14%
+   and 0.12% at typical, slow, slow_cold and fast, and the row vc_tracking_100k holds it under
+   0.2%.
+
+   vg itself is still 1.0% to 1.7% off vcm. In the same probe with the servo held, that part leads
+   by 90 degrees, and cascoding xeaup and xeadown removes it (vg then within 0.09%), so it is the
+   output conductance of the error amplifier against xcint. It nearly cancels the gate buffer's
+   lag of 1.0% to 1.6% (the buffer's crossover is 6 to 9 MHz), which is why vc tracks well. The
+   two terms scale differently with frequency and only cancel near 100 kHz. With the cascodes in
+   and the buffer unchanged, vc was 0.40% off at typical, because the servo then removes the
+   buffer's lag only by its own loop gain of about 3 at 100 kHz. The cascoded PMOS output also
+   costs vg headroom that slow needs at code 14. Neither is in the design yet.
+
+   `signoff sim signoff/msense.toml thd --corner typical,slow_cold,fast --samples 0` moved HD2 from
+   -56.9 to -58.1 dBc at typical (1 MHz range) and from -51.1 to -52.6 dBc at slow_cold (500 kHz
+   range), HD3 did not move. `signoff sim signoff/msense.toml servo_loop` gives pm_servo of 84.9 to
+   88.0 degrees, pm_buffer of 69.0 to 81.4 and pm_local of 69.7 to 73.8 degrees over the four
+   corners, and the channel bench settles in 6.8 us at typical and 6.4 us at fast.
+
+Second harmonic in mismatch samples
+-----------------------------------
+
+What failed
+   thd_1m_mismatch and thd_500k_mismatch. `signoff sim signoff/msense.toml thd --corner typical
+   --samples 8` gives -47.7 and -46.9 dBc in sample 1 (HD2 -49.0 and -48.4 dBc), where the same
+   samples give HD3 of -52 to -56 dBc (schematic, after the entry above).
+
+Cause
+   The amplifiers' common-mode sense. A Fourier analysis of the sample 1 transient at 100 kHz
+   (plain ngspice on its run folder) puts vcm 0.14% and vc 0.05% off the input common mode, so
+   neither the vcm resistors nor the gate line is the cause. The output common modes of the three
+   amplifiers are 2.7%, 2.2% and 3.7% off vcm, against 1.25% in the typical run without mismatch.
+   AC runs of the same sample show that the common-mode path is as nominal (1.2% from the input
+   common mode to every amplifier's output common mode), but that 1.6%, 1.2% and 2.2% of the
+   differential input reaches the output common modes. The CMFB senses each output pair through two
+   rhigh resistors of w=1u, l=73u, so their mismatch turns the differential swing into common
+   mode at the signal frequency. That moves the overdrive of every unit on V1, V2 and V3 and gives
+   HD2. With the six sense resistors replaced by ideal equal ones (a stand-in, all other draws
+   unchanged) the leak falls to 0.7% in all three amplifiers and sample 1 gives HD2 -58.5 dBc and
+   THD -52.3 dBc in the 1 MHz range. The DC output offsets of sample 1 (-1.2, -7.4 and -1.0 mV) do
+   not enter HD2.
+
+Fix
+   Not made yet. The sense resistors are in msense_amp, which is outside this change. Larger sense
+   resistors (the same value at four times the width and length, or more) are the next step.
+
