@@ -345,3 +345,25 @@ Fix
    Not made yet. The sense resistors are in msense_amp, which is outside this change. Larger sense
    resistors (the same value at four times the width and length, or more) are the next step.
 
+
+CMFB sense resistors and HD2 in mismatch samples
+------------------------------------------------
+
+What failed
+   The THD mismatch rows. `signoff sim signoff/msense.toml thd --corner typical --samples 8` gave
+   -47.7 dBc (1 MHz range) and -46.9 dBc (500 kHz range) in the worst sample, sample 1, with HD2
+   -49.0 and -48.4 dBc (schematic, after the replica follower fix).
+
+Cause
+   Each amplifier senses its output common mode through two 100 kohm rhigh resistors of 1u by
+   73u. Their mismatch turns part of the differential swing into output common mode at the
+   signal frequency (1.6, 1.2 and 2.2% in the three amplifiers of sample 1), which moves the
+   overdrive of every unit that those outputs drive and gives HD2. With ideal equal sense
+   resistors in a stand-in of sample 1 the leak fell to 0.7% and HD2 to -58.5 dBc.
+
+Fix
+   The sense resistors are now 3u by 219u, the same value with nine times the area. The same
+   command gives -51.1 dBc (1 MHz range) and -49.8 dBc (500 kHz range) in the worst sample, with
+   HD2 -54.7 and -53.7 dBc at worst, and -53.0 and -51.7 dBc at typical without mismatch. The
+   500 kHz row still misses by 0.2 dB and stays in signoff/pending. amp_loop at typical gives
+   69.5 degrees differential and 65.2 degrees common mode.
