@@ -3,7 +3,7 @@
 CONFIG := signoff/msense.toml
 BENCHES := ac trim thd noise amp_loop servo_loop channel ringing
 
-.PHONY: sim test unit signoff crossings lock clean
+.PHONY: sim test unit signoff crossings lock clean layout layout-png
 
 # Every bench runs even after a miss, so the whole channel's figures are printed; the target
 # still fails at the end and names the benches with a missed or unmeasured row.
@@ -23,11 +23,29 @@ crossings:
 		--corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status
 
+# integrator1 drawn: Magic places and wires the kit's devices, then the resistors get the layers
+# that Magic leaves out of its GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/msense_integrator1.tcl build/layout/msense_integrator1.gds \
+		> build/layout/magic.log 2>&1 < /dev/null || { tail -20 build/layout/magic.log; exit 1; }
+	grep -q "^msense_integrator1:" build/layout/magic.log
+	! grep -q "stub clash" build/layout/magic.log
+	python3 layout/resistor_layers.py build/layout/msense_integrator1.gds
+
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/msense_integrator1.gds -rd png=doc/msense_integrator1.png
+
 unit:
 	tclsh tests/run.tcl
 
-signoff:
-	signoff run $(CONFIG)
+# Both runs go on after a failure, so the second verdict is printed too.
+signoff: layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/msense_integrator1.toml || status=1; \
+	exit $$status
 
 test: unit signoff
 

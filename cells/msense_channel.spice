@@ -10,6 +10,15 @@ xvcbuf vg vc ibias5 vdd vss msense_vcbuf
 
 * ladder: V1, IL/2 and V3 = output
 xint1 inp inn v2p v2n outp outn v1p v1n vc vcm ibias1 sel_500k vdd vss msense_integrator1
+* integrator1's isolation box and estimated wiring, which its drawn cell leaves out. Its virtual
+* grounds are no ports, so their loads reach them by their flattened names (xint1.xp); drop those
+* two once the extracted integrator1 is simulated here, whose nets are named otherwise.
+xiso1 vcm vdd vss isolbox l=60u w=40u
+xwxp1 xint1.xp vss cparasitic c=100f
+xwxn1 xint1.xn vss cparasitic c=100f
+xwop1 v1p vss cparasitic c=150f
+xwon1 v1n vss cparasitic c=150f
+xwvc1 vc vss cparasitic c=200f
 xint2 v1p v1n outp outn v2p v2n vc vcm ibias2 sel_500k vdd vss msense_integrator2
 xint3 v2p v2n v1p v1n outp outn vc vcm ibias3 sel_500k vdd vss msense_integrator3
 

@@ -274,3 +274,37 @@ Cause
 Fix
    Not made yet. The next step is to find what loads vg against vdd or ground at 100 kHz (the
    error amplifier's output, the gate buffer's input pair) and to hang it from vcm as well.
+
+Integrator1 layout, first cut
+-----------------------------
+
+What failed
+   DRC of the drawn integrator1. `make layout` followed by `signoff run
+   signoff/msense_integrator1.toml --only drc,lvs` reports 662 markers in 7 rules on the layout
+   (not the schematic): M2.b (298), pSD.i and pSD.i1 (129 each, every pMOS), pSD.j and pSD.j1 (102
+   each, every nMOS), M2.d (1) and TGO.f (1). LVS matches.
+
+Cause
+   M2.b comes from the MOS generator itself. With gate vias on and the gates joined, its Metal2
+   gate bar sits 0.105 um above the source and drain strips, where 0.21 um is needed. The pSD
+   markers sit at the gate ends on the side without a poly contact (botc 0), close to the guard
+   ring's implant, and are not worked out yet. M2.d and TGO.f are single spots near the range
+   inverter's smallest transistor and the top of the isolation box.
+
+Attempts
+   1. Source and drain vias at 75% coverage, anchored at the bottom, so the strips end further
+      below the gate bar. Magic's extraction in the LVS check then ran for over ten minutes
+      without finishing, so this was not kept.
+
+Integrator1 loop bench
+----------------------
+
+What failed
+   The pm_differential_extracted row has no bench yet. Its amplifier's loop closes inside the
+   drawn cell (the C1 + C2 capacitors and the damping units run from outp and outn back to xp and
+   xn), so a break at integrator1's ports cuts only the outer ladder loops and not the amplifier's
+   own.
+
+Fix
+   Not made yet. The break has to sit in the extracted netlist, with the input pair's gates taken
+   off xp and xn by a command bench, after which the injection of the amp_loop bench applies.

@@ -42,16 +42,19 @@ Figures from the schematic (transistors, no layout yet), at code 8, from `signof
 
 ## Tools
 
-The project needs these on the machine: ngspice (45), tclsh 8.6 with tcllib, GNU make, the
-ihp-sg13g2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
-specification over the corners and mismatch. The last line of `signoff run` is its verdict, and only
+The project needs these on the machine: ngspice (45), tclsh 8.6 with tcllib, GNU make, Magic and
+KLayout (with its Python module) for the drawn integrator1, the ihp-sg13g2 PDK under `$PDK_ROOT`,
+and `signoff`, the sign-off command that judges every row of the specification over the corners and
+mismatch. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make sim` | runs every bench of the whole channel at the typical corner, without mismatch samples, and prints its figures; it fails at the end and names the benches with a missed row |
-| `make test` | runs the Tcl tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws integrator1 with Magic from `layout/msense_integrator1.tcl` into `build/layout/msense_integrator1.gds` |
+| `make layout-png` | draws the layout again and renders `doc/msense_integrator1.png` with KLayout |
+| `make test` | runs the Tcl tests, then draws the layout and runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what it needs and calls `make test`.
 
