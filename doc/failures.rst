@@ -287,14 +287,21 @@ What failed
 Cause
    M2.b comes from the MOS generator itself. With gate vias on and the gates joined, its Metal2
    gate bar sits 0.105 um above the source and drain strips, where 0.21 um is needed. The pSD
-   markers sit at the gate ends on the side without a poly contact (botc 0), close to the guard
-   ring's implant, and are not worked out yet. M2.d and TGO.f are single spots near the range
-   inverter's smallest transistor and the top of the isolation box.
+   markers come from the kit's maximal deck at the gate ends without a poly contact, because the
+   script draws every transistor with its bottom contact left off (botc 0) to keep the drain
+   strips' way down free. One pMOS and one nMOS of two fingers each, drawn alone with the same
+   options, give pSD.i, pSD.i1, pSD.j and pSD.j1 twice each, and none with botc 1 (KLayout with
+   sg13g2_maximal.drc on Magic's GDS). M2.d and TGO.f are single spots near the range inverter's
+   smallest transistor and the top of the isolation box.
 
 Attempts
    1. Source and drain vias at 75% coverage, anchored at the bottom, so the strips end further
       below the gate bar. Magic's extraction in the LVS check then ran for over ten minutes
       without finishing, so this was not kept.
+   2. Both gate contacts drawn (botc 1), with drains and sources each joined by a Metal3 bar and
+      the source and drain vias shortened at both ends. The stubs of the one-finger transistors
+      then came within 0.16 um of their bulk stubs, so the script stopped on stub clashes, and
+      this was not finished.
 
 Integrator1 loop bench
 ----------------------
