@@ -56,10 +56,13 @@ xlbot lbcas lngate vss vss sg13_hv_nmos w=4u l=8u
 xlbotcas bottom lnpin lbcas vss sg13_hv_nmos w=8u l=1u
 
 * ladder halves, vcm +- vref/2
-xrl1 top rl1 vss rppd w=1u l=58u
-xrl2 rl1 vcm vss rppd w=1u l=58u
-xrl3 vcm rl3 vss rppd w=1u l=58u
-xrl4 rl3 bottom vss rppd w=1u l=58u
+* 1% longer than Ra's segments, so the replica drops 1% more than vref and every unit sits 1%
+* high. That puts the typical edge 1% low, in the middle of the untrimmed corner spread
+* (-10.3% at slow_cold to +12.4% at fast before the shift).
+xrl1 top rl1 vss rppd w=1u l=58.6u
+xrl2 rl1 vcm vss rppd w=1u l=58.6u
+xrl3 vcm rl3 vss rppd w=1u l=58.6u
+xrl4 rl3 bottom vss rppd w=1u l=58.6u
 
 * replica
 xreplica rephigh iservo vc vcm msense_runit
