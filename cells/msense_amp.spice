@@ -69,11 +69,11 @@ xinvp sel_1m sel_500k vdd vdd sg13_hv_pmos w=2u l=0.45u
 xinvn sel_1m sel_500k vss vss sg13_hv_nmos w=1u l=0.45u
 
 * common-mode sense
-* 100 kohm a side loads the 7.5 kohm outputs by under 4%. 3u wide for a third of the 1u
+* 100 kohm a side loads the 7.5 kohm outputs by under 4%. 5u wide for a fifth of the 1u
 * mismatch, because a split between the halves turns the differential swing into common mode
 * at the signal frequency, which moves the units' overdrive and makes HD2.
-xsensep sensep sense vss rhigh w=3u l=219u
-xsensen sensen sense vss rhigh w=3u l=219u
+xsensep sensep sense vss rhigh w=5u l=365u
+xsensen sensen sense vss rhigh w=5u l=365u
 * 0.25 pF bypass keeps the sense flat past the CM crossover
 xsenseccp sensep sense cap_cmim w=12.9u l=12.9u
 xsenseccn sensen sense cap_cmim w=12.9u l=12.9u

@@ -361,53 +361,15 @@ Cause
    overdrive of every unit that those outputs drive and gives HD2. With ideal equal sense
    resistors in a stand-in of sample 1 the leak fell to 0.7% and HD2 to -58.5 dBc.
 
-Fix
-   The sense resistors are now 3u by 219u, the same value with nine times the area. The same
-   command gives -51.1 dBc (1 MHz range) and -49.8 dBc (500 kHz range) in the worst sample, with
-   HD2 -54.7 and -53.7 dBc at worst, and -53.0 and -51.7 dBc at typical without mismatch. The
-   500 kHz row still misses by 0.2 dB and stays in signoff/pending. amp_loop at typical gives
-   69.5 degrees differential and 65.2 degrees common mode.
-
-   Not made yet. The next step is to find what loads vg against vdd or ground at 100 kHz (the
-   error amplifier's output, the gate buffer's input pair) and to hang it from vcm as well.
-
-Integrator1 layout, first cut
------------------------------
-
-What failed
-   DRC of the drawn integrator1. `make layout` followed by `signoff run
-   signoff/msense_integrator1.toml --only drc,lvs` reports 662 markers in 7 rules on the layout
-   (not the schematic): M2.b (298), pSD.i and pSD.i1 (129 each, every pMOS), pSD.j and pSD.j1 (102
-   each, every nMOS), M2.d (1) and TGO.f (1). LVS matches.
-
-Cause
-   M2.b comes from the MOS generator itself. With gate vias on and the gates joined, its Metal2
-   gate bar sits 0.105 um above the source and drain strips, where 0.21 um is needed. The pSD
-   markers come from the kit's maximal deck at the gate ends without a poly contact, because the
-   script draws every transistor with its bottom contact left off (botc 0) to keep the drain
-   strips' way down free. One pMOS and one nMOS of two fingers each, drawn alone with the same
-   options, give pSD.i, pSD.i1, pSD.j and pSD.j1 twice each, and none with botc 1 (KLayout with
-   sg13g2_maximal.drc on Magic's GDS). M2.d and TGO.f are single spots near the range inverter's
-   smallest transistor and the top of the isolation box.
-
 Attempts
-   1. Source and drain vias at 75% coverage, anchored at the bottom, so the strips end further
-      below the gate bar. Magic's extraction in the LVS check then ran for over ten minutes
-      without finishing, so this was not kept.
-   2. Both gate contacts drawn (botc 1), with drains and sources each joined by a Metal3 bar and
-      the source and drain vias shortened at both ends. The stubs of the one-finger transistors
-      then came within 0.16 um of their bulk stubs, so the script stopped on stub clashes, and
-      this was not finished.
-
-Integrator1 loop bench
-----------------------
-
-What failed
-   The pm_differential_extracted row has no bench yet. Its amplifier's loop closes inside the
-   drawn cell (the C1 + C2 capacitors and the damping units run from outp and outn back to xp and
-   xn), so a break at integrator1's ports cuts only the outer ladder loops and not the amplifier's
-   own.
-
-Fix
-   Not made yet. The break has to sit in the extracted netlist, with the input pair's gates taken
-   off xp and xn by a command bench, after which the injection of the amp_loop bench applies.
+   1. 3u by 219u, the same value with nine times the area. The same command gave -51.1 dBc
+      (1 MHz range) and -49.8 dBc (500 kHz range) in the worst sample, with HD2 -54.7 and
+      -53.7 dBc at worst.
+   2. 5u by 365u, twenty-five times the area, now in the design. After the typical edge was moved
+      1% low (ladder halves 1% long) the same command gives -51.5 dBc (1 MHz range, met) and
+      -49.7 dBc (500 kHz range, sample 8) at worst, and -53.3 and -52.2 dBc at typical without
+      mismatch. HD3 of the units (-50.8 dBc at worst) now limits the 500 kHz row, which stays in
+      signoff/pending. `signoff sim signoff/msense.toml amp_loop --corner
+      typical,slow,slow_cold,fast --samples 0` gives 64.8 degrees differential and 59.2 degrees
+      common mode at worst (fast). The two straight 365 um resistors make the drawn integrator1
+      323 by 707 um instead of 323 by 415 um, so they should be folded in the next layout pass.

@@ -202,8 +202,8 @@ resistor degp rppd 1 19 sourcep vss vss
 resistor degn rppd 1 19 sourcen vss vss
 resistor zerop rppd 2 18 midp zerop vss
 resistor zeron rppd 2 18 midn zeron vss
-resistor sensep rhigh 1 73 outp sense vss
-resistor sensen rhigh 1 73 outn sense vss
+resistor sensep rhigh 5 365 outp sense vss
+resistor sensen rhigh 5 365 outn sense vss
 row sourcep sourcen nmatch lres degp degn zerop 1.5 zeron sensep sensen
 
 # amplifier capacitors, top plate first
