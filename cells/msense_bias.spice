@@ -1,5 +1,5 @@
-* msense_bias: iref mirrored into six cascoded 10 uA sinks
-.subckt msense_bias iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vdd vss
+* msense_bias: iref mirrored into six cascoded 10 uA sinks and two 5 uA sinks
+.subckt msense_bias iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 vdd vss
 
 * reference diode
 * iref lands on the cascode gate line and drops 0.25 V across rcas before the diode gate, so every
@@ -23,4 +23,10 @@ xout5 cas5 gate vss vss sg13_hv_nmos w=8u l=8u ng=2
 xcas5 ibias5 iref cas5 vss sg13_hv_nmos w=16u l=1u ng=2
 xout6 cas6 gate vss vss sg13_hv_nmos w=8u l=8u ng=2
 xcas6 ibias6 iref cas6 vss sg13_hv_nmos w=16u l=1u ng=2
+
+* gate bootstrap sinks, one finger of the reference each
+xout7 cas7 gate vss vss sg13_hv_nmos w=4u l=8u
+xcas7 ibias7 iref cas7 vss sg13_hv_nmos w=8u l=1u
+xout8 cas8 gate vss vss sg13_hv_nmos w=4u l=8u
+xcas8 ibias8 iref cas8 vss sg13_hv_nmos w=8u l=1u
 .ends msense_bias

@@ -1,6 +1,6 @@
 * msense_integrator1: input integrator, V1 = C1 + C2 node of the ladder
 
-.subckt msense_integrator1_network inp inn ilp iln v3p v3n outp outn vc vcm sel_500k vdd vss xp xn
+.subckt msense_integrator1_network inp inn ilp iln v3p v3n outp outn vc vc1p vc1n vcm sel_500k vdd vss xp xn
 
 * input, eight units a side for Rin = Ru/8 and a gain of 4
 xinp1 inp xp vc vcm msense_runit
@@ -20,9 +20,12 @@ xinn6 inn xn vc vcm msense_runit
 xinn7 inn xn vc vcm msense_runit
 xinn8 inn xn vc vcm msense_runit
 
-* source termination, one unit across the feedback
-xdampp outp xn vc vcm msense_runit
-xdampn outn xp vc vcm msense_runit
+* source termination, one unit across the feedback, gates on the V1 lines
+xdampp outp xn vc1p vcm msense_runit
+xdampn outn xp vc1n vcm msense_runit
+* Cgc/2 from the opposite line, so the gates' injected current is common mode at xp and xn
+xdampcp vc1n xn cap_cmim w=7.8u l=7.8u
+xdampcn vc1p xp cap_cmim w=7.8u l=7.8u
 
 * IL/2 from integrator2, two units crossed
 xilp1 ilp xn vc vcm msense_runit
@@ -72,7 +75,7 @@ xwon outn vss cparasitic c=150f
 xwvc vc vss cparasitic c=200f
 .ends msense_integrator1_network
 
-.subckt msense_integrator1 inp inn ilp iln v3p v3n outp outn vc vcm ibias sel_500k vdd vss
-xnetwork inp inn ilp iln v3p v3n outp outn vc vcm sel_500k vdd vss xp xn msense_integrator1_network
+.subckt msense_integrator1 inp inn ilp iln v3p v3n outp outn vc vc1p vc1n vcm ibias sel_500k vdd vss
+xnetwork inp inn ilp iln v3p v3n outp outn vc vc1p vc1n vcm sel_500k vdd vss xp xn msense_integrator1_network
 xamp xp xn outp outn vcm ibias sel_500k vdd vss msense_amp
 .ends msense_integrator1

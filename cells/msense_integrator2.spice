@@ -1,14 +1,18 @@
 * msense_integrator2: inductor integrator, V2 = IL/2 on a 2L capacitor
 
-.subckt msense_integrator2_network v1p v1n v3p v3n outp outn vc vcm sel_500k vdd vss xp xn
+.subckt msense_integrator2_network v1p v1n v3p v3n outp outn vc vc1p vc1n vc3p vc3n vcm sel_500k vdd vss xp xn
 
-* V1 in, one unit direct
-xv1p v1p xp vc vcm msense_runit
-xv1n v1n xn vc vcm msense_runit
+* V1 in, one unit direct, gates on the V1 lines
+xv1p v1p xp vc1p vcm msense_runit
+xv1n v1n xn vc1n vcm msense_runit
+xv1cp vc1n xp cap_cmim w=7.8u l=7.8u
+xv1cn vc1p xn cap_cmim w=7.8u l=7.8u
 
-* V3 in, one unit crossed
-xv3p v3p xn vc vcm msense_runit
-xv3n v3n xp vc vcm msense_runit
+* V3 in, one unit crossed, gates on the V3 lines
+xv3p v3p xn vc3p vcm msense_runit
+xv3n v3n xp vc3n vcm msense_runit
+xv3cp vc3n xn cap_cmim w=7.8u l=7.8u
+xv3cn vc3p xp cap_cmim w=7.8u l=7.8u
 
 * 2L feedback, fixed half: 95.235 um square is 13.62 pF
 xcfp xp outn cap_cmim w=95.235u l=95.235u
@@ -38,7 +42,7 @@ xwon outn vss cparasitic c=150f
 xwvc vc vss cparasitic c=100f
 .ends msense_integrator2_network
 
-.subckt msense_integrator2 v1p v1n v3p v3n outp outn vc vcm ibias sel_500k vdd vss
-xnetwork v1p v1n v3p v3n outp outn vc vcm sel_500k vdd vss xp xn msense_integrator2_network
+.subckt msense_integrator2 v1p v1n v3p v3n outp outn vc vc1p vc1n vc3p vc3n vcm ibias sel_500k vdd vss
+xnetwork v1p v1n v3p v3n outp outn vc vc1p vc1n vc3p vc3n vcm sel_500k vdd vss xp xn msense_integrator2_network
 xamp xp xn outp outn vcm ibias sel_500k vdd vss msense_amp
 .ends msense_integrator2

@@ -1,6 +1,6 @@
 * msense_integrator3: output integrator, V3 = C3 + C2 node of the ladder
 
-.subckt msense_integrator3_network ilp iln v1p v1n outp outn vc vcm sel_500k vdd vss xp xn
+.subckt msense_integrator3_network ilp iln v1p v1n outp outn vc vc3p vc3n vcm sel_500k vdd vss xp xn
 
 * IL/2 from integrator2, two units direct
 xilp1 ilp xp vc vcm msense_runit
@@ -8,9 +8,11 @@ xilp2 ilp xp vc vcm msense_runit
 xiln1 iln xn vc vcm msense_runit
 xiln2 iln xn vc vcm msense_runit
 
-* load termination, one unit across the feedback
-xdampp outp xn vc vcm msense_runit
-xdampn outn xp vc vcm msense_runit
+* load termination, one unit across the feedback, gates on the V3 lines
+xdampp outp xn vc3p vcm msense_runit
+xdampn outn xp vc3n vcm msense_runit
+xdampcp vc3n xn cap_cmim w=7.8u l=7.8u
+xdampcn vc3p xp cap_cmim w=7.8u l=7.8u
 
 * C3 + C2 feedback, fixed half: 73.885 um square is 8.20 pF
 xcfp xp outn cap_cmim w=73.885u l=73.885u
@@ -52,7 +54,7 @@ xwon outn vss cparasitic c=150f
 xwvc vc vss cparasitic c=100f
 .ends msense_integrator3_network
 
-.subckt msense_integrator3 ilp iln v1p v1n outp outn vc vcm ibias sel_500k vdd vss
-xnetwork ilp iln v1p v1n outp outn vc vcm sel_500k vdd vss xp xn msense_integrator3_network
+.subckt msense_integrator3 ilp iln v1p v1n outp outn vc vc3p vc3n vcm ibias sel_500k vdd vss
+xnetwork ilp iln v1p v1n outp outn vc vc3p vc3n vcm sel_500k vdd vss xp xn msense_integrator3_network
 xamp xp xn outp outn vcm ibias sel_500k vdd vss msense_amp
 .ends msense_integrator3

@@ -154,3 +154,54 @@ Attempts
       on vdd, their wells on vss. No change, the fallback still runs.
    2. Nodesets of 1.9 V on the three amplifier tails. Fast at 0 C then converges, at 27 C it still
       falls back, so this is not kept.
+
+Gate bootstrap did not lower THD
+--------------------------------
+
+What failed
+   With msense_gateboot driving the V1 and V3 units (k near 1.27), THD got worse at typical and
+   barely moved at fast. All figures are from the schematic.
+
+   ======================================================== =================== ===================
+   run                                                      before              with the bootstrap
+   ======================================================== =================== ===================
+   ``signoff sim signoff/msense.toml thd --corner typical   -51.05 / -49.57 dBc -48.28 / -48.30 dBc
+   --samples 0``, 1 MHz / 500 kHz range
+   ``... thd --corner fast --samples 0 --at code=2``        -45.06 / -43.60 dBc -44.42 / -44.60 dBc
+   ``... thd --corner slow_cold --samples 0``               -47.87 / -46.09 dBc -46.78 / -46.48 dBc
+   ======================================================== =================== ===================
+
+   Split into harmonics (a DFT of the thd records), the typical 1 MHz run went from HD2 -53.6 and
+   HD3 -54.6 dBc to HD2 -54.7 and HD3 -49.4 dBc. At fast, code 2, HD3 went from -45.8 to -44.9 dBc.
+
+Cause
+   Not found yet. The cell itself does what it should. In the typical thd run the lines follow
+   k = 1.27 with a cubic term under -60 dB of their own swing. Ideal behavioural lines in its place
+   (vc1p = vc + k (v1p - v1n)/4 and so on, a stand-in that is not part of the design, plain ngspice
+   runs of the typical thd deck, 1 MHz range) give the same result, with HD3 of -54.6 dBc at k = 0,
+   -49.3 dBc at k = 0.65, -49.5 dBc at k = 1.27 and -45.4 dBc at k = -1.27. So in this channel the
+   V1 and V3 units' third-order currents partly cancel another source of HD3, and removing them
+   uncovers it. The IL/2 units, whose far end carries V2, are the next suspects.
+
+Attempts
+   1. A common-mode loop with a mirror-loaded amplifier held the lines within 0.2 mV of vc alone,
+      but the whole channel's operating point then failed at typical, fast and slow_cold (gmin and
+      source stepping and the transient fallback all stopped). A diode-loaded amplifier with a
+      500 kohm, 2 pF filter on the sources' gates converges, at a loop gain near 7.
+
+Gate line offset with a low-gain loop
+-------------------------------------
+
+What failed
+   The diode-loaded common-mode loop of msense_gateboot corrects only about seven eighths of the
+   mismatch between its PMOS sources and its pair's tails. Changing the diode from 3.6 um to 4.4 um
+   moved the lines from +13 mV to -12.6 mV off vc in a cell-alone deck at typical.
+
+Attempts
+   1. The diode is 4 um wide, which puts the lines within 0.2 mV of vc at every corner in the
+   cell-alone deck and 0.16 mV (typical) and 0.03 mV (fast, code 2) in the thd bench. In the eight
+   typical mismatch samples (``signoff sim signoff/msense.toml thd --corner typical --samples 8``)
+   the worst line sits 4.1 to 6.6 mV off vc, against 2 mV. At slow, code 14
+   (``signoff sim signoff/msense.toml thd --corner slow --samples 0 --at code=14``) the sources run
+   close to triode and the lines sit 3.2 mV off, with 0.156 V of margin left to vdd. That needs a loop gain near 50, which
+   the diode load cannot give, so the row stays open.
