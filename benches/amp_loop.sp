@@ -18,13 +18,15 @@ xtrim ibias6 trim3 trim2 trim1 trim0 iservo vdd 0 msense_trimdac
 xservo inp inn vref iservo vc vg vcm ibias4 vdd 0 msense_servo
 xvcbuf vg vc ibias5 vdd 0 msense_vcbuf
 xboot1 v1p v1n vc vc1p vc1n ibias7 vdd 0 msense_gateboot
+xbootin inp inn vc vcip vcin ibias7 vdd 0 msense_gateboot
 xboot3 outp outn vc vc3p vc3n ibias8 vdd 0 msense_gateboot
+xboot2 v2p v2n vc vc2p vc2n ibias8 vdd 0 msense_gateboot
 
-xnetwork1 inp inn v2p v2n outp outn v1p v1n vc vc1p vc1n vcm sel_500k vdd 0 x1p x1n msense_integrator1_network
+xnetwork1 inp inn v2p v2n outp outn v1p v1n vc vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd 0 x1p x1n msense_integrator1_network
 xamp1 in1p in1n v1p v1n sense1p sense1n vcm ibias1 sel_500k vdd 0 msense_amp_core
 xnetwork2 v1p v1n outp outn v2p v2n vc vc1p vc1n vc3p vc3n vcm sel_500k vdd 0 x2p x2n msense_integrator2_network
 xamp2 in2p in2n v2p v2n sense2p sense2n vcm ibias2 sel_500k vdd 0 msense_amp_core
-xnetwork3 v2p v2n v1p v1n outp outn vc vc3p vc3n vcm sel_500k vdd 0 x3p x3n msense_integrator3_network
+xnetwork3 v2p v2n v1p v1n outp outn vc vc2p vc2n vc3p vc3n vcm sel_500k vdd 0 x3p x3n msense_integrator3_network
 xamp3 in3p in3n outp outn sense3p sense3n vcm ibias3 sel_500k vdd 0 msense_amp_core
 
 xwvc vc 0 cparasitic c=300f

@@ -18,7 +18,8 @@ proc main {root} {
 
     set bench [trim::read_text [file join $root benches thd.sp]]
     set deck [trim::build_deck $bench $header $netlist $root $code]
-    set figures [trim::run_deck $folder thd $deck {}]
+    set names {line_offset_mv line_margin_1m_v line_margin_500k_v line_margin_v}
+    set figures [trim::run_deck $folder thd $deck $names]
     set post [exec tclsh [file join $root benches thd_post.tcl] 2>@1]
 
     puts "code = $code"

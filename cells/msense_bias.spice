@@ -24,7 +24,7 @@ xcas5 ibias5 iref cas5 vss sg13_hv_nmos w=16u l=1u ng=2
 xout6 cas6 gate vss vss sg13_hv_nmos w=8u l=8u ng=2
 xcas6 ibias6 iref cas6 vss sg13_hv_nmos w=16u l=1u ng=2
 
-* gate bootstrap sinks, one finger of the reference each
+* gate bootstrap sinks, one finger of the reference each, shared by two msense_gateboot cells
 xout7 cas7 gate vss vss sg13_hv_nmos w=4u l=8u
 xcas7 ibias7 iref cas7 vss sg13_hv_nmos w=8u l=1u
 xout8 cas8 gate vss vss sg13_hv_nmos w=4u l=8u

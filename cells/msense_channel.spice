@@ -8,14 +8,19 @@ xtrim ibias6 trim3 trim2 trim1 trim0 iservo vdd vss msense_trimdac
 xservo inp inn vref iservo vc vg vcm ibias4 vdd vss msense_servo
 xvcbuf vg vc ibias5 vdd vss msense_vcbuf
 
-* bootstrapped gate lines for the units driven from V1 and V3
+* bootstrapped gate lines, one pair for each node that drives units
+* Two cells share each 5 uA sink, so each runs at half the bias of a cell alone.
+* Every unit needs its gate on a line. A unit left on vc injects an even-order common-mode current
+* into its virtual ground, and that 2f swing mixes with the bootstrapped gates into HD3.
 xboot1 v1p v1n vc vc1p vc1n ibias7 vdd vss msense_gateboot
+xbootin inp inn vc vcip vcin ibias7 vdd vss msense_gateboot
 xboot3 outp outn vc vc3p vc3n ibias8 vdd vss msense_gateboot
+xboot2 v2p v2n vc vc2p vc2n ibias8 vdd vss msense_gateboot
 
 * ladder: V1, IL/2 and V3 = output
-xint1 inp inn v2p v2n outp outn v1p v1n vc vc1p vc1n vcm ibias1 sel_500k vdd vss msense_integrator1
+xint1 inp inn v2p v2n outp outn v1p v1n vc vcip vcin vc1p vc1n vc2p vc2n vcm ibias1 sel_500k vdd vss msense_integrator1
 xint2 v1p v1n outp outn v2p v2n vc vc1p vc1n vc3p vc3n vcm ibias2 sel_500k vdd vss msense_integrator2
-xint3 v2p v2n v1p v1n outp outn vc vc3p vc3n vcm ibias3 sel_500k vdd vss msense_integrator3
+xint3 v2p v2n v1p v1n outp outn vc vc2p vc2n vc3p vc3n vcm ibias3 sel_500k vdd vss msense_integrator3
 
 * gate line and vcm run across all three integrators
 xwvc vc vss cparasitic c=300f

@@ -2,7 +2,7 @@
 .subckt msense_gateboot vp vn vc gp gn ibias vdd vss
 
 * bias
-* 5 uA from msense_bias, at the current density of the other blocks' bias diodes
+* 2.5 uA, half of a msense_bias sink that two cells share
 xbiasdiode ibias ibias vdd vdd sg13_hv_pmos w=5u l=2u
 xbiascopy nbias ibias vdd vdd sg13_hv_pmos w=2u l=2u
 xnbias nbias nbias vss vss sg13_hv_nmos w=1.6u l=2u
@@ -16,20 +16,26 @@ xfolp vss vp fp fp sg13_hv_pmos w=10u l=1u
 xfoln vss vn fn fn sg13_hv_pmos w=10u l=1u
 
 * degenerated pair
-* 24 uA a side, so the 8.5 uA crest of a full-scale V1 moves the pair's 2/gm little
+* 12 uA a side at the shared sink's half bias. The 8.5 uA crest of a full-scale V1 or V3 gives the
+* V1 and V3 lines about -45 dB of HD3 of their own at typical, which the channel tolerates.
 xtailp sp nbias vss vss sg13_hv_nmos w=19.2u l=2u ng=2
 xtailn sn nbias vss vss sg13_hv_nmos w=19.2u l=2u ng=2
 * crossed, so that gp rises with vp
 xpairp gn fp sp vss sg13_hv_nmos w=10u l=1u
 xpairn gp fn sn vss sg13_hv_nmos w=10u l=1u
-* about 41 kohm with the pair's 2/gm sets k near 1.27 against the lines' 19 kohm
+* about 41 kohm with the pair's 2/gm sets k near 1.15 at half bias against the lines' 19 kohm
 xdegen sp sn vss rppd w=1u l=155u
 
 * line loads
 * 20 kohm of rppd, the same material as the degeneration, so k holds over temperature; with the
-* gates and compensating capacitors of two units a line keeps its pole near 12 MHz
+* gates and compensating capacitors of two units a line keeps its pole near 12 MHz. The input
+* lines carry eight units and the V2 lines four, so their poles sit lower.
 xlinep vc gp vss rppd w=1u l=76u
 xlinen vc gn vss rppd w=1u l=76u
+* Four cells can push more current into vc than the gate buffer sinks while gmin stepping
+* starves their tails, and the operating point then fails. 360 kohm to vss from each cell keeps the
+* buffer sourcing (25 uA for four cells at fast).
+xvcload vc vss vss rhigh w=1u l=263u
 * wide for a low Vsd at saturation, so a line can still reach vdd - 0.1 V
 xsrcp gp pg vdd vdd sg13_hv_pmos w=48u l=2u ng=4
 xsrcn gn pg vdd vdd sg13_hv_pmos w=48u l=2u ng=4

@@ -1,24 +1,27 @@
 * msense_integrator1: input integrator, V1 = C1 + C2 node of the ladder
 
-.subckt msense_integrator1_network inp inn ilp iln v3p v3n outp outn vc vc1p vc1n vcm sel_500k vdd vss xp xn
+.subckt msense_integrator1_network inp inn ilp iln v3p v3n outp outn vc vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd vss xp xn
 
-* input, eight units a side for Rin = Ru/8 and a gain of 4
-xinp1 inp xp vc vcm msense_runit
-xinp2 inp xp vc vcm msense_runit
-xinp3 inp xp vc vcm msense_runit
-xinp4 inp xp vc vcm msense_runit
-xinp5 inp xp vc vcm msense_runit
-xinp6 inp xp vc vcm msense_runit
-xinp7 inp xp vc vcm msense_runit
-xinp8 inp xp vc vcm msense_runit
-xinn1 inn xn vc vcm msense_runit
-xinn2 inn xn vc vcm msense_runit
-xinn3 inn xn vc vcm msense_runit
-xinn4 inn xn vc vcm msense_runit
-xinn5 inn xn vc vcm msense_runit
-xinn6 inn xn vc vcm msense_runit
-xinn7 inn xn vc vcm msense_runit
-xinn8 inn xn vc vcm msense_runit
+* input, eight units a side for Rin = Ru/8 and a gain of 4, gates on the input lines
+xinp1 inp xp vcip vcm msense_runit
+xinp2 inp xp vcip vcm msense_runit
+xinp3 inp xp vcip vcm msense_runit
+xinp4 inp xp vcip vcm msense_runit
+xinp5 inp xp vcip vcm msense_runit
+xinp6 inp xp vcip vcm msense_runit
+xinp7 inp xp vcip vcm msense_runit
+xinp8 inp xp vcip vcm msense_runit
+xinn1 inn xn vcin vcm msense_runit
+xinn2 inn xn vcin vcm msense_runit
+xinn3 inn xn vcin vcm msense_runit
+xinn4 inn xn vcin vcm msense_runit
+xinn5 inn xn vcin vcm msense_runit
+xinn6 inn xn vcin vcm msense_runit
+xinn7 inn xn vcin vcm msense_runit
+xinn8 inn xn vcin vcm msense_runit
+* eight times Cgc/2: 22.06 um square
+xincp vcin xp cap_cmim w=22.06u l=22.06u
+xincn vcip xn cap_cmim w=22.06u l=22.06u
 
 * source termination, one unit across the feedback, gates on the V1 lines
 xdampp outp xn vc1p vcm msense_runit
@@ -27,11 +30,14 @@ xdampn outn xp vc1n vcm msense_runit
 xdampcp vc1n xn cap_cmim w=7.8u l=7.8u
 xdampcn vc1p xp cap_cmim w=7.8u l=7.8u
 
-* IL/2 from integrator2, two units crossed
-xilp1 ilp xn vc vcm msense_runit
-xilp2 ilp xn vc vcm msense_runit
-xiln1 iln xp vc vcm msense_runit
-xiln2 iln xp vc vcm msense_runit
+* IL/2 from integrator2, two units crossed, gates on the V2 lines
+xilp1 ilp xn vc2p vcm msense_runit
+xilp2 ilp xn vc2p vcm msense_runit
+xiln1 iln xp vc2n vcm msense_runit
+xiln2 iln xp vc2n vcm msense_runit
+* twice Cgc/2: 11.03 um square
+xilcp vc2n xn cap_cmim w=11.03u l=11.03u
+xilcn vc2p xp cap_cmim w=11.03u l=11.03u
 
 * C1 + C2 feedback, fixed half: 73.885 um square is 8.20 pF
 xcfp xp outn cap_cmim w=73.885u l=73.885u
@@ -75,7 +81,7 @@ xwon outn vss cparasitic c=150f
 xwvc vc vss cparasitic c=200f
 .ends msense_integrator1_network
 
-.subckt msense_integrator1 inp inn ilp iln v3p v3n outp outn vc vc1p vc1n vcm ibias sel_500k vdd vss
-xnetwork inp inn ilp iln v3p v3n outp outn vc vc1p vc1n vcm sel_500k vdd vss xp xn msense_integrator1_network
+.subckt msense_integrator1 inp inn ilp iln v3p v3n outp outn vc vcip vcin vc1p vc1n vc2p vc2n vcm ibias sel_500k vdd vss
+xnetwork inp inn ilp iln v3p v3n outp outn vc vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd vss xp xn msense_integrator1_network
 xamp xp xn outp outn vcm ibias sel_500k vdd vss msense_amp
 .ends msense_integrator1

@@ -1,12 +1,15 @@
 * msense_integrator3: output integrator, V3 = C3 + C2 node of the ladder
 
-.subckt msense_integrator3_network ilp iln v1p v1n outp outn vc vc3p vc3n vcm sel_500k vdd vss xp xn
+.subckt msense_integrator3_network ilp iln v1p v1n outp outn vc vc2p vc2n vc3p vc3n vcm sel_500k vdd vss xp xn
 
-* IL/2 from integrator2, two units direct
-xilp1 ilp xp vc vcm msense_runit
-xilp2 ilp xp vc vcm msense_runit
-xiln1 iln xn vc vcm msense_runit
-xiln2 iln xn vc vcm msense_runit
+* IL/2 from integrator2, two units direct, gates on the V2 lines
+xilp1 ilp xp vc2p vcm msense_runit
+xilp2 ilp xp vc2p vcm msense_runit
+xiln1 iln xn vc2n vcm msense_runit
+xiln2 iln xn vc2n vcm msense_runit
+* twice Cgc/2: 11.03 um square
+xilcp vc2n xp cap_cmim w=11.03u l=11.03u
+xilcn vc2p xn cap_cmim w=11.03u l=11.03u
 
 * load termination, one unit across the feedback, gates on the V3 lines
 xdampp outp xn vc3p vcm msense_runit
@@ -54,7 +57,7 @@ xwon outn vss cparasitic c=150f
 xwvc vc vss cparasitic c=100f
 .ends msense_integrator3_network
 
-.subckt msense_integrator3 ilp iln v1p v1n outp outn vc vc3p vc3n vcm ibias sel_500k vdd vss
-xnetwork ilp iln v1p v1n outp outn vc vc3p vc3n vcm sel_500k vdd vss xp xn msense_integrator3_network
+.subckt msense_integrator3 ilp iln v1p v1n outp outn vc vc2p vc2n vc3p vc3n vcm ibias sel_500k vdd vss
+xnetwork ilp iln v1p v1n outp outn vc vc2p vc2n vc3p vc3n vcm sel_500k vdd vss xp xn msense_integrator3_network
 xamp xp xn outp outn vcm ibias sel_500k vdd vss msense_amp
 .ends msense_integrator3

@@ -296,7 +296,8 @@ What failed
    HD3 -54.6 dBc to HD2 -54.7 and HD3 -49.4 dBc. At fast, code 2, HD3 went from -45.8 to -44.9 dBc.
 
 Cause
-   Not found yet. The cell itself does what it should. In the typical thd run the lines follow
+   Found later, see the entry on HD3 from the virtual grounds' common mode. The cell itself does
+   what it should. In the typical thd run the lines follow
    k = 1.27 with a cubic term under -60 dB of their own swing. Ideal behavioural lines in its place
    (vc1p = vc + k (v1p - v1n)/4 and so on, a stand-in that is not part of the design, plain ngspice
    runs of the typical thd deck, 1 MHz range) give the same result, with HD3 of -54.6 dBc at k = 0,
@@ -326,3 +327,108 @@ Attempts
    (``signoff sim signoff/msense.toml thd --corner slow --samples 0 --at code=14``) the sources run
    close to triode and the lines sit 3.2 mV off, with 0.156 V of margin left to vdd. That needs a loop gain near 50, which
    the diode load cannot give, so the row stays open.
+
+HD3 from the virtual grounds' common mode
+-----------------------------------------
+
+What failed
+   The bootstrap of the V1 and V3 units raised HD3 (see the entry above). ``signoff sim
+   signoff/msense.toml thd --corner typical --samples 0`` gave HD3 -49.3 and -50.1 dBc (1 MHz and
+   500 kHz ranges), and ``--corner fast`` at its searched code 2 gave -44.8 and -45.3 dBc
+   (schematic).
+
+Cause
+   The virtual grounds carry a common-mode swing at 2f, and the bootstrapped gates mix it with the
+   signal. A unit whose gate sits on a fixed vc passes a current of the form F(Va) - F(Vx), so a
+   common-mode swing at its virtual-ground end x only adds common-mode current. Once the gate moves
+   with the far end Va, the x-end term depends on the gate as well, and a gate swing at f times a
+   common-mode swing at 2f on x gives a differential current at 3f. The 2f swing comes from the
+   even-order current of the units left on vc (the input units and the IL/2 units), because the
+   amplifiers do not hold their inputs' common mode, so only the units and the feedback capacitors
+   load it (a few kohm to about 15 kohm at 200 kHz).
+
+   We found it with stand-ins that are not part of the design, in plain ngspice runs on copies of
+   the thd run folder's deck (1 MHz range, schematic). The table gives HD3 and the common-mode
+   swing at 2f on the virtual grounds of integrators 1, 2 and 3.
+
+   ============================================================  ========  ========  ===============
+   stand-in                                                       typical   fast      2f swing, typ.
+   ============================================================  ========  ========  ===============
+   first cut, V1 and V3 on msense_gateboot                        -49.4     -44.9     3.9, 3.0, 7.7 mV
+   every gate on vc (no bootstrap)                                -54.9               7.1, 35, 19 mV
+   first cut, three amplifiers ideal (gain 1e4, output on vcm)    -49.0               4.0, 3.1, 7.8 mV
+   first cut, virtual grounds' common mode held on vcm (10 mS)    -72.9     -63.1     0.14, 0.02, 0.08 mV
+   every gate on vc, common mode held on vcm                      -54.9
+   ideal lines vc + k (V - vcm)/2, k 1.27, V1, V3 and IL/2 units  -56.2
+   the same on the V1, V3 and input units                         -55.3
+   the same on every unit                                         -67.0     -62.1     0.57, 3.1, 1.5 mV
+   ideal lines on the unit's mean (V + x)/2, V1 and V3 units      -60.5
+   ============================================================  ========  ========  ===============
+
+   The amplifiers take no part, since ideal ones change HD3 by 0.4 dB and leave the swing as it
+   was. Without the bootstrap the held common mode changes nothing, so there the units' own
+   third-order term sets HD3, as the first entry found.
+
+Fix
+   Every unit now has its gate on a bootstrapped line, so no unit injects an even-order current.
+   Two more msense_gateboot instances make lines from inp and inn for the input units and from V2
+   for the IL/2 units, each with its Cgc/2 capacitors from the opposite line. The four cells share
+   the two 5 uA sinks of msense_bias, two to a sink, so each runs at half bias with k near 1.15.
+   The table gives THD, HD2 and HD3 (1 MHz / 500 kHz range, dBc) of ``signoff sim
+   signoff/msense.toml thd --corner CORNER --samples 0``, the worst of ``--corner typical
+   --samples 8``, and the typical figures of ``signoff sim signoff/msense.toml channel amp_loop
+   --corner typical --samples 0``, all from the schematic.
+
+   ==============================  =======================  =======================
+   figure                          V1 and V3 bootstrapped   every unit bootstrapped
+   ==============================  =======================  =======================
+   THD, typical                    -48.81 / -48.95          -58.84 / -54.73
+   HD2, typical                    -58.22 / -55.20          -60.30 / -56.69
+   HD3, typical                    -49.34 / -50.12          -64.31 / -59.13
+   THD, fast, code 2               -44.68 / -44.93          -56.96 / -52.57
+   HD2, fast                       -59.22 / -56.08          -61.57 / -57.87
+   HD3, fast                       -44.83 / -45.28          -58.81 / -54.10
+   THD, slow_cold, code 14         -48.44 / -48.37          -56.49 / -53.10
+   HD2, slow_cold                  -53.83 / -51.79          -56.93 / -53.96
+   HD3, slow_cold                  -49.93 / -51.03          -66.73 / -60.61
+   THD, worst of 8 typical                                  -54.57 / -52.15
+   line offset, worst of 8         6.6 mV                   9.03 mV
+   pm_diff_deg, pm_cm_deg          69.43, 65.74             69.28, 65.56
+   settle_us                       7.82                     7.69
+   idd_ma                          1.570                    1.595
+   gain_error_pct                  -0.549                   -0.362
+   ==============================  =======================  =======================
+
+   The 500 kHz range stays 2 to 4 dB behind the 1 MHz range in both HD2 and HD3. The supply
+   current rises by 25 uA, which is the four cells' resistors from vc (see the next entry).
+
+Still open
+   - The line offset in mismatch samples. Eight lines at half bias sit 2.7 to 9.0 mV off vc in
+     the eight typical samples, against 2 mV (the first cut's four lines gave 4.1 to 6.6 mV). The
+     common-mode loop's gain near 7 is the limit, as in the entry on the gate line offset.
+   - The slow corner's line margin was not rerun here.
+   - At half bias the V1 and V3 lines carry about -45 dB of HD3 of their own (typical, plain
+     ngspice on a copy of the thd deck). Full bias gave 3 to 4 dB less channel HD3.
+
+Attempts
+   1. The four cells at full bias (two 10 uA sinks) gave -59.8 and -56.0 dBc at typical, where
+      half bias gives -58.8 and -54.7 dBc. Half bias was kept for the current budget.
+
+Operating point with four gate bootstrap cells
+----------------------------------------------
+
+What failed
+   With four msense_gateboot cells every search deck of ``signoff sim signoff/msense.toml thd
+   --corner fast --samples 0`` fell back to the transient operating point, and the one at code 4
+   stopped on 'timestep too small' (schematic). Any two of the four cells converge by dynamic gmin
+   stepping, and four cells fail at half bias as well as at full bias.
+
+Cause
+   Most likely the gate buffer's 70 uA output sink. While gmin stepping starves the cells' tails,
+   their PMOS sources push current into vc through the line resistors, and four cells push more
+   than the buffer can sink. A 90 kohm stand-in from vc to ground lets the fast ac deck converge by
+   dynamic gmin stepping (plain ngspice, stand-in not part of the design).
+
+Fix
+   Each cell carries a 360 kohm rhigh from vc to vss, about 25 uA for four cells at fast, so the
+   buffer always sources. Every thd run below then reaches its operating point by gmin stepping.
