@@ -391,8 +391,8 @@ Fix
    THD, slow_cold, code 14         -48.44 / -48.37          -56.49 / -53.10
    HD2, slow_cold                  -53.83 / -51.79          -56.93 / -53.96
    HD3, slow_cold                  -49.93 / -51.03          -66.73 / -60.61
-   THD, worst of 8 typical                                  -54.57 / -52.15
-   line offset, worst of 8         6.6 mV                   9.03 mV
+   THD, worst of 8 typical         -47.14 / -46.86          -54.57 / -52.15
+   line offset, worst of 8         8.19 mV                  9.03 mV
    pm_diff_deg, pm_cm_deg          69.43, 65.74             69.28, 65.56
    settle_us                       7.82                     7.69
    idd_ma                          1.570                    1.595
@@ -404,9 +404,16 @@ Fix
 
 Still open
    - The line offset in mismatch samples. Eight lines at half bias sit 2.7 to 9.0 mV off vc in
-     the eight typical samples, against 2 mV (the first cut's four lines gave 4.1 to 6.6 mV). The
+     the eight typical samples, against 2 mV (the first cut's four lines gave 2.0 to 8.2 mV). The
      common-mode loop's gain near 7 is the limit, as in the entry on the gate line offset.
-   - The slow corner's line margin was not rerun here.
+   - At slow, code 14, THD is -53.80 / -51.66 dBc with HD3 -55.05 / -52.47 dBc and 0.121 V of
+     line margin (``--corner slow``). HD3 there was near -65 dBc without the bootstrap, so the
+     shunt that lowers k near vdd needs a second look.
+   - ac, trim, noise and ringing were not rerun, so the edge with the input lines' lower pole is
+     not checked yet.
+   - In ``signoff sim signoff/msense.toml amp_loop --corner typical --samples 0`` 12 of the 24
+     operating points now reach the transient fallback, where the first cut had 6. The margins
+     above come from that fallback.
    - At half bias the V1 and V3 lines carry about -45 dB of HD3 of their own (typical, plain
      ngspice on a copy of the thd deck). Full bias gave 3 to 4 dB less channel HD3.
 

@@ -100,10 +100,10 @@ Two cells share each 5 uA sink, so each runs with 12 uA in each tail. Each cell 
 cells' tails. Without it the four cells push more current into vc than the buffer can sink and the
 operating point fails.
 
-| figure, thd bench, schematic | typical | fast, code 2 | slow_cold, code 14 |
-|---|---|---|---|
-| line offset from vc | 0.60 mV | 0.48 mV | 0.52 mV |
-| least margin from a line's peak to vdd | 0.68 V | 1.14 V | 0.29 V |
+| figure, thd bench, schematic | typical | fast, code 2 | slow, code 14 | slow_cold, code 14 |
+|---|---|---|---|---|
+| line offset from vc | 0.60 mV | 0.48 mV | 0.12 mV | 0.52 mV |
+| least margin from a line's peak to vdd | 0.68 V | 1.14 V | 0.12 V | 0.29 V |
 
 In eight typical mismatch samples the worst line sits 2.7 to 9.0 mV off vc, against the 2 mV of
 gate_line_offset_mismatch, which is still open.
