@@ -18,7 +18,7 @@ xboot3 outp outn vc vc3p vc3n ibias8 vdd vss msense_gateboot
 xboot2 v2p v2n vc vc2p vc2n ibias8 vdd vss msense_gateboot
 
 * ladder: V1, IL/2 and V3 = output
-xint1 inp inn v2p v2n outp outn v1p v1n vc vcip vcin vc1p vc1n vc2p vc2n vcm ibias1 sel_500k vdd vss msense_integrator1
+xint1 inp inn v2p v2n outp outn v1p v1n vcip vcin vc1p vc1n vc2p vc2n vcm ibias1 sel_500k vdd vss msense_integrator1
 * integrator1's isolation box and estimated wiring, which its drawn cell leaves out. Its virtual
 * grounds are no ports, so their loads reach them by their flattened names (xint1.xp); drop those
 * two once the extracted integrator1 is simulated here, whose nets are named otherwise.

@@ -1,6 +1,6 @@
 * msense_integrator1: input integrator, V1 = C1 + C2 node of the ladder
 
-.subckt msense_integrator1_units inp inn ilp iln v3p v3n outp outn vc vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd vss xp xn
+.subckt msense_integrator1_units inp inn ilp iln v3p v3n outp outn vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd vss xp xn
 
 * input, eight units a side for Rin = Ru/8 and a gain of 4, gates on the input lines
 xinp1 inp xp vcip vcm msense_runit
@@ -72,15 +72,15 @@ xseln sel_1m sel_500k vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 .ends msense_integrator1_units
 
-.subckt msense_integrator1 inp inn ilp iln v3p v3n outp outn vc vcip vcin vc1p vc1n vc2p vc2n vcm ibias sel_500k vdd vss
-xnetwork inp inn ilp iln v3p v3n outp outn vc vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd vss xp xn msense_integrator1_units
+.subckt msense_integrator1 inp inn ilp iln v3p v3n outp outn vcip vcin vc1p vc1n vc2p vc2n vcm ibias sel_500k vdd vss
+xunits inp inn ilp iln v3p v3n outp outn vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd vss xp xn msense_integrator1_units
 xamp xp xn outp outn vcm ibias sel_500k vdd vss msense_amp
 .ends msense_integrator1
 
 * The drawn cell above holds only what Magic extracts. The isolation box and the estimated wiring
 * stand beside it in msense_channel, and here for the amp_loop bench, which wires the network alone.
 .subckt msense_integrator1_network inp inn ilp iln v3p v3n outp outn vc vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd vss xp xn
-xunits inp inn ilp iln v3p v3n outp outn vc vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd vss xp xn msense_integrator1_units
+xunits inp inn ilp iln v3p v3n outp outn vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd vss xp xn msense_integrator1_units
 * isolation box around the 22 units and the switches: p-well on vcm, deep n-well on vdd
 xiso vcm vdd vss isolbox l=60u w=40u
 

@@ -216,8 +216,10 @@ cap senseccn 12.9 outn sense
 row millerp millern halfp halfn senseccp senseccn
 
 # units and switches, interdigitated in the isolation box, with a dummy at each end
+# each unit's gate is the bootstrapped line of the node at its far end
 proc unit {name a b} {
-	mos $name sg13_hv_nmos 1 4 10 $a [expr {$a eq "vcm" ? "vcm" : "vc"}] $b vcm
+	set gate [dict get {vcm vcm inp vcip inn vcin outp vc1p outn vc1n ilp vc2p iln vc2n} $a]
+	mos $name sg13_hv_nmos 1 4 10 $a $gate $b vcm
 }
 set isolated {}
 foreach {name a b} {
@@ -249,6 +251,15 @@ foreach name $isolated {
 	lappend compensation c$name
 }
 row {*}$compensation
+
+# Cgc/2 per bootstrapped unit from the opposite line to the unit's own virtual ground
+cap incp 22.06 vcin xp
+cap incn 22.06 vcip xn
+cap dampcp 7.8 vc1n xn
+cap dampcn 7.8 vc1p xp
+cap ilcp 11.03 vc2n xn
+cap ilcn 11.03 vc2p xp
+row incp incn dampcp dampcn ilcp ilcn
 
 # C2 halves, then the C1 + C2 halves as 3 x 3 arrays of 24.63 um units
 cap c2p 24.415 xp v3p
@@ -445,7 +456,7 @@ foreach net $allnets {
 }
 
 # ports, labelled on their spines
-set ports {inp inn ilp iln v3p v3n outp outn vc vcm ibias sel_500k vdd vss}
+set ports {inp inn ilp iln v3p v3n outp outn vcip vcin vc1p vc1n vc2p vc2n vcm ibias sel_500k vdd vss}
 foreach net $ports {
 	set xspine [dict get $spine $net]
 	set ys [dict get $spans $net]
