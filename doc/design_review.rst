@@ -4,7 +4,9 @@ Design review
 The plan was read by reviewers who had only the specification and the plan, and again later by a
 second reading of the plan. Each finding below is a failing case that they worked through by hand or
 with small numeric models. The table gives the fix that the design carries and the bench or run that
-covers it. The figures that these benches print are in the README's results table.
+covers it. Rows 13 to 22 come from a reading of the first whole-channel netlists, benches and run
+records, and from a review of the revised design (passive vcm and gate bootstrap) by reading and
+arithmetic. The figures that these benches print are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +105,78 @@ covers it. The figures that these benches print are in the README's results tabl
        drive) and 14 (slow, vc nearest the supply), where linearity is worst.
      - THD could pass in the bench and fail in every trimmed part
      - The thd bench runs its own trim search and takes the corner rows at the code it picks,
-       while the mismatch samples stay at code 8. The case held: at fast the search picks code 2,
-       where THD is -45.1 dBc (1 MHz range) and -43.6 dBc (500 kHz range), about 2 dB worse than
-       at code 8. The THD rows themselves are still missed and listed in signoff/pending.
+       while the mismatch samples stay at code 8. The case held: before the gate bootstrap the
+       search picked code 2 at fast, where THD was -45.1 dBc (1 MHz range) and -43.6 dBc
+       (500 kHz range), about 2 dB worse than at code 8.
      - thd (code printed beside THD, HD2 and HD3)
+   * - 13
+     - The trim bench listed only msense_amp among its cells, so its search deck stopped on an
+       unknown msense_bias at every corner and no trimmed row was measured.
+     - blocked the trimmed edge and stopband rows
+     - The command benches list every leaf cell.
+     - trim at every corner
+   * - 14
+     - At fast no operating point converged without ngspice's transient fallback, and in the
+       channel bench that fallback solved the unpowered circuit, so vc read 1.6 mV and settling and
+       gain had no figure.
+     - hid the servo's state at fast
+     - The amplifiers' bias references run at 20 uA, which takes gmin stepping past the fold that
+       their 5 uA references made. The channel bench holds its supplies for the reference
+       operating point and withholds every figure if vdd is not at its level there. amp_loop and
+       one trim search deck still reach the fallback at some corners (listed in signoff/pending).
+     - every bench; signoff's notes on the run
+   * - 15
+     - HD2 near -53.6 dBc with no mismatch, because vcm followed the input common mode through a
+       6 to 10 MHz buffer.
+     - blocked the THD rows with mismatch
+     - vcm is the passive average of inp and inn (1.1 kohm halves), and the replica follower and its
+       compensation now ride on vcm, so vcm and vc follow the input common mode within 0.2% at
+       100 kHz. The CMFB sense resistors were enlarged, because their mismatch turned differential
+       swing into common mode.
+     - ac (vcm_tracking_100k, vc_tracking_100k), thd (hd2)
+   * - 16
+     - HD3 of -48.2 dBc at fast from the units' mobility against the channel's mean potential.
+     - blocked thd at fast and slow_cold
+     - Every unit takes its gate from a bootstrapped line (four msense_gateboot cells). Bootstrapping
+       only the V1 and V3 units made HD3 worse, because a unit with a fixed gate injects an
+       even-order common-mode current into its virtual ground and the bootstrapped gates mix that
+       2f swing into HD3.
+     - thd (hd3) at every corner at its trimmed code
+   * - 17
+     - A bootstrapped line at vc + 0.125 k would pass vdd - 0.1 V at slow at code 14 and clip.
+     - could fail thd at slow
+     - A PMOS shunt lowers k as vc nears vdd. The thd bench prints each line's least margin to
+       vdd, held by the project's own row gate_line_margin.
+     - thd (line_margin_v)
+   * - 18
+     - Bootstrapping only the V3 units leaves the V1 units' third-order currents.
+     - blocked the THD mismatch rows
+     - Superseded by finding 16: every unit is bootstrapped.
+     - thd and its mismatch samples
+   * - 19
+     - A moving gate injects current through Cgc/2 into its unit's virtual ground and moves the
+       edge by up to 0.45%.
+     - could split the ranges' trimmed edges
+     - Each bootstrapped unit has about Cgc/2 of cap_cmim from the opposite line to the same
+       virtual ground. No bench yet compares the edge with the bootstrap working and held (listed
+       in signoff/pending).
+     - ac, trim
+   * - 20
+     - With the rail up and vdd off, the passive average forward-biases every isolation box's
+       p-well into its deep n-well and drives 0.2 to 0.7 mA from the sense pins into vdd.
+     - back-drove an unpowered vdd net
+     - An NMOS switch gated from vdd in series with each averaging resistor. The channel bench
+       prints the pin current in the rail-first interval, held by the project's own row
+       sense_current_unpowered, and the planted fault vcm_switches_left_out removes the switches.
+     - channel (sense_current_ua)
+   * - 21
+     - vcm carries more than the 2.4 pF first estimated, so 1.5 kohm averaging resistors miss
+       the 10% tracking at 5 MHz.
+     - missed the ringing row's tracking
+     - vcm carries about 3.3 pF, and the halves are 1.1 kohm, within 8% at 5 MHz at every corner.
+     - ac (vcm_tracking_5m), ringing
+   * - 22
+     - `make sim` named an amp_loop bench that did not exist and stopped at the failing trim bench.
+     - the README's first command failed
+     - amp_loop exists, and `make sim` runs every bench and names the missed ones at the end.
+     - make sim

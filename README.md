@@ -26,19 +26,37 @@ channel runs from 3.0 to 3.6 V and from 0 to 110 C.
 
 ## Results
 
-Figures from the schematic (transistors, no layout yet), at code 8, from `signoff sim signoff/msense.toml ac --corner typical --samples 16` and the default typical run of the same bench, and for the last row from `signoff sim signoff/msense.toml channel --corner typical`. The whole-run figures of every row at every corner are in `build/signoff/msense/` after `make test`, and every row not yet met is listed with its figure in `signoff/pending`.
+Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold at 3.0 V and 0 C; fast at 3.6 V and 0 C) or over the typical corner's mismatch samples, from one `make test` run of the whole channel on the schematic (transistors; integrator1 is drawn, but the channel benches still simulate its schematic). `signoff/pending` lists every row that is not met or not built.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| edge before trim, 1 MHz range | within 12% | +0.01% | ac, typical, schematic |
-| edge before trim, 500 kHz range | within 12% | -0.04% | ac, typical, schematic |
-| edge before trim, 1 MHz range, 16 mismatch samples | within 12% | -4.1% to +5.1% | ac, typical samples, schematic |
-| stopband 2 to 5 MHz at code 8, 16 samples | 28 dB or more | 31.9 dB or more | ac, typical samples, schematic |
-| stopband 1 to 2.5 MHz at code 8, 16 samples | 28 dB or more | 31.9 dB or more | ac, typical samples, schematic |
-| supply rejection at 100 kHz (stretch) | 40 dB or more | 88.7 dB or more | ac, typical samples, schematic |
-| vcm against the input common mode at 100 kHz (own row) | 0.3% or less | 0.11% | ac, typical, schematic |
-| vcm against the input common mode at 5 MHz (own row) | 10% or less | 6.0% | ac, typical, schematic |
-| sense pin current, rail up and vdd at 0 V (own row) | 3 uA or less | 59 pA | channel, typical, schematic |
+| row | limit | worst figure | where | bench |
+|---|---|---|---|---|
+| edge before trim, 1 MHz range | within 12% | +11.4% | fast | ac |
+| edge before trim, 500 kHz range | within 12% | +11.3% | fast | ac |
+| edge before trim, mismatch, 1 MHz / 500 kHz | within 12% | -4.3% / -4.4% | typical, 16 samples | ac |
+| edge after trim, 1 MHz / 500 kHz | within 2% | +1.5% / +1.4% | fast | trim |
+| stopband after trim, 1 MHz / 500 kHz range | 28 dB or more | 32.0 / 32.0 dB | fast | trim |
+| stopband at code 8, mismatch, 1 MHz / 500 kHz | 28 dB or more | 32.0 / 32.0 dB | typical, 16 samples | ac |
+| THD at the trimmed code, 1 MHz range | -50 dBc or less | -53.7 dBc | slow | thd |
+| THD at the trimmed code, 500 kHz range | -50 dBc or less | -51.9 dBc | slow | thd |
+| THD at code 8, mismatch, 1 MHz / 500 kHz | -50 dBc or less | -56.1 / -54.2 dBc | typical, 8 samples | thd |
+| output noise, 10 Hz to 1 MHz | 150 uVrms or less | 97.4 uVrms | slow | noise |
+| amplifier phase margin, differential | 55 degrees or more | 64.6 degrees | fast | amp_loop |
+| amplifier phase margin, common mode | 50 degrees or more | 59.1 degrees | fast | amp_loop |
+| servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 69.0, 70.4 degrees | fast | servo_loop |
+| servo settling from power-on | 20 us or less | 9.6 us | slow_cold | channel |
+| supply current | 2 mA or less | 1.59 mA | typical | channel |
+| gain against 4 at 100 kHz | within 3% | -0.66% | fast | channel |
+| supply rejection at 100 kHz (stretch) | 40 dB or more | 91.3 dB | typical, 16 samples | ac |
+| DC shift from 5 MHz ringing (own row) | -28 dB or less | -29.1 dB | fast | ringing |
+| sense pin current with vdd at 0 V (own row) | 3 uA or less | 4.3 nA | slow | channel |
+| vcm tracking at 100 kHz / 5 MHz (own rows) | 0.3% / 10% or less | 0.14% / 6.8% | slow | ac |
+| vc tracking at 100 kHz (own row) | 0.2% or less | 0.15% | slow_cold | ac |
+| gate line offset from vc (own row) | within 2 mV | 0.58 mV | typical | thd |
+| gate line offset from vc, mismatch (own row) | within 2 mV | 11.2 mV, missed | typical, 8 samples | thd |
+| gate line margin to vdd (own row) | 0.1 V or more | 0.13 V | slow | thd |
+| dynamic range, model edge agreement | | not built | | model |
+
+The drawn integrator1 (`make layout`, `signoff run signoff/msense_integrator1.toml`) matches its schematic in LVS but still has DRC errors, and its extracted phase-margin bench is not built. Both are listed in `signoff/pending`. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
 
 ## Tools
 
@@ -47,7 +65,8 @@ KLayout (with its Python module) for the drawn integrator1, the ihp-sg13g2 PDK u
 and `signoff`, the sign-off command that judges every row of the specification over the corners and
 mismatch. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+`signoff/pending`. The two KLayout steps of the layout (the resistor layers that Magic leaves out
+of its GDS, and the PNG) are Python, because KLayout scripts in Python or Ruby; every other script is Tcl.
 
 | command | what it does |
 |---|---|
