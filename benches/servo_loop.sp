@@ -18,7 +18,7 @@ vref vrefsource 0 0.3
 rref vrefsource vref 10k
 
 * code 8
-xbias irefpin ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 vdd vss msense_bias
+xbias irefpin ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 vdd vss msense_bias
 xtrim ibias6 vdd vss vss vss iservo vdd vss msense_trimdac
 
 * The cores are the cells' own netlists with each feedback path brought out, so every loop is

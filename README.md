@@ -26,19 +26,37 @@ channel runs from 3.0 to 3.6 V and from 0 to 110 C.
 
 ## Results
 
-Figures from the schematic (transistors, no layout yet), at code 8, from `signoff sim signoff/msense.toml ac --corner typical --samples 16` and the default typical run of the same bench, and for the last row from `signoff sim signoff/msense.toml channel --corner typical`. The whole-run figures of every row at every corner are in `build/signoff/msense/` after `make test`, and every row not yet met is listed with its figure in `signoff/pending`.
+Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold at 3.0 V and 0 C; fast at 3.6 V and 0 C) or over the typical corner's mismatch samples, from one `make test` run of the whole channel on the schematic (transistors; integrator1 is drawn, but the channel benches still simulate its schematic). `signoff/pending` lists every row that is not met or not built.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| edge before trim, 1 MHz range | within 12% | +0.01% | ac, typical, schematic |
-| edge before trim, 500 kHz range | within 12% | -0.04% | ac, typical, schematic |
-| edge before trim, 1 MHz range, 16 mismatch samples | within 12% | -4.1% to +5.1% | ac, typical samples, schematic |
-| stopband 2 to 5 MHz at code 8, 16 samples | 28 dB or more | 31.9 dB or more | ac, typical samples, schematic |
-| stopband 1 to 2.5 MHz at code 8, 16 samples | 28 dB or more | 31.9 dB or more | ac, typical samples, schematic |
-| supply rejection at 100 kHz (stretch) | 40 dB or more | 88.7 dB or more | ac, typical samples, schematic |
-| vcm against the input common mode at 100 kHz (own row) | 0.3% or less | 0.11% | ac, typical, schematic |
-| vcm against the input common mode at 5 MHz (own row) | 10% or less | 6.0% | ac, typical, schematic |
-| sense pin current, rail up and vdd at 0 V (own row) | 3 uA or less | 59 pA | channel, typical, schematic |
+| row | limit | worst figure | where | bench |
+|---|---|---|---|---|
+| edge before trim, 1 MHz range | within 12% | +11.4% | fast | ac |
+| edge before trim, 500 kHz range | within 12% | +11.3% | fast | ac |
+| edge before trim, mismatch, 1 MHz / 500 kHz | within 12% | -4.3% / -4.4% | typical, 16 samples | ac |
+| edge after trim, 1 MHz / 500 kHz | within 2% | +1.5% / +1.4% | fast | trim |
+| stopband after trim, 1 MHz / 500 kHz range | 28 dB or more | 32.0 / 32.0 dB | fast | trim |
+| stopband at code 8, mismatch, 1 MHz / 500 kHz | 28 dB or more | 32.0 / 32.0 dB | typical, 16 samples | ac |
+| THD at the trimmed code, 1 MHz range | -50 dBc or less | -53.7 dBc | slow | thd |
+| THD at the trimmed code, 500 kHz range | -50 dBc or less | -51.9 dBc | slow | thd |
+| THD at code 8, mismatch, 1 MHz / 500 kHz | -50 dBc or less | -56.1 / -54.2 dBc | typical, 8 samples | thd |
+| output noise, 10 Hz to 1 MHz | 150 uVrms or less | 97.4 uVrms | slow | noise |
+| amplifier phase margin, differential | 55 degrees or more | 64.6 degrees | fast | amp_loop |
+| amplifier phase margin, common mode | 50 degrees or more | 59.1 degrees | fast | amp_loop |
+| servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 69.0, 70.4 degrees | fast | servo_loop |
+| servo settling from power-on | 20 us or less | 9.6 us | slow_cold | channel |
+| supply current | 2 mA or less | 1.59 mA | typical | channel |
+| gain against 4 at 100 kHz | within 3% | -0.66% | fast | channel |
+| supply rejection at 100 kHz (stretch) | 40 dB or more | 91.3 dB | typical, 16 samples | ac |
+| DC shift from 5 MHz ringing (own row) | -28 dB or less | -29.1 dB | fast | ringing |
+| sense pin current with vdd at 0 V (own row) | 3 uA or less | 4.3 nA | slow | channel |
+| vcm tracking at 100 kHz / 5 MHz (own rows) | 0.3% / 10% or less | 0.14% / 6.8% | slow | ac |
+| vc tracking at 100 kHz (own row) | 0.2% or less | 0.15% | slow_cold | ac |
+| gate line offset from vc (own row) | within 2 mV | 0.58 mV | typical | thd |
+| gate line offset from vc, mismatch (own row) | within 2 mV | 11.2 mV, missed | typical, 8 samples | thd |
+| gate line margin to vdd (own row) | 0.1 V or more | 0.13 V | slow | thd |
+| dynamic range, model edge agreement | | not built | | model |
+
+The drawn integrator1 (`make layout`, `signoff run signoff/msense_integrator1.toml`) matches its schematic in LVS but still has DRC errors, and its extracted phase-margin bench is not built. Both are listed in `signoff/pending`. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
 
 ## Tools
 
@@ -47,7 +65,8 @@ KLayout (with its Python module) for the drawn integrator1, the ihp-sg13g2 PDK u
 and `signoff`, the sign-off command that judges every row of the specification over the corners and
 mismatch. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+`signoff/pending`. The two KLayout steps of the layout (the resistor layers that Magic leaves out
+of its GDS, and the PNG) are Python, because KLayout scripts in Python or Ruby; every other script is Tcl.
 
 | command | what it does |
 |---|---|
@@ -82,13 +101,47 @@ The units' resistance is held by a servo. One replica unit in the servo sits bet
 | msense_integrator1, 2, 3 | the three ladder integrators |
 | msense_servo | passive common-mode average with its supply switches, 0.3 V ladder on vcm, replica unit and error amplifier |
 | msense_vcbuf | gate-line buffer from vg to vc |
+| msense_gateboot | bootstrapped gate lines vc +- k (vp - vn)/4 for the units driven from one node pair |
 | msense_trimdac | iservo = iref (1 + (code - 8) 0.018), sunk from the servo |
-| msense_bias | cascoded 10 uA sinks from iref, one for each block |
+| msense_bias | six 10 uA sinks and two 5 uA sinks from iref, each 5 uA sink shared by two msense_gateboot cells |
 | msense_channel | top level |
 
 vcm is the midpoint of inp and inn through two 1.1 kohm rppd halves, with no buffer after it. The sense pins are a milliohm node of the rail, so the halves can be small, and against the 3.3 pF on vcm they give 0.1% of tracking error at 100 kHz and 5 to 8% at 5 MHz. Each half has an NMOS switch in series, gated from vdd. With the rail up and vdd at 0 V the halves would otherwise forward-bias every isolation box's p-well into its deep n-well and draw about 0.7 mA from the sense pins. The switches hold it to 3 nA or less, the most at 110 C.
 
 Three splits let a loop bench break a loop in place with every real load. Each integrator file holds `msense_integratorN_network` (its units, capacitors, switches and isolation box) beside `msense_integratorN`, which adds the amplifier. The amplifier, the servo and the gate buffer are each a thin wrapper around a `_core` subcircuit whose feedback inputs are ports of their own. The trim DAC sinks iservo from the servo's iservo pin.
+
+### Gate bootstrap
+
+Every unit takes its gate from msense_gateboot rather than from vc. There are four instances, one
+for each node pair that drives units: the sense pins inp and inn (lines vcip, vcin for the input
+units), V1 (vc1p, vc1n for integrator1's damping and integrator2's V1 input), V2 (vc2p, vc2n for the
+IL/2 units of integrators 1 and 3) and V3 (vc3p, vc3n for integrator3's damping and integrator2's V3
+input). Each instance follows its node pair through PMOS followers into an NMOS pair degenerated by
+41 kohm, and the pair's currents flow through two 20 kohm rppd resistors from vc, so the lines sit at
+vc +- k (vp - vn)/4. A slow common-mode loop trims the PMOS sources so that the lines' mean stays on
+vc. A PMOS shunt across the lines turns on when vc comes within about 0.25 V of vdd, which lowers k
+at the slow corner, where the units need no correction. Each bootstrapped unit has about Cgc/2 of
+cap_cmim from the opposite line to its own virtual ground, so the charge that the moving gate
+injects there is common mode.
+
+No unit may stay on vc. A unit with a fixed gate injects an even-order common-mode current into its
+virtual ground, and the amplifiers do not hold their inputs' common mode, so the virtual grounds
+swing by several millivolts at 2f. A bootstrapped gate mixes that swing with the signal into HD3.
+With only the V1 and V3 units bootstrapped, HD3 was 5 dB worse than with no bootstrap at all
+(Design failures, HD3 from the virtual grounds' common mode).
+
+Two cells share each 5 uA sink, so each runs with 12 uA in each tail. Each cell also carries a
+360 kohm rhigh from vc to vss, which keeps the gate buffer sourcing while gmin stepping starves the
+cells' tails. Without it the four cells push more current into vc than the buffer can sink and the
+operating point fails.
+
+| figure, thd bench, schematic | typical | fast, code 2 | slow, code 14 | slow_cold, code 14 |
+|---|---|---|---|---|
+| line offset from vc | 0.60 mV | 0.48 mV | 0.12 mV | 0.52 mV |
+| least margin from a line's peak to vdd | 0.68 V | 1.14 V | 0.12 V | 0.29 V |
+
+In eight typical mismatch samples the worst line sits 2.7 to 9.0 mV off vc, against the 2 mV of
+gate_line_offset_mismatch, which is still open.
 
 ### Benches
 
@@ -97,6 +150,7 @@ Three splits let a loop bench break a loop in place with every real load. Each i
 | ac | AC at code 8 in both ranges, edge and stopband against the 100 kHz gain, supply rejection, tracking of the input common mode by vcm and vc |
 | trim | Tcl command: the code search at 27 C and 3.3 V, then AC at the corner |
 | thd | Tcl command: the trim search at 27 C and 3.3 V, then a transient with a 250 mVpp one-sided drop at 100 kHz at the chosen code, both ranges; mismatch samples run at code 8. THD, HD2 and HD3 in Tcl (`benches/thd_post.tcl`) |
+| thd | transient, 250 mVpp one-sided drop at 100 kHz, both ranges, THD in Tcl (`benches/thd_post.tcl`); also the gate lines' offset from vc and their least margin to vdd |
 | noise | .noise, 10 Hz to 1 MHz, integrated in Tcl (`benches/noise_post.tcl`) |
 | amp_loop | loop gain of each integrator's amplifier in place in the whole channel, differential (broken at its inputs) and common mode (broken at its CMFB sense inputs), both ranges |
 | servo_loop | loop gain in place of the servo, the gate buffer and the servo's local amplifiers |
