@@ -23,6 +23,14 @@ Cause
 Attempts
    1. Halving the V1 node (twice the integrator1 capacitor, two units wherever V1 is read). THD
       moved by 0.2 dB only, because the units driven by V3 dominate. Not kept.
+   2. Gate bootstrap of the V1 and V3 units only. HD3 got worse (see "Gate bootstrap did not
+      lower THD").
+
+Fix
+   Every unit now takes its gate from a bootstrapped line (see "HD3 from the virtual grounds'
+   common mode"). In the whole `make test` run that followed, THD at each corner's trimmed code is
+   -53.7 dBc (1 MHz range) and -51.9 dBc (500 kHz range) at worst, both at slow, and fast gives
+   -57.8 and -53.7 dBc (schematic).
 
 THD at the trimmed code
 -----------------------
@@ -42,8 +50,8 @@ Fix
    The thd bench is now a Tcl command that runs the trim search at 27 C and 3.3 V and then the
    transient at the code it picks, so the corner rows see the trimmed part. At fast it picks
    code 2 and prints -45.1 dBc (HD3 -45.8 dBc) and -43.6 dBc (HD3 -44.3 dBc), the same as the
-   run above. The gate bootstrap of the next revision is the planned cure for the third-order
-   term; until then the THD rows stay in signoff/pending.
+   run above. The gate bootstrap of every unit later cured the third-order term (see the entry
+   above).
 
 Amplifier common-mode loop could not be broken at the pins
 -----------------------------------------------------------
@@ -54,8 +62,7 @@ What failed
 
 Fix
    The amplifier is now a wrapper around msense_amp_core, whose sense inputs are ports of their
-   own, so a loop bench can break the CMFB loop in place. The amp_loop bench itself is not written
-   yet (see signoff/pending).
+   own, so a loop bench can break the CMFB loop in place, and amp_loop does so.
 
 Amplifier output common-mode offset
 -----------------------------------
@@ -342,8 +349,7 @@ Cause
    not enter HD2.
 
 Fix
-   Not made yet. The sense resistors are in msense_amp, which is outside this change. Larger sense
-   resistors (the same value at four times the width and length, or more) are the next step.
+   See the next entry.
 
 
 CMFB sense resistors and HD2 in mismatch samples
@@ -373,9 +379,8 @@ Attempts
       typical,slow,slow_cold,fast --samples 0` gives 64.8 degrees differential and 59.2 degrees
       common mode at worst (fast). The two straight 365 um resistors make the drawn integrator1
       323 by 707 um instead of 323 by 415 um, so they should be folded in the next layout pass.
-
-   Not made yet. The next step is to find what loads vg against vdd or ground at 100 kHz (the
-   error amplifier's output, the gate buffer's input pair) and to hang it from vcm as well.
+      The gate bootstrap of every unit later took HD3 down too, and the whole `make test` run
+      gives -56.1 and -54.2 dBc in the worst of eight samples (schematic).
 
 
 Gate bootstrap did not lower THD
