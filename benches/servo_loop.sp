@@ -46,43 +46,61 @@ xampbias1 ibias1 ibias1 vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 xampbias2 ibias2 ibias2 vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 xampbias3 ibias3 ibias3 vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 
-* gate line, 33 units
-* Their ends sit on the integrators' low-impedance nodes, which a quiet source at the input common
-* mode stands for, so the channel charge loads vc and not vcm.
+* gate lines, the four bootstrap cells and their 32 units
+* The units' ends and the cells' inputs sit on the integrators' low-impedance nodes, which a quiet
+* source at the input common mode stands for, so the channel charge loads the lines and not vcm.
+* Each line carries the units and Cgc/2 capacitors that it carries in the channel.
+xbootin unitends unitends vc vcip vcin ibias7 vdd vss msense_gateboot
+xboot1 unitends unitends vc vc1p vc1n ibias7 vdd vss msense_gateboot
+xboot2 unitends unitends vc vc2p vc2n ibias8 vdd vss msense_gateboot
+xboot3 unitends unitends vc vc3p vc3n ibias8 vdd vss msense_gateboot
+xunit0 unitends unitends vcip vcm msense_runit
+xunit1 unitends unitends vcip vcm msense_runit
+xunit2 unitends unitends vcip vcm msense_runit
+xunit3 unitends unitends vcip vcm msense_runit
+xunit4 unitends unitends vcip vcm msense_runit
+xunit5 unitends unitends vcip vcm msense_runit
+xunit6 unitends unitends vcip vcm msense_runit
+xunit7 unitends unitends vcip vcm msense_runit
+xunit8 unitends unitends vcin vcm msense_runit
+xunit9 unitends unitends vcin vcm msense_runit
+xunit10 unitends unitends vcin vcm msense_runit
+xunit11 unitends unitends vcin vcm msense_runit
+xunit12 unitends unitends vcin vcm msense_runit
+xunit13 unitends unitends vcin vcm msense_runit
+xunit14 unitends unitends vcin vcm msense_runit
+xunit15 unitends unitends vcin vcm msense_runit
+xunit16 unitends unitends vc1p vcm msense_runit
+xunit17 unitends unitends vc1p vcm msense_runit
+xunit18 unitends unitends vc1n vcm msense_runit
+xunit19 unitends unitends vc1n vcm msense_runit
+xunit20 unitends unitends vc2p vcm msense_runit
+xunit21 unitends unitends vc2p vcm msense_runit
+xunit22 unitends unitends vc2p vcm msense_runit
+xunit23 unitends unitends vc2p vcm msense_runit
+xunit24 unitends unitends vc2n vcm msense_runit
+xunit25 unitends unitends vc2n vcm msense_runit
+xunit26 unitends unitends vc2n vcm msense_runit
+xunit27 unitends unitends vc2n vcm msense_runit
+xunit28 unitends unitends vc3p vcm msense_runit
+xunit29 unitends unitends vc3p vcm msense_runit
+xunit30 unitends unitends vc3n vcm msense_runit
+xunit31 unitends unitends vc3n vcm msense_runit
+xcgcvcip0 vcip unitends cap_cmim w=22.06u l=22.06u
+xcgcvcin0 vcin unitends cap_cmim w=22.06u l=22.06u
+xcgcvc1p0 vc1p unitends cap_cmim w=7.8u l=7.8u
+xcgcvc1p1 vc1p unitends cap_cmim w=7.8u l=7.8u
+xcgcvc1n0 vc1n unitends cap_cmim w=7.8u l=7.8u
+xcgcvc1n1 vc1n unitends cap_cmim w=7.8u l=7.8u
+xcgcvc2p0 vc2p unitends cap_cmim w=11.03u l=11.03u
+xcgcvc2p1 vc2p unitends cap_cmim w=11.03u l=11.03u
+xcgcvc2n0 vc2n unitends cap_cmim w=11.03u l=11.03u
+xcgcvc2n1 vc2n unitends cap_cmim w=11.03u l=11.03u
+xcgcvc3p0 vc3p unitends cap_cmim w=7.8u l=7.8u
+xcgcvc3p1 vc3p unitends cap_cmim w=7.8u l=7.8u
+xcgcvc3n0 vc3n unitends cap_cmim w=7.8u l=7.8u
+xcgcvc3n1 vc3n unitends cap_cmim w=7.8u l=7.8u
 vunitends unitends 0 {vrail}
-xunit0 unitends unitends vc vcm msense_runit
-xunit1 unitends unitends vc vcm msense_runit
-xunit2 unitends unitends vc vcm msense_runit
-xunit3 unitends unitends vc vcm msense_runit
-xunit4 unitends unitends vc vcm msense_runit
-xunit5 unitends unitends vc vcm msense_runit
-xunit6 unitends unitends vc vcm msense_runit
-xunit7 unitends unitends vc vcm msense_runit
-xunit8 unitends unitends vc vcm msense_runit
-xunit9 unitends unitends vc vcm msense_runit
-xunit10 unitends unitends vc vcm msense_runit
-xunit11 unitends unitends vc vcm msense_runit
-xunit12 unitends unitends vc vcm msense_runit
-xunit13 unitends unitends vc vcm msense_runit
-xunit14 unitends unitends vc vcm msense_runit
-xunit15 unitends unitends vc vcm msense_runit
-xunit16 unitends unitends vc vcm msense_runit
-xunit17 unitends unitends vc vcm msense_runit
-xunit18 unitends unitends vc vcm msense_runit
-xunit19 unitends unitends vc vcm msense_runit
-xunit20 unitends unitends vc vcm msense_runit
-xunit21 unitends unitends vc vcm msense_runit
-xunit22 unitends unitends vc vcm msense_runit
-xunit23 unitends unitends vc vcm msense_runit
-xunit24 unitends unitends vc vcm msense_runit
-xunit25 unitends unitends vc vcm msense_runit
-xunit26 unitends unitends vc vcm msense_runit
-xunit27 unitends unitends vc vcm msense_runit
-xunit28 unitends unitends vc vcm msense_runit
-xunit29 unitends unitends vc vcm msense_runit
-xunit30 unitends unitends vc vcm msense_runit
-xunit31 unitends unitends vc vcm msense_runit
-xunit32 unitends unitends vc vcm msense_runit
 xgatewire vc vss cap_cmim w=18.3u l=18.3u
 
 * vcm line, the integrators' isolation boxes, CMFB reference gates and 0.3 pF of wire

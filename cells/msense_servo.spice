@@ -91,6 +91,7 @@ xrtupcas rtgate ladderpin rtupcas vdd sg13_hv_pmos w=8u l=1u
 * dominant pole of the follower loop, about 15 MHz
 xrtcomp rtgate vcm cap_cmim w=18u l=18u
 xrtfollow vdd rtgate rephigh rephigh sg13_hv_nmos w=20u l=1u
+* just around the 20u follower, its p-well on rephigh
 xrtbox rephigh vdd vss isolbox w=24u l=6u
 
 * error amplifier

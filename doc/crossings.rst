@@ -76,4 +76,7 @@ mode within 0.14% at 100 kHz and 6.5% at 5 MHz.
 One row of the project's own misses. vc tracks the input common mode within 0.25% at 100 kHz at
 fast_slowpassives_hot against the 0.2% that `vc_tracking_100k` holds at the locked corners (0.04 to
 0.21% at the other crossings). It is listed in signoff/pending. THD, noise and the trim search were
-not run at the crossings, because their benches are the long ones.
+not run at the crossings, because their benches are the long ones. The servo_loop figures above
+come from the bench as it was before its gate line carried the four bootstrap cells; at the locked
+corners that change raised the buffer's margin from 69.0 to 83.8 degrees at worst and left the
+servo's and the local loops' margins within 0.1 degree.

@@ -546,3 +546,20 @@ Cause
 Fix
    Each cell carries a 360 kohm rhigh from vc to vss, about 25 uA for four cells at fast, so the
    buffer always sources. Every thd run below then reaches its operating point by gmin stepping.
+
+Untrimmed edge at fast
+----------------------
+
+What failed
+   edge_untrimmed_1m at fast. `signoff sim signoff/msense.toml ac --corner
+   typical,slow,slow_cold,fast --samples 0` gave +12.4% at fast against 12%, with -10.3% at
+   slow_cold and +0.01% at typical (schematic, before the gate bootstrap).
+
+Cause
+   The capacitor corners alone move the edge by about -9% (wcs) and +11% (bcs), and the typical
+   edge sat on nominal, so the spread was not centred.
+
+Fix
+   The servo's ladder halves are 1% longer than Ra's segments, so every unit sits 1% high and the
+   typical edge 1% low. The same command then gave -1.05% at typical, -11.25% at slow_cold and
+   +11.26% at fast. In the last whole `make test` run the worst is +11.4% at fast.

@@ -42,7 +42,7 @@ Every figure below is the worst over the four corners (typical; slow at 3.0 V an
 | output noise, 10 Hz to 1 MHz | 150 uVrms or less | 97.4 uVrms | slow | noise |
 | amplifier phase margin, differential | 55 degrees or more | 64.6 degrees | fast | amp_loop |
 | amplifier phase margin, common mode | 50 degrees or more | 59.1 degrees | fast | amp_loop |
-| servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 69.0, 70.4 degrees | fast | servo_loop |
+| servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 83.8, 70.4 degrees | fast | servo_loop |
 | servo settling from power-on | 20 us or less | 9.6 us | slow_cold | channel |
 | supply current | 2 mA or less | 1.59 mA | typical | channel |
 | gain against 4 at 100 kHz | within 3% | -0.66% | fast | channel |
