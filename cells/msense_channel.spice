@@ -19,12 +19,9 @@ xboot2 v2p v2n vc vc2p vc2n ibias8 vdd vss msense_gateboot
 
 * ladder: V1, IL/2 and V3 = output
 xint1 inp inn v2p v2n outp outn v1p v1n vcip vcin vc1p vc1n vc2p vc2n vcm ibias1 sel_500k vdd vss msense_integrator1
-* integrator1's isolation box and estimated wiring, which its drawn cell leaves out. Its virtual
-* grounds are no ports, so their loads reach them by their flattened names (xint1.xp); drop those
-* two once the extracted integrator1 is simulated here, whose nets are named otherwise.
+* Magic extracts no junction of integrator1's isolation box, so the box stands here beside the
+* drawn cell, with the estimated wiring from integrator1 to the other blocks.
 xiso1 vcm vdd vss isolbox l=60u w=40u
-xwxp1 xint1.xp vss cparasitic c=100f
-xwxn1 xint1.xn vss cparasitic c=100f
 xwop1 v1p vss cparasitic c=150f
 xwon1 v1n vss cparasitic c=150f
 xwvc1 vc vss cparasitic c=200f
