@@ -56,18 +56,21 @@ proc pin {name net x y side} {
 	}
 }
 
-# A MOS transistor with its guard ring: gates joined along the top, drains joined by a Metal2
-# bar below the ring, sources joined by a Metal3 bar across the middle. Drain is on the left of
-# every finger pair, as the generator draws it.
+# A MOS transistor with its guard ring: gates joined on Metal1 at both ends, drains joined by a
+# Metal2 bar below the ring, sources joined by a Metal3 bar across the middle. Drain is on the
+# left of every finger pair, as the generator draws it.
+# Both gate contacts are drawn because without the bottom one the generator puts the ring's tap
+# 0.25 um from the gate, under the 0.4 um that pSD needs there (pSD.i1, pSD.j1). The gate vias
+# are left out because their Metal2 bar sits 0.15 um from the source and drain strips (M2.b).
 proc mos {name kind nf wf l drain gate source bulk} {
-	generate $name $kind w $wf l $l nf $nf guard 1 conn_gates 1 botc 0 viagate 100
+	generate $name $kind w $wf l $l nf $nf guard 1 conn_gates 1 topc 1 botc 1 viagate 0
 	set pitch [expr {$l + 0.38}]
 	set contacts {}
 	for {set k 0} {$k <= $nf} {incr k} { lappend contacts [expr {($k - $nf / 2.0) * $pitch}] }
 	set last [lindex $contacts end]
-	set bottom [expr {-$wf / 2.0 - 0.095}]
-	set top [expr {$wf / 2.0 - 0.095}]
-	set ring [expr {$wf / 2.0 + 0.575}]
+	set bottom [expr {-$wf / 2.0}]
+	set top [expr {$wf / 2.0}]
+	set ring [expr {$wf / 2.0 + 0.67}]
 	dict set ::device $name shapes [list $contacts $bottom $top $ring]
 	dict set ::device $name terminals [list $drain $gate $source $bulk]
 
@@ -84,10 +87,13 @@ proc mos_wires {name cx cy} {
 	set ydrain [expr {$cy - $ring - 0.6}]
 	set ymid [expr {$cy + ($bottom + $top) / 2.0}]
 
-	# gate: Metal2 riser over the ring to its stack
+	# gate: a via on the top contact bar, then a Metal2 riser over the ring to its stack
 	set xg [expr {$cx + [lindex $gatepin 1]}]
 	set yg [expr {$cy + [lindex $gatepin 2]}]
-	rect m2 [expr {$xg - 0.13}] [expr {$cy + $top + 0.1}] [expr {$xg + 0.13}] $yg
+	set ybar [expr {$cy + $top + 0.22}]
+	rect m1 [expr {$xg - 0.15}] [expr {$ybar - 0.105}] [expr {$xg + 0.15}] [expr {$ybar + 0.105}]
+	rect m2 [expr {$xg - 0.145}] [expr {$ybar - 0.1}] [expr {$xg + 0.145}] $yg
+	rect via1 [expr {$xg - 0.1}] [expr {$ybar - 0.1}] [expr {$xg + 0.1}] [expr {$ybar + 0.1}]
 	stack $xg $yg 2 4
 
 	# drains: strips run down past the ring into one bar; sources get a Metal3 bar
@@ -101,6 +107,10 @@ proc mos_wires {name cx cy} {
 			lappend drains $x
 		} else {
 			rect via2 [expr {$x - 0.1}] [expr {$ymid - $via / 2.0}] [expr {$x + 0.1}] [expr {$ymid + $via / 2.0}]
+			# a narrow source's own strip is under the Metal2 area rule (M2.d), so it grows downwards
+			if {$top - $bottom < 0.8} {
+				rect m2 [expr {$x - 0.1}] [expr {$ymid - 0.6}] [expr {$x + 0.1}] [expr {$ymid + 0.15}]
+			}
 			lappend sources $x
 		}
 	}
@@ -418,7 +428,7 @@ foreach k [dict keys $trackat] {
 	}
 }
 
-# isolation box: deep n-well on vdd around the two unit rows, tied on its left side
+# isolation box: deep n-well on vdd around the two unit rows, tied on its right side
 set boxrows [lsearch -all -glob $rows {udummy1 *}]
 set first [lindex $boxrows 0]
 set low [lindex $rowinfo $first 1]
@@ -435,11 +445,29 @@ foreach k [list $first [expr {$first + 1}]] {
 }
 set ylow [expr {[lindex $rowline $first] + $low}]
 set yhigh [expr {[lindex $rowline [expr {$first + 1}]] + $high}]
-box [snap [expr {$xlow - 3.0}]]um [snap [expr {$ylow - 1.0}]]um [snap [expr {$xhigh + 3.0}]]um [snap [expr {$yhigh + 1.0}]]um
+set boxleft [snap [expr {$xlow - 3.0}]]
+set boxbottom [snap [expr {$ylow - 1.0}]]
+set boxright [snap [expr {$xhigh + 3.0}]]
+set boxtop [snap [expr {$yhigh + 1.0}]]
+box ${boxleft}um ${boxbottom}um ${boxright}um ${boxtop}um
 sg13g2::hvdeep_nwell_draw
 
+# The ring's tap is 0.31 um wide, and the 0.27 um that Magic grows ThickGateOx around it gives
+# 0.85 um on at least one side (TGO.f), so the tap is drawn 0.33 um wide, with its n-well
+# widened to keep 0.62 um round it (NW.e1).
+set ringleft [expr {$boxleft - 0.03}]
+set ringbottom [expr {$boxbottom - 0.03}]
+set ringright [expr {$boxright + 0.03}]
+set ringtop [expr {$boxtop + 0.03}]
+foreach {layer half} {nwell 0.785 hvnsd 0.165} {
+	rect $layer [expr {$ringleft - $half}] [expr {$ringbottom - $half}] [expr {$ringright + $half}] [expr {$ringbottom + $half}]
+	rect $layer [expr {$ringleft - $half}] [expr {$ringtop - $half}] [expr {$ringright + $half}] [expr {$ringtop + $half}]
+	rect $layer [expr {$ringleft - $half}] [expr {$ringbottom - $half}] [expr {$ringleft + $half}] [expr {$ringtop + $half}]
+	rect $layer [expr {$ringright - $half}] [expr {$ringbottom - $half}] [expr {$ringright + $half}] [expr {$ringtop + $half}]
+}
+
 # The ring is tied to vdd at its right side on the first unit row's line, where no Metal3 runs.
-set xring [snap [expr {$xhigh + 3.0}]]
+set xring $boxright
 set yring [lindex $rowline $first]
 rect via1 [expr {$xring - 0.13}] [expr {$yring - 0.3}] [expr {$xring + 0.13}] [expr {$yring + 0.3}]
 stack $xring $yring 2 3
