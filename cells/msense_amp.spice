@@ -72,8 +72,17 @@ xinvn sel_1m sel_500k vss vss sg13_hv_nmos w=1u l=0.45u
 * 100 kohm a side loads the 7.5 kohm outputs by under 4%. 5u wide for a fifth of the 1u
 * mismatch, because a split between the halves turns the differential swing into common mode
 * at the signal frequency, which moves the units' overdrive and makes HD2.
-xsensep sensep sense vss rhigh w=5u l=365u
-xsensen sensen sense vss rhigh w=5u l=365u
+* each drawn as five 73u segments in series, folded side by side, to keep the cell short
+xsensep1 sensep sensep1 vss rhigh w=5u l=73u
+xsensep2 sensep1 sensep2 vss rhigh w=5u l=73u
+xsensep3 sensep2 sensep3 vss rhigh w=5u l=73u
+xsensep4 sensep3 sensep4 vss rhigh w=5u l=73u
+xsensep5 sensep4 sense vss rhigh w=5u l=73u
+xsensen1 sensen sensen1 vss rhigh w=5u l=73u
+xsensen2 sensen1 sensen2 vss rhigh w=5u l=73u
+xsensen3 sensen2 sensen3 vss rhigh w=5u l=73u
+xsensen4 sensen3 sensen4 vss rhigh w=5u l=73u
+xsensen5 sensen4 sense vss rhigh w=5u l=73u
 * 0.25 pF bypass keeps the sense flat past the CM crossover
 xsenseccp sensep sense cap_cmim w=12.9u l=12.9u
 xsenseccn sensen sense cap_cmim w=12.9u l=12.9u

@@ -126,19 +126,34 @@ proc mos_wires {name cx cy} {
 	stack $xb $ymid 2 4
 }
 
-# rppd or rhigh, straight, with its guard ring on vss
-proc resistor {name kind w l top bottom bulk} {
-	generate $name $kind w $w l $l bar 0
-	dict set ::device $name shapes [list $w $l]
-	pin $name $top 0.0 [expr {$l / 2.0 + 0.24}] up
-	pin $name $bottom 0.0 [expr {-$l / 2.0 - 0.24}] down
-	pin $name $bulk [expr {-$w / 2.0 - 0.56}] 0.0 down
+# rppd or rhigh with its guard ring on vss, straight or folded: segments side by side at the
+# generator's rhigh pitch (w + 0.48 um), joined in series by Metal1 at alternate ends
+proc resistor {name kind w l top bottom bulk {segments 1}} {
+	generate $name $kind w $w l $l nx $segments bar 0
+	set pitch [expr {$w + 0.48}]
+	set first [expr {-($segments - 1) * $pitch / 2.0}]
+	set head [expr {$l / 2.0 + 0.24}]
+	dict set ::device $name shapes [list $segments $pitch $head]
+	pin $name $top $first $head up
+	if {$segments % 2} {
+		pin $name $bottom [expr {-$first}] [expr {-$head}] down
+	} else {
+		pin $name $bottom [expr {-$first}] $head up
+	}
+	pin $name $bulk [expr {$first - $w / 2.0 - 0.56}] 0.0 down
 }
 
 proc resistor_wires {name cx cy} {
+	lassign [dict get $::device $name shapes] segments pitch head
 	lassign [dict get $::device $name pins] toppin bottompin bulkpin
 	foreach p [list $toppin $bottompin] {
-		stack $cx [expr {$cy + [lindex $p 2]}] 2 4
+		stack [expr {$cx + [lindex $p 1]}] [expr {$cy + [lindex $p 2]}] 2 4
+	}
+	set x [expr {$cx + [lindex $toppin 1]}]
+	for {set k 0} {$k < $segments - 1} {incr k} {
+		set y [expr {$cy + ($k % 2 ? $head : -$head)}]
+		rect m1 $x [expr {$y - 0.145}] [expr {$x + $pitch}] [expr {$y + 0.145}]
+		set x [expr {$x + $pitch}]
 	}
 	set xb [expr {$cx + [lindex $bulkpin 1]}]
 	rect via1 [expr {$xb - 0.13}] [expr {$cy - 0.3}] [expr {$xb + 0.13}] [expr {$cy + 0.3}]
@@ -212,8 +227,8 @@ resistor degp rppd 1 19 sourcep vss vss
 resistor degn rppd 1 19 sourcen vss vss
 resistor zerop rppd 2 18 midp zerop vss
 resistor zeron rppd 2 18 midn zeron vss
-resistor sensep rhigh 5 365 outp sense vss
-resistor sensen rhigh 5 365 outn sense vss
+resistor sensep rhigh 5 73 outp sense vss 5
+resistor sensen rhigh 5 73 outn sense vss 5
 row sourcep sourcen nmatch lres degp degn zerop 1.5 zeron sensep sensen
 
 # amplifier capacitors, top plate first

@@ -18,7 +18,9 @@ for cell in layout.each_cell():
         continue
     resistive = db.Region(cell.shapes(polyres))
     body = db.Region(cell.shapes(poly)).interacting(resistive) + resistive
-    mark = body.merged().sized(grow)
+    # The gaps between the segments of a folded resistor are closed, which EXTB.b asks for.
+    close = int(round(0.16 / layout.dbu))
+    mark = body.merged().sized(grow).sized(close).sized(-close)
     cell.shapes(extblock).insert(mark)
     if cell.name.startswith("rhigh_"):
         cell.shapes(nsd).insert(mark)
