@@ -377,8 +377,9 @@ Attempts
       mismatch. HD3 of the units (-50.8 dBc at worst) now limits the 500 kHz row, which stays in
       signoff/pending. `signoff sim signoff/msense.toml amp_loop --corner
       typical,slow,slow_cold,fast --samples 0` gives 64.8 degrees differential and 59.2 degrees
-      common mode at worst (fast). The two straight 365 um resistors make the drawn integrator1
-      323 by 707 um instead of 323 by 415 um, so they should be folded in the next layout pass.
+      common mode at worst (fast). The two straight 365 um resistors made the drawn integrator1
+      323 by 707 um instead of 323 by 415 um. Each is now five 73u segments in series, folded
+      side by side (see Integrator1 layout, first cut).
       The gate bootstrap of every unit later took HD3 down too, and the whole `make test` run
       gives -56.1 and -54.2 dBc in the worst of eight samples (schematic).
 
@@ -563,3 +564,40 @@ Fix
    The servo's ladder halves are 1% longer than Ra's segments, so every unit sits 1% high and the
    typical edge 1% low. The same command then gave -1.05% at typical, -11.25% at slow_cold and
    +11.26% at fast. In the last whole `make test` run the worst is +11.4% at fast.
+
+
+Integrator1 layout, first cut
+-----------------------------
+
+What failed
+   DRC of the drawn integrator1. After `make layout`, `signoff run
+   signoff/msense_integrator1.toml --only drc,lvs` matched in LVS (107 devices, 19 ports), but the
+   kit's KLayout deck reported 129 errors each of pSD.i and pSD.i1, 102 each of pSD.j and pSD.j1,
+   298 of M2.b, one of M2.d and one of TGO.f. The cell was 327.8 by 745.6 um.
+
+Cause
+   The script called the MOS generator with botc 0. Without the bottom gate contact the generator
+   puts the guard ring's tap only 0.25 um below the channel, so on the NMOS the ring's pSD came
+   0.22 um from the gate (pSD.j), and on the PMOS the device's own pSD, which stops short of the
+   ring's n-tap, enclosed the gate by 0.22 um (pSD.i). Under ThickGateOx both need 0.4 um. The
+   generator's gate vias (viagate 100) add a Metal2 bar over the gate contacts that lies 0.15 um
+   from the Metal2 of the source and drain vias, which gave every M2.b error. The M2.d error was
+   the source Metal2 of the 0.5 um wide range switch, 0.088 um2 on its own. The isolation box's tap
+   ring is 0.31 um wide and Magic grows ThickGateOx 0.27 um around it, which leaves 0.85 um along
+   the top of the box.
+
+Fix
+   Every MOS now has gate contacts at both ends (topc 1, botc 1) and no gate vias from the
+   generator (viagate 0). The script puts its own via on the top gate bar under each gate riser. A
+   source narrower than 0.8 um gets a longer Metal2 strip, and the ring's tap is drawn 0.33 um
+   wide with its n-well widened to keep 0.62 um around the tap (NW.e1). The same command then
+   reported no DRC errors and LVS still matched.
+
+   The CMFB sense resistors (see CMFB sense resistors and HD2 in mismatch samples) are now five
+   rhigh segments of 5u by 73u in series a side, drawn side by side in one guard ring and joined
+   by Metal1 at alternate ends. The gaps between their EXTBlock and nSD marks are closed (EXTB.b).
+   After `make layout` the same command gives no DRC errors and an LVS match of 115 devices and
+   19 ports, and the cell is 327.8 by 454.4 um. `signoff sim signoff/msense.toml amp_loop --corner
+   typical --samples 0` gives 69.2 degrees differential and 65.1 degrees common mode (schematic),
+   against 68.9 and 63.9 degrees with the straight resistors. The other benches were not rerun
+   after the split, and the extracted phase-margin bench is not built.

@@ -56,7 +56,7 @@ Every figure below is the worst over the four corners (typical; slow at 3.0 V an
 | gate line margin to vdd (own row) | 0.1 V or more | 0.13 V | slow | thd |
 | dynamic range, model edge agreement | | not built | | model |
 
-The drawn integrator1 (`make layout`, `signoff run signoff/msense_integrator1.toml`) matches its schematic in LVS but still has DRC errors, and its extracted phase-margin bench is not built. Both are listed in `signoff/pending`. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
+The drawn integrator1, 327.8 by 454.4 um, has no DRC errors in the kit's KLayout deck and matches its schematic in LVS (115 devices, 19 ports): `make layout` followed by `signoff run signoff/msense_integrator1.toml --only drc,lvs` passes both, and LVS catches the planted layout fault (`--only faults`). Its extracted phase-margin bench is not built and is listed in `signoff/pending`. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
 
 ## Tools
 
