@@ -259,6 +259,34 @@ fails log_figure_garbled {trim::log_figures [trim::read_text [case log_garbled.l
 fails log_timestep_too_small {trim::log_figures [trim::read_text [case log_timestep.log]] {edge_dev_1m_pct} stalled} {Timestep too small}
 fails log_error_line {trim::check_log "Circuit: x\nError: unknown subckt: xdut\n" broken} {unknown subckt}
 
+# integrator1_loop: the extracted cell opened at its input pair
+source [file join $projectRoot benches integrator1_loop.tcl]
+check open_cell_moves_pair_gates {
+    set cell [loop::open_cell [split [trim::read_text [case extracted_pair.spice]] \n]]
+    set lines [split $cell \n]
+    expr {[lindex $lines 0] eq ".subckt msense_integrator1_open inp inn outp outn vdd vss xp xn gatep gaten"
+        && [lsearch -all -exact $lines "X0 tail gatep midp tail sg13_hv_pmos w=10u l=1u"] ne ""
+        && [lsearch -all -exact $lines "X2 tail gatep midp tail sg13_hv_pmos w=10u l=1u"] ne ""
+        && [llength [lsearch -all -regexp $lines {^X[13] midn gaten tail}]] == 2
+        && [lsearch -exact $lines "X5 xp vdd tail vdd sg13_hv_pmos w=1u l=1u"] > 0
+        && [lsearch -exact $lines "X6 mid xp vss vss sg13_hv_nmos w=1u l=1u"] > 0
+        && [lindex $lines end] eq ".ends msense_integrator1_open"}
+}
+fails open_cell_unequal_pair {loop::open_cell [split [trim::read_text [case extracted_pair_unequal.spice]] \n]} {2 gates on xp, 1 on xn}
+fails open_cell_missing_subckt {loop::open_cell [split "* empty\n.subckt other a b\n.ends\n" \n]} {no .subckt msense_integrator1}
+check loop_deck_from_amp_loop {
+    set bench [trim::read_text [file join $projectRoot benches amp_loop.sp]]
+    set deck [loop::build_deck $bench ".subckt msense_integrator1_open\n.ends" /runs/header.spice $projectRoot]
+    set lines [split $deck \n]
+    expr {[lindex $lines 1] eq ".include /runs/header.spice"
+        && [llength [lsearch -all -regexp $lines {^xint1 .* x1p x1n in1p in1n msense_integrator1_open$}]] == 1
+        && [lsearch -regexp $lines {^x(network1|amp1) }] < 0
+        && [lsearch -exact $lines "  foreach k 1"] > 0 && [lsearch -exact $lines "    foreach mode 0"] > 0
+        && [string first pm_cm_deg $deck] < 0 && [string first {$ROOT} $deck] < 0
+        && [llength [lsearch -all -regexp $lines {^\.subckt msense_gateboot }]] == 1}
+}
+fails loop_deck_without_network {loop::build_deck "title\n.include \$ROOT/cells/msense_integrator1.spice\n" "" h [case root]} {exactly one integrator1 network line, found 0}
+
 # post scripts on generated records
 proc write_wrdata {path names columns} {
     set channel [open $path w]
