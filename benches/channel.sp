@@ -1,4 +1,4 @@
-msense channel: power-on in both supply orders, unpowered sense pin current, idle current, 100 kHz gain
+msense channel: power-on of vc and the gate lines in both supply orders, unpowered sense pin current, idle current, 100 kHz gain
 .include $ROOT/benches/fixture.sp
 
 * supply order: railfirst=1 brings the rail up at 1 us and vdd at 5 us, railfirst=0 the other way
@@ -17,7 +17,7 @@ set num_threads=1
 let vdd90 = 0.9*vddnom
 set vdd90 = "$&vdd90"
 
-* reference: vc of the powered operating point at this corner and code
+* reference: vc and the eight gate lines at the powered operating point, this corner and code
 * The supplies are held at their levels for this op, so that ngspice's transient fallback, where
 * Newton fails, also solves the powered circuit. Every figure below is still withheld unless vdd
 * sits at its DC value there.
@@ -27,20 +27,39 @@ let vcop = v(xdut.vc)
 if abs(vddop - vddnom) > 1e-3
   echo "reference operating point is unpowered (vdd at $&vddop V, not $&vddnom V), so no figure is printed"
 else
-  set vcref = "$&vcop"
+  set opplot = "$curplot"
+  foreach line vc vcip vcin vc1p vc1n vc2p vc2n vc3p vc3n
+    let op_$line = v(xdut.$line)
+  end
   print vcop
 
-  * rail first; vc follows vcm by design, so settling is judged before the tone
+  * rail first; vc follows vcm by design and the lines follow the tone, so settling is judged
+  * before the tone
   alterparam powered=0
   reset
   tran 2n 60u 0 20n
-  let vcerr = abs(v(xdut.vc) - $vcref)*(time lt 39u)
   let vsup = v(vdd)
   let vin = v(inp) - v(inn)
   let vout = v(outp) - v(outn)
   meas tran tvdd90a when vsup=$vdd90 rise=1
-  meas tran tlasta when vcerr=0.002 cross=last
-  meas tran errenda find vcerr at=38.9u
+
+  * Each measure has its own name, because a failed one keeps an old value.
+  let tlasta = 0
+  let errenda = 0
+  set slowa = none
+  foreach line vc vcip vcin vc1p vc1n vc2p vc2n vc3p vc3n
+    let err = abs(v(xdut.$line) - {$opplot}.op_$line)*(time lt 39u)
+    meas tran tlasta_$line when err=0.002 cross=last
+    meas tran errenda_$line find err at=38.9u
+    if tlasta_$line > tlasta
+      let tlasta = tlasta_$line
+      set slowa = $line
+    end
+    if errenda_$line > errenda
+      let errenda = errenda_$line
+    end
+  end
+  echo "last to settle, rail first: $slowa"
   meas tran idda avg i(vvdd) from=30u to=39u
   meas tran vinpp pp vin from=50u to=60u
   meas tran voutpp pp vout from=50u to=60u
@@ -64,14 +83,27 @@ else
   alterparam railfirst=0
   reset
   tran 2n 39u 0 20n
-  let vcerr = abs(v(xdut.vc) - $vcref)
   let vsup = v(vdd)
   meas tran tvdd90b when vsup=$vdd90 rise=1
-  meas tran tlastb when vcerr=0.002 cross=last
-  meas tran errendb find vcerr at=38.9u
+  let tlastb = 0
+  let errendb = 0
+  set slowb = none
+  foreach line vc vcip vcin vc1p vc1n vc2p vc2n vc3p vc3n
+    let err = abs(v(xdut.$line) - {$opplot}.op_$line)
+    meas tran tlastb_$line when err=0.002 cross=last
+    meas tran errendb_$line find err at=38.9u
+    if tlastb_$line > tlastb
+      let tlastb = tlastb_$line
+      set slowb = $line
+    end
+    if errendb_$line > errendb
+      let errendb = errendb_$line
+    end
+  end
+  echo "last to settle, vdd first: $slowb"
   let settleb = (tlastb - tvdd90b)*1e6
 
-  * vc must end inside the 2 mV band in both orders, or no figure is printed
+  * vc and every line must end inside the 2 mV band in both orders, or no figure is printed
   if $errenda < 0.002 & errendb < 0.002
     let settle_us = settleb
     if $settlea > settleb
@@ -79,7 +111,7 @@ else
     end
     print settle_us
   else
-    echo "vc never settles to its operating point: $errenda V rail first"
+    echo "vc or a gate line never settles to its operating point: $errenda V rail first"
     print errendb
   end
 end

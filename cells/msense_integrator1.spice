@@ -19,25 +19,26 @@ xinn5 inn xn vcin vcm msense_runit
 xinn6 inn xn vcin vcm msense_runit
 xinn7 inn xn vcin vcm msense_runit
 xinn8 inn xn vcin vcm msense_runit
-* eight times Cgc/2: 22.06 um square
-xincp vcin xp cap_cmim w=22.06u l=22.06u
-xincn vcip xn cap_cmim w=22.06u l=22.06u
+* A unit couples 81 fF from its gate to each end at typical (ac of one unit), a little under
+* Cgc/2. Eight of them: 20.72 um square
+xincp vcin xp cap_cmim w=20.72u l=20.72u
+xincn vcip xn cap_cmim w=20.72u l=20.72u
 
 * source termination, one unit across the feedback, gates on the V1 lines
 xdampp outp xn vc1p vcm msense_runit
 xdampn outn xp vc1n vcm msense_runit
-* Cgc/2 from the opposite line, so the gates' injected current is common mode at xp and xn
-xdampcp vc1n xn cap_cmim w=7.8u l=7.8u
-xdampcn vc1p xp cap_cmim w=7.8u l=7.8u
+* one unit's 81 fF from the opposite line, so the gates' injected current is common mode at xp and xn
+xdampcp vc1n xn cap_cmim w=7.33u l=7.33u
+xdampcn vc1p xp cap_cmim w=7.33u l=7.33u
 
 * IL/2 from integrator2, two units crossed, gates on the V2 lines
 xilp1 ilp xn vc2p vcm msense_runit
 xilp2 ilp xn vc2p vcm msense_runit
 xiln1 iln xp vc2n vcm msense_runit
 xiln2 iln xp vc2n vcm msense_runit
-* twice Cgc/2: 11.03 um square
-xilcp vc2n xn cap_cmim w=11.03u l=11.03u
-xilcn vc2p xp cap_cmim w=11.03u l=11.03u
+* two units' 81 fF: 10.36 um square
+xilcp vc2n xn cap_cmim w=10.36u l=10.36u
+xilcn vc2p xp cap_cmim w=10.36u l=10.36u
 
 * C1 + C2 feedback, fixed half: 73.885 um square is 8.20 pF
 xcfp xp outn cap_cmim w=73.885u l=73.885u

@@ -7,15 +7,15 @@ xilp1 ilp xp vc2p vcm msense_runit
 xilp2 ilp xp vc2p vcm msense_runit
 xiln1 iln xn vc2n vcm msense_runit
 xiln2 iln xn vc2n vcm msense_runit
-* twice Cgc/2: 11.03 um square
-xilcp vc2n xp cap_cmim w=11.03u l=11.03u
-xilcn vc2p xn cap_cmim w=11.03u l=11.03u
+* two units' 81 fF: 10.36 um square
+xilcp vc2n xp cap_cmim w=10.36u l=10.36u
+xilcn vc2p xn cap_cmim w=10.36u l=10.36u
 
 * load termination, one unit across the feedback, gates on the V3 lines
 xdampp outp xn vc3p vcm msense_runit
 xdampn outn xp vc3n vcm msense_runit
-xdampcp vc3n xn cap_cmim w=7.8u l=7.8u
-xdampcn vc3p xp cap_cmim w=7.8u l=7.8u
+xdampcp vc3n xn cap_cmim w=7.33u l=7.33u
+xdampcn vc3p xp cap_cmim w=7.33u l=7.33u
 
 * C3 + C2 feedback, fixed half: 73.885 um square is 8.20 pF
 xcfp xp outn cap_cmim w=73.885u l=73.885u

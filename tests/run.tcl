@@ -3,6 +3,7 @@
 set projectRoot [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $projectRoot tests cases]
 source [file join $projectRoot scripts trim.tcl]
+source [file join $projectRoot benches boot_ac.tcl]
 
 set testsPassed 0
 set testsFailed 0
@@ -258,6 +259,75 @@ fails log_figure_missing {trim::log_figures [trim::read_text [case log_missing.l
 fails log_figure_garbled {trim::log_figures [trim::read_text [case log_garbled.log]] {edge_dev_1m_pct} garbled} {stopband_1m_db.*not a number}
 fails log_timestep_too_small {trim::log_figures [trim::read_text [case log_timestep.log]] {edge_dev_1m_pct} stalled} {Timestep too small}
 fails log_error_line {trim::check_log "Circuit: x\nError: unknown subckt: xdut\n" broken} {unknown subckt}
+
+# gate bootstrap bench
+proc boot_logs {working held} {
+    list [trim::log_figures [trim::read_text [case $working]] [boot::names working] $working] \
+        [trim::log_figures [trim::read_text [case $held]] [boot::names held] $held]
+}
+
+check boot_hold_netlist {
+    set lines [split [boot::hold_netlist [trim::read_text [case gateboot_cells.spice]]] \n]
+    set core [lsearch -exact $lines ".subckt msense_gateboot_core vp vn vc gp gn ibias vdd vss"]
+    set coreEnd [lsearch -exact $lines ".ends msense_gateboot_core"]
+    set wrapper [lsearch -exact $lines ".subckt msense_gateboot vp vn vc gp gn ibias vdd vss"]
+    set body [lrange $lines $wrapper end]
+    expr {$core >= 0 && $coreEnd > [lsearch -exact $lines "xfolp vss vp fp fp sg13_hv_pmos w=10u l=1u"]
+        && $wrapper > $coreEnd
+        && [llength [lsearch -all -regexp $lines {^\.subckt\s+msense_gateboot\s}]] == 1
+        && [lsearch -exact $body "rholdp vp vpheld 1G"] > 0 && [lsearch -exact $body "choldp vpheld vss 1"] > 0
+        && [lsearch -exact $body "rholdn vn vnheld 1G"] > 0 && [lsearch -exact $body "choldn vnheld vss 1"] > 0
+        && [lsearch -exact $body "xcore vpheld vnheld vc gp gn ibias vdd vss msense_gateboot_core"] > 0
+        && [lindex $body end] eq ".ends msense_gateboot"
+        && [lsearch -exact $lines ".ends msense_runit"] >= 0 && [lsearch -exact $lines ".ends msense_bias"] >= 0}
+}
+check boot_hold_product_cell {
+    set text [boot::hold_netlist [trim::read_text [file join $::projectRoot cells msense_gateboot.spice]]]
+    expr {[string first "\nxcore vpheld vnheld vc gp gn ibias vdd vss msense_gateboot_core\n" $text] > 0}
+}
+fails boot_hold_cell_missing {
+    boot::hold_netlist ".subckt msense_runit a b vc vcm\n.ends msense_runit\n"
+} {exactly one .subckt msense_gateboot line, found 0}
+fails boot_hold_ends_missing {
+    boot::hold_netlist ".subckt msense_gateboot vp vn vc gp gn ibias vdd vss\nr1 vp vn 1k\n"
+} {no .ends}
+fails boot_hold_port_missing {
+    boot::hold_netlist ".subckt msense_gateboot vp vx vc gp gn ibias vdd vss\n.ends\n"
+} {no port vn}
+check boot_deck_held_flag {
+    set bench [trim::read_text [file join $::projectRoot benches boot_ac.sp]]
+    set held [trim::replace_line $bench {^\.param held=0\s*$} ".param held=1" ".param held=0"]
+    expr {[string first "\n.param held=1\n" $held] > 0 && [string first "\n.param code=8\n" $held] > 0}
+}
+check boot_split_known {
+    expr {[near [boot::split_pct 1.0005e6 1e6] 0.05 1e-9] && [near [boot::split_pct 1e6 1.0005e6] -0.049975 1e-6]}
+}
+fails boot_split_garbled {boot::split_pct 1e6 1.0e+0x6} {held must be a positive number}
+fails boot_split_zero {boot::split_pct 0 1e6} {working must be a positive number}
+check boot_figures_known {
+    lassign [boot_logs boot_ac_working.log boot_ac_held.log] working held
+    set figures [boot::figures $working $held]
+    expr {[near [dict get $figures boot_edge_split_1m_pct] 0.12 1e-9]
+        && [near [dict get $figures boot_edge_split_500k_pct] -0.2 1e-9]
+        && [dict get $figures line_pole_mhz] == 6.5 && [dict get $figures line_pole_2_mhz] == 10.82132}
+}
+fails boot_figures_pole_missing {
+    lassign [boot_logs boot_ac_working.log boot_ac_held.log] working held
+    boot::figures [dict remove $working line_pole_2_mhz] $held
+} {line_pole_2_mhz is missing}
+fails boot_log_pole_missing {
+    set text [regsub -line {^line_pole_3_mhz = .*$} [trim::read_text [case boot_ac_working.log]] {}]
+    trim::log_figures $text [boot::names working] cut
+} {line_pole_3_mhz is missing}
+fails boot_log_garbled {boot_logs boot_ac_working.log boot_ac_held_garbled.log} {edge_500k_hz.*not a number}
+fails boot_figures_hold_failed {
+    lassign [boot_logs boot_ac_working.log boot_ac_held_following.log] working held
+    boot::figures $working $held
+} {line 2 still follows its inputs}
+fails boot_figures_operating_point_moved {
+    lassign [boot_logs boot_ac_working.log boot_ac_held.log] working held
+    boot::figures $working [dict set held op_vc1n 2.3988]
+} {operating point moves vc1n}
 
 # post scripts on generated records
 proc write_wrdata {path names columns} {
