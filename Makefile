@@ -1,7 +1,7 @@
 # msense: benches at the typical corner, tests and sign-off
 
 CONFIG := signoff/msense.toml
-BENCHES := ac trim thd noise amp_loop servo_loop channel ringing
+BENCHES := ac trim thd noise amp_loop servo_loop channel ringing boot_ac
 
 .PHONY: sim test unit signoff crossings lock clean layout layout-png
 

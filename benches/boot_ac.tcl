@@ -9,7 +9,7 @@ namespace eval boot {
 
 # Copy of the netlist with every msense_gateboot's vp and vn held. The cell becomes a core, and a
 # wrapper of the same name and ports feeds it through 1 Gohm and 1 F a side, so the operating
-# point is unchanged and the lines carry no signal.
+# point is unchanged and the lines no longer follow their nodes.
 proc boot::hold_netlist {text} {
     set lines [split $text \n]
     set starts [lsearch -all -regexp -nocase $lines {^\s*\.subckt\s+msense_gateboot(\s|$)}]

@@ -157,10 +157,14 @@ arithmetic. The figures that these benches print are in the README's results tab
      - A moving gate injects current through Cgc/2 into its unit's virtual ground and moves the
        edge by up to 0.45%.
      - could split the ranges' trimmed edges
-     - Each bootstrapped unit has about Cgc/2 of cap_cmim from the opposite line to the same
-       virtual ground. No bench yet compares the edge with the bootstrap working and held (listed
-       in signoff/pending).
-     - ac, trim
+     - Each bootstrapped unit has 81 fF of cap_cmim from the opposite line to the same virtual
+       ground, the unit's gate-to-end capacitance at typical. The boot_ac bench compares the edge
+       with the bootstrap working and with its inputs held. Without the cross capacitors the
+       edge moves by -1.0% at typical in the 1 MHz range, more than the review's estimate. With
+       them the split is under 0.01% at typical
+       but reaches -0.18% at fast and +0.20% at slow_cold, because cap_cmim and the gate oxide
+       move apart over the corners, so the rows stay open.
+     - boot_ac (boot_edge_split_1m, boot_edge_split_500k, line_pole)
    * - 20
      - With the rail up and vdd off, the passive average forward-biases every isolation box's
        p-well into its deep n-well and drives 0.2 to 0.7 mA from the sense pins into vdd.

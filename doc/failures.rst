@@ -563,3 +563,77 @@ Fix
    The servo's ladder halves are 1% longer than Ra's segments, so every unit sits 1% high and the
    typical edge 1% low. The same command then gave -1.05% at typical, -11.25% at slow_cold and
    +11.26% at fast. In the last whole `make test` run the worst is +11.4% at fast.
+
+Edge split from the gate bootstrap
+----------------------------------
+
+What failed
+   boot_edge_split_1m and boot_edge_split_500k. ``signoff sim signoff/msense.toml boot_ac --corner
+   CORNER --samples 0`` (schematic) with the first cross capacitors (22.06, 7.8 and 11.03 um
+   square for eight, one and two units) gave the splits below, against 0.05% either way.
+
+   =========  ==================  ==================
+   corner     1 MHz range         500 kHz range
+   =========  ==================  ==================
+   typical    +0.131%             +0.068%
+   fast       -0.055%             -0.044%
+   slow       +0.237%             +0.133%
+   slow_cold  +0.324%             +0.196%
+   =========  ==================  ==================
+
+Cause
+   Two things, both on the schematic. First, the capacitors were sized to Cgc/2 from the oxide
+   (93 fF a unit), while an AC run of one unit in the kit's model (ends on 1.2 V, gate on the
+   corner's vc, a plain ngspice deck outside signoff) couples 80.9 fF from its gate to each end at
+   typical, 83.9 fF at fast and 78.3 fF at slow and slow_cold. A 7.8 um cap_cmim is 92.5 fF at
+   typical, 83.4 fF at fast (bcs) and 101.6 fF at slow and slow_cold (wcs). Second, the
+   capacitors cancel only in proportion to that ratio, and the uncancelled split is large. With
+   every cross capacitor cut to 0.5 um (plain ngspice on copies of the run's decks) the split is
+   -1.00% (typical), -1.19% (fast), -0.81% (slow) and -0.85% (slow_cold) in the 1 MHz range, so a
+   10% error of the ratio costs about 0.1%. cap_cmim moves by about 10% over its corners and the
+   gate capacitance by about 3% the other way, so no single size holds 0.05% at all four corners.
+
+Attempts
+   1. Each capacitor sized to its units' gate-to-end capacitance at typical (7.33, 10.36 and
+      20.72 um square), which is also the size that balances fast against slow_cold. The same
+      command gives +0.005 / +0.003% at typical, -0.180 / -0.110% at fast, +0.122 / +0.070% at
+      slow and +0.196 / +0.126% at slow_cold (1 MHz / 500 kHz range). Kept. The drawn
+      integrator1 still has the old sizes, so its LVS will differ until its layout follows.
+   2. A stand-in that is not part of the design: every cross capacitor replaced by an sg13_hv_nmos
+      of half a unit's gate area (L 5 um, the units' W) with source and drain on the virtual ground,
+      gate on the opposite line and body on vcm, so that it tracks the gate oxide. Plain ngspice on
+      copies of the four corners' decks gives +0.012 / +0.006% at typical, -0.030 / -0.030% at
+      fast, +0.022 / +0.017% at slow and +0.081 / +0.067% at slow_cold. The rest at slow_cold does
+      not halve in the 500 kHz range, so it is not from the capacitors. There the amplifiers'
+      outputs sit 3.1 mV above vcm (1.9 mV below at fast) and integrator1's input, damping and
+      IL/2 units carry 0.9 to 2.3 mV of DC, so the moving gate changes their current directly.
+
+Still open
+   Both rows. Matching needs compensating capacitors that track the gate oxide, such as the MOS
+   capacitors of attempt 2, which also changes the drawn integrator1, and the amplifiers' output
+   common mode held closer to vcm.
+
+Gate line pole
+--------------
+
+What failed
+   line_pole. ``signoff sim signoff/msense.toml boot_ac --corner CORNER --samples 0`` (schematic,
+   1 MHz range) gives the input lines' -3 dB point at 5.59 MHz at typical, 6.79 MHz at fast,
+   4.98 MHz at slow and 4.70 MHz at slow_cold with the first cross capacitors, against 10 MHz.
+   The V2 lines give 9.89 MHz at typical and 8.54 MHz at slow_cold, and the V1 and V3 lines 14 to
+   19 MHz.
+
+Cause
+   Each line is 20 kohm of rppd from vc, and an input line carries eight unit gates and eight cross
+   capacitors (about 2 pF), a V2 line four of each. The transfer levels off at high frequency,
+   where the units' gate capacitance couples the driving node onto the line, so a lightly loaded
+   line may not fall by 3 dB at all (V2 at fast, and V2 at slow before attempt 1).
+
+Attempts
+   1. The smaller cross capacitors of the entry above load the lines less. The input lines move to
+      6.12 MHz at typical, 7.47 MHz at fast, 5.49 MHz at slow and 5.12 MHz at slow_cold.
+   2. A stand-in that is not part of the design, in a copy of the typical run's netlist: line
+      resistors of 10 kohm (38 um) and degeneration of 62 um, which keeps (gp - gn) / (vp - vn) at
+      0.555 against 0.584. The input lines reach 11.0 MHz and the V2 lines 17.4 MHz. The lines'
+      current crest doubles, so the tails and the pair's own distortion need the thd bench before
+      a change of this kind goes into msense_gateboot.

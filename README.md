@@ -120,9 +120,10 @@ input). Each instance follows its node pair through PMOS followers into an NMOS 
 41 kohm, and the pair's currents flow through two 20 kohm rppd resistors from vc, so the lines sit at
 vc +- k (vp - vn)/4. A slow common-mode loop trims the PMOS sources so that the lines' mean stays on
 vc. A PMOS shunt across the lines turns on when vc comes within about 0.25 V of vdd, which lowers k
-at the slow corner, where the units need no correction. Each bootstrapped unit has about Cgc/2 of
+at the slow corner, where the units need no correction. Each bootstrapped unit has 81 fF of
 cap_cmim from the opposite line to its own virtual ground, so the charge that the moving gate
-injects there is common mode.
+injects there is common mode. 81 fF is what one unit couples from its gate to each end at typical
+in the kit's model, a little under the Cgc/2 that the oxide alone gives.
 
 No unit may stay on vc. A unit with a fixed gate injects an even-order common-mode current into its
 virtual ground, and the amplifiers do not hold their inputs' common mode, so the virtual grounds
@@ -143,6 +144,23 @@ operating point fails.
 In eight typical mismatch samples the worst line sits 2.7 to 9.0 mV off vc, against the 2 mV of
 gate_line_offset_mismatch, which is still open.
 
+The boot_ac bench runs the channel's AC at code 8 twice, once as built and once with every cell's
+inputs held (a bench-side wrapper feeds vp and vn through 1 Gohm and 1 F, so the operating point
+stays and the lines stop following). It prints the edge split, 100 (f3 working / f3 held - 1), in
+both ranges, and the lowest -3 dB frequency of a line pair's transfer (gp - gn) / (vp - vn) in
+place. The figures below come from `signoff sim signoff/msense.toml boot_ac --corner CORNER
+--samples 0` on the schematic. Without the cross capacitors the split is about -1.0% at typical in
+the 1 MHz range, and the cap_cmim corners against the gate oxide leave about 0.2% either way at
+fast and slow_cold, so boot_edge_split_1m, boot_edge_split_500k and line_pole stay open (Design
+failures, Edge split from the gate bootstrap, and Gate line pole).
+
+| figure, boot_ac bench, schematic | typical | fast | slow | slow_cold |
+|---|---|---|---|---|
+| edge split, 1 MHz range | +0.005% | -0.180% | +0.122% | +0.196% |
+| edge split, 500 kHz range | +0.003% | -0.110% | +0.070% | +0.126% |
+| lowest line pole (input lines) | 6.12 MHz | 7.47 MHz | 5.49 MHz | 5.12 MHz |
+| V2 lines' -3 dB point | 10.8 MHz | none below 1 GHz | 9.84 MHz | 9.07 MHz |
+
 ### Benches
 
 | bench | what it runs |
@@ -154,7 +172,8 @@ gate_line_offset_mismatch, which is still open.
 | noise | .noise, 10 Hz to 1 MHz, integrated in Tcl (`benches/noise_post.tcl`) |
 | amp_loop | loop gain of each integrator's amplifier in place in the whole channel, differential (broken at its inputs) and common mode (broken at its CMFB sense inputs), both ranges |
 | servo_loop | loop gain in place of the servo, the gate buffer and the servo's local amplifiers |
-| channel | power-on in both supply orders, sense pin current with the rail up and vdd off, idle current, 100 kHz gain, vc |
+| channel | power-on in both supply orders, settling of vc and the eight gate lines to their own powered operating points, sense pin current with the rail up and vdd off, idle current, 100 kHz gain, vc |
 | ringing | DC shift from a full-scale one-sided 5 MHz tone (the project's own row) |
+| boot_ac | Tcl command: AC at code 8 in both ranges with the gate bootstrap working and with the four cells' inputs held, edge split and the gate lines' pole (the project's own rows) |
 
 Every deck of the whole channel includes `benches/sources.sp` (through `benches/fixture.sp`, except amp_loop, which wires the blocks itself so that it can break each amplifier's loops). It drives the channel as it is used: the rail through 1 mohm, a 10 mohm sense resistor with inp on the rail side, iref through 100 Mohm, vref through 10 kohm, and 2 pF on each output. Zero-volt sources in series with inp and inn measure the channel's own pin currents.
