@@ -278,12 +278,12 @@ foreach name $isolated {
 row {*}$compensation
 
 # Cgc/2 per bootstrapped unit from the opposite line to the unit's own virtual ground
-cap incp 22.06 vcin xp
-cap incn 22.06 vcip xn
-cap dampcp 7.8 vc1n xn
-cap dampcn 7.8 vc1p xp
-cap ilcp 11.03 vc2n xn
-cap ilcn 11.03 vc2p xp
+cap incp 20.72 vcin xp
+cap incn 20.72 vcip xn
+cap dampcp 7.33 vc1n xn
+cap dampcn 7.33 vc1p xp
+cap ilcp 10.36 vc2n xn
+cap ilcn 10.36 vc2p xp
 row incp incn dampcp dampcn ilcp ilcn
 
 # C2 halves, then the C1 + C2 halves as 3 x 3 arrays of 24.63 um units
