@@ -389,13 +389,13 @@ Gate bootstrap did not lower THD
 
 What failed
    With msense_gateboot driving the V1 and V3 units (k near 1.27), THD got worse at typical and
-   barely moved at fast. All figures are from the schematic.
+   barely moved at fast. The runs are ``signoff sim signoff/msense.toml thd ...`` as the table gives
+   them, 1 MHz / 500 kHz range, and all figures are from the schematic.
 
    ======================================================== =================== ===================
    run                                                      before              with the bootstrap
    ======================================================== =================== ===================
-   ``signoff sim signoff/msense.toml thd --corner typical   -51.05 / -49.57 dBc -48.28 / -48.30 dBc
-   --samples 0``, 1 MHz / 500 kHz range
+   ``... thd --corner typical --samples 0``                 -51.05 / -49.57 dBc -48.28 / -48.30 dBc
    ``... thd --corner fast --samples 0 --at code=2``        -45.06 / -43.60 dBc -44.42 / -44.60 dBc
    ``... thd --corner slow_cold --samples 0``               -47.87 / -46.09 dBc -46.78 / -46.48 dBc
    ======================================================== =================== ===================
@@ -467,7 +467,7 @@ Cause
    first cut, three amplifiers ideal (gain 1e4, output on vcm)    -49.0               4.0, 3.1, 7.8 mV
    first cut, virtual grounds' common mode held on vcm (10 mS)    -72.9     -63.1     0.14, 0.02, 0.08 mV
    every gate on vc, common mode held on vcm                      -54.9
-   ideal lines vc + k (V - vcm)/2, k 1.27, V1, V3 and IL/2 units  -56.2
+   ideal lines vc + k (V - vcm)/2, k 1.27, V1, V3, IL/2 units     -56.2
    the same on the V1, V3 and input units                         -55.3
    the same on every unit                                         -67.0     -62.1     0.57, 3.1, 1.5 mV
    ideal lines on the unit's mean (V + x)/2, V1 and V3 units      -60.5
