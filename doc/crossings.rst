@@ -75,7 +75,15 @@ mode within 0.14% at 100 kHz and 6.5% at 5 MHz.
 
 One row of the project's own misses. vc tracks the input common mode within 0.25% at 100 kHz at
 fast_slowpassives_hot against the 0.2% that `vc_tracking_100k` holds at the locked corners (0.04 to
-0.21% at the other crossings). It is listed in signoff/pending. THD, noise and the trim search were
+0.21% at the other crossings). It is listed in signoff/pending.
+
+The 100 kHz point of that row sits near a null. An AC sweep of the input common mode on copies of
+the ac run folders' decks (plain ngspice, schematic, integrator1 extracted at typical) puts vc's
+error at 0.40, 0.12 and 0.50% at 25, 100 and 150 kHz at typical, and at 0.38, 0.25 and 1.10% at
+50, 100 and 150 kHz at fast_slowpassives_hot. The servo's vg lags vcm by 1.1 to 1.4% at 100 kHz,
+and the gate buffer's own error partly cancels it there. By the estimate of the first HD2 finding
+(HD2 near n e v/(4 Vov), -53.6 dBc for e = 3%) even 1.1% of error adds HD2 near -62 dBc, and the
+THD rows themselves are run at 100 kHz only. THD, noise and the trim search were
 not run at the crossings, because their benches are the long ones. The servo_loop figures above
 come from the bench as it was before its gate line carried the four bootstrap cells; at the locked
 corners that change raised the buffer's margin from 69.0 to 83.8 degrees at worst and left the
