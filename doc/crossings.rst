@@ -78,7 +78,7 @@ fast_slowpassives_hot against the 0.2% that `vc_tracking_100k` holds at the lock
 0.21% at the other crossings). It is listed in signoff/pending.
 
 The 100 kHz point of that row sits near a null. An AC sweep of the input common mode on copies of
-the ac run folders' decks (plain ngspice, schematic, integrator1 extracted at typical) puts vc's
+the ac run folders' decks (plain ngspice, schematic with integrator1 extracted) puts vc's
 error at 0.40, 0.12 and 0.50% at 25, 100 and 150 kHz at typical, and at 0.38, 0.25 and 1.10% at
 50, 100 and 150 kHz at fast_slowpassives_hot. The servo's vg lags vcm by 1.1 to 1.4% at 100 kHz,
 and the gate buffer's own error partly cancels it there. By the estimate of the first HD2 finding
