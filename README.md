@@ -108,7 +108,7 @@ The units' resistance is held by a servo. One replica unit in the servo sits bet
 
 vcm is the midpoint of inp and inn through two 1.1 kohm rppd halves, with no buffer after it. The sense pins are a milliohm node of the rail, so the halves can be small, and against the 3.3 pF on vcm they give 0.1% of tracking error at 100 kHz and 5 to 8% at 5 MHz. Each half has an NMOS switch in series, gated from vdd. With the rail up and vdd at 0 V the halves would otherwise forward-bias every isolation box's p-well into its deep n-well and draw about 0.7 mA from the sense pins. The switches hold it to 3 nA or less, the most at 110 C.
 
-Three splits let a loop bench break a loop in place with every real load. Each integrator file holds `msense_integratorN_network` (its units, capacitors, switches and isolation box) beside `msense_integratorN`, which adds the amplifier. The amplifier, the servo and the gate buffer are each a thin wrapper around a `_core` subcircuit whose feedback inputs are ports of their own. The trim DAC sinks iservo from the servo's iservo pin.
+Three splits let a loop bench break a loop in place with every real load. Each integrator file holds `msense_integratorN_network` (its units, capacitors, switches and isolation box) beside `msense_integratorN`, which adds the amplifier. Integrator1 is drawn, so its file splits once more: `msense_integrator1_units` holds what the layout draws apart from the amplifier, `msense_integrator1` is the drawn cell (units and amplifier), and `msense_integrator1_network` adds the isolation box and estimated wiring for amp_loop. In the channel, integrator1 is the netlist that Magic extracts from the layout, and its isolation box, whose junctions Magic does not extract, stands beside it in msense_channel with the estimated wiring to the other blocks. The amplifier, the servo and the gate buffer are each a thin wrapper around a `_core` subcircuit whose feedback inputs are ports of their own. The trim DAC sinks iservo from the servo's iservo pin.
 
 ### Gate bootstrap
 
@@ -167,13 +167,13 @@ failures, Edge split from the gate bootstrap, and Gate line pole).
 |---|---|
 | ac | AC at code 8 in both ranges, edge and stopband against the 100 kHz gain, supply rejection, tracking of the input common mode by vcm and vc |
 | trim | Tcl command: the code search at 27 C and 3.3 V, then AC at the corner |
-| thd | Tcl command: the trim search at 27 C and 3.3 V, then a transient with a 250 mVpp one-sided drop at 100 kHz at the chosen code, both ranges; mismatch samples run at code 8. THD, HD2 and HD3 in Tcl (`benches/thd_post.tcl`) |
-| thd | transient, 250 mVpp one-sided drop at 100 kHz, both ranges, THD in Tcl (`benches/thd_post.tcl`); also the gate lines' offset from vc and their least margin to vdd |
+| thd | Tcl command: the trim search at 27 C and 3.3 V, then a transient with a 250 mVpp one-sided drop at 100 kHz at the chosen code, both ranges; mismatch samples run at code 8. THD, HD2 and HD3 in Tcl (`benches/thd_post.tcl`), the gate lines' offset from vc and their least margin to vdd |
 | noise | .noise, 10 Hz to 1 MHz, integrated in Tcl (`benches/noise_post.tcl`) |
 | amp_loop | loop gain of each integrator's amplifier in place in the whole channel, differential (broken at its inputs) and common mode (broken at its CMFB sense inputs), both ranges |
 | servo_loop | loop gain in place of the servo, the gate buffer and the servo's local amplifiers |
 | channel | power-on in both supply orders, settling of vc and the eight gate lines to their own powered operating points, sense pin current with the rail up and vdd off, idle current, 100 kHz gain, vc |
 | ringing | DC shift from a full-scale one-sided 5 MHz tone (the project's own row) |
 | boot_ac | Tcl command: AC at code 8 in both ranges with the gate bootstrap working and with the four cells' inputs held, edge split and the gate lines' pole (the project's own rows) |
+| integrator1_loop | Tcl command of `signoff/msense_integrator1.toml`: amp_loop's deck with integrator1's extracted netlist opened at its input pair's gates (every PMOS gate on a virtual ground moves to a port of its own), differential loop of integrator1's amplifier in place, both ranges |
 
-Every deck of the whole channel includes `benches/sources.sp` (through `benches/fixture.sp`, except amp_loop, which wires the blocks itself so that it can break each amplifier's loops). It drives the channel as it is used: the rail through 1 mohm, a 10 mohm sense resistor with inp on the rail side, iref through 100 Mohm, vref through 10 kohm, and 2 pF on each output. Zero-volt sources in series with inp and inn measure the channel's own pin currents.
+Every deck of the whole channel includes `benches/sources.sp` (through `benches/fixture.sp`, except amp_loop and integrator1_loop, which wire the blocks themselves so that they can break each amplifier's loops). It drives the channel as it is used: the rail through 1 mohm, a 10 mohm sense resistor with inp on the rail side, iref through 100 Mohm, vref through 10 kohm, and 2 pF on each output. Zero-volt sources in series with inp and inn measure the channel's own pin currents.
