@@ -8,8 +8,9 @@ namespace eval boot {
 }
 
 # Copy of the netlist with every msense_gateboot's vp and vn held. The cell becomes a core, and a
-# wrapper of the same name and ports feeds it through 1 Gohm and 1 F a side, so the operating
-# point is unchanged and the lines no longer follow their nodes.
+# wrapper of the same name, ports and parameters feeds it through 1 Gohm and 1 F a side and passes
+# each instance's parameters on, so the operating point is unchanged and the lines no longer
+# follow their nodes.
 proc boot::hold_netlist {text} {
     set lines [split $text \n]
     set starts [lsearch -all -regexp -nocase $lines {^\s*\.subckt\s+msense_gateboot(\s|$)}]
@@ -17,7 +18,27 @@ proc boot::hold_netlist {text} {
         error "expected exactly one .subckt msense_gateboot line, found [llength $starts]"
     }
     set start [lindex $starts 0]
-    set ports [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end]
+
+    # ports, then the cell's parameters with their defaults
+    if {[regexp {^\s*\+} [lindex $lines [expr {$start + 1}]]]} {
+        error "msense_gateboot's .subckt line continues on the next line"
+    }
+    set ports {}
+    set parameters {}
+    set forwarded {}
+    foreach word [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end] {
+        if {[string equal -nocase $word params:]} {
+            continue
+        }
+        if {[regexp {^([A-Za-z_]\w*)=\S+$} $word -> name]} {
+            lappend parameters $word
+            lappend forwarded "$name={$name}"
+        } elseif {[string first = $word] >= 0 || [llength $parameters] > 0} {
+            error "msense_gateboot's .subckt line has \"$word\" where a port or name=value is expected"
+        } else {
+            lappend ports $word
+        }
+    }
     foreach port {vp vn} {
         if {[lsearch -exact -nocase $ports $port] < 0} {
             error "msense_gateboot has no port $port (ports: $ports)"
@@ -43,7 +64,7 @@ proc boot::hold_netlist {text} {
     }
 
     set lines [lreplace $lines $end $end ".ends msense_gateboot_core"]
-    set lines [lreplace $lines $start $start ".subckt msense_gateboot_core [join $ports]"]
+    set lines [lreplace $lines $start $start [join [concat .subckt msense_gateboot_core $ports $parameters]]]
 
     set inner [lmap port $ports {
         expr {[string equal -nocase $port vp] ? "vpheld" : [string equal -nocase $port vn] ? "vnheld" : $port}
@@ -51,12 +72,12 @@ proc boot::hold_netlist {text} {
     set vss [expr {[lsearch -exact -nocase $ports vss] >= 0 ? "vss" : "0"}]
     lappend lines \
         "* bench-side hold of the gate bootstrap's inputs" \
-        ".subckt msense_gateboot [join $ports]" \
+        [join [concat .subckt msense_gateboot $ports $parameters]] \
         "rholdp vp vpheld 1G" \
         "choldp vpheld $vss 1" \
         "rholdn vn vnheld 1G" \
         "choldn vnheld $vss 1" \
-        "xcore [join $inner] msense_gateboot_core" \
+        [join [concat xcore $inner msense_gateboot_core $forwarded]] \
         ".ends msense_gateboot"
     return [join $lines \n]
 }

@@ -675,3 +675,59 @@ Attempts
       0.555 against 0.584. The input lines reach 11.0 MHz and the V2 lines 17.4 MHz. The lines'
       current crest doubles, so the tails and the pair's own distortion need the thd bench before
       a change of this kind goes into msense_gateboot.
+   3. Stand-ins that are not part of the design, in plain ngspice on copies of the corners'
+      boot_ac decks with a copy of the cell whose sizes are parameters. The pole is not the line's
+      RC alone. With 6.8 kohm input lines, a 40 um pair instead of 10 um lowers the input lines'
+      pole from 13.3 to 9.3 MHz at typical, and less degeneration lowers it too (10 kohm lines give
+      11.0 MHz with 62 um and 9.9 MHz with 50 um). The 1 uA PMOS followers drive the pair's gate
+      capacitance, which a smaller degeneration bootstraps less. Twice the follower current raises
+      the V2 lines from 16.8 to 18.6 MHz with 10 kohm lines. Neither change was needed.
+   4. Line resistors and degeneration set for each instance, kept (see Fix).
+
+Fix
+   msense_gateboot takes line_length and degeneration_length, with the old 76 and 155 um as
+   defaults, so the V1 and V3 cells are unchanged. The input cell has 26 um lines (6.8 kohm) and
+   25 um of degeneration (6.5 kohm), the V2 cell 44 um (11.4 kohm) and 72 um (18.7 kohm). The tails
+   and the supply current stay as they were. ``signoff sim signoff/msense.toml boot_ac --corner
+   CORNER --samples 0`` (schematic) gives the poles below, and k (twice the lines' gain at
+   100 kHz) of the input cell moves from 1.161 at typical to 1.102 at slow, 1.133 at fast and
+   1.243 at slow_cold, against 1.169, 1.109, 1.158 and 1.206 for the V1 and V3 cells.
+
+   =========  ===========  ================  ==========
+   corner     input lines  V2 lines          V1, V3
+   =========  ===========  ================  ==========
+   typical    13.4 MHz     15.5 MHz          17.6 MHz
+   fast       15.7 MHz     18.9 MHz          20.7 MHz
+   slow       11.7 MHz     none below 1 GHz  15.1 MHz
+   slow_cold  11.8 MHz     17.7 MHz          15.5 MHz
+   =========  ===========  ================  ==========
+
+   ``signoff sim signoff/msense.toml thd --corner CORNER --samples 0`` (schematic), against the
+   same command on the cell before the change:
+
+   ==============  ==========  ===================  ===================  ============  ===========
+   corner          code        THD 1 MHz, dBc       THD 500 kHz, dBc     line offset   line margin
+   ==============  ==========  ===================  ===================  ============  ===========
+   typical         9           -60.25 (was -60.49)  -57.04 (was -57.11)  0.61 mV       0.68 V
+   fast            3           -57.34 (was -57.79)  -53.55 (was -53.69)  0.49 mV       1.13 V
+   slow            14          -51.73 (was -53.65)  -50.98 (was -51.89)  0.22 mV       0.13 V
+   slow_cold       14          -57.62 (was -57.71)  -55.19 (was -55.22)  0.49 mV       0.29 V
+   ==============  ==========  ===================  ===================  ============  ===========
+
+   ``channel --corner typical`` gives settle_us 9.21 and idd_ma 1.595, ``amp_loop --corner fast``
+   64.9 degrees differential and 59.8 degrees common mode, and ``servo_loop --corner fast`` 85.0,
+   77.1 and 70.4 degrees (each with ``--samples 0``, schematic, integrator1 extracted in the channel
+   run). No run log holds a transient operating point.
+
+Side effects
+   The faster input lines cost about 2 dB of THD at slow, and the cause is not known. The input
+   cell alone makes the difference, and the slower its lines, the better THD at slow: plain
+   ngspice on a copy of the slow thd deck at code 14, with only the input cell changed, gives -54.1 / -52.1 dBc with 26 kohm lines
+   (100 um), -52.3 / -51.1 dBc with 10 kohm (38 um) and -51.7 / -50.6 dBc with 6.8 kohm. Neither
+   a wider pair with twice the follower current (same pole, more of the degeneration in rppd) nor
+   a shunt 29 um wide, which gives the input line its old gain and HD2 at slow, recovers more than
+   0.2 dB. The input lines' common mode follows vc more closely with the shorter resistors (0.8 mV
+   against 1.4 mV of error at 100 kHz in a transient of the boot_ac deck at slow, code 14), so the old lines may have cancelled part of the input
+   units' HD2. The operating point is also sensitive to the input cell's sizes: 24 um of
+   degeneration with 26 um lines fell back to the transient operating point at typical, code 9, in
+   plain ngspice, where 25 and 30 um converge by gmin stepping.

@@ -311,8 +311,24 @@ check boot_hold_netlist {
 }
 check boot_hold_product_cell {
     set text [boot::hold_netlist [trim::read_text [file join $::projectRoot cells msense_gateboot.spice]]]
-    expr {[string first "\nxcore vpheld vnheld vc gp gn ibias vdd vss msense_gateboot_core\n" $text] > 0}
+    regexp {\nxcore vpheld vnheld vc gp gn ibias vdd vss msense_gateboot_core( \w+=\{\w+\})*\n} $text
 }
+check boot_hold_parameters {
+    set cell ".subckt msense_gateboot vp vn vc gp gn ibias vdd vss line_length=76u degeneration_length=155u\n"
+    append cell "xlinep vc gp vss rppd w=1u l={line_length}\n.ends msense_gateboot\n"
+    set lines [split [boot::hold_netlist $cell] \n]
+    set ports "vp vn vc gp gn ibias vdd vss line_length=76u degeneration_length=155u"
+    expr {[lsearch -exact $lines ".subckt msense_gateboot_core $ports"] == 0
+        && [lsearch -exact $lines ".subckt msense_gateboot $ports"] > 0
+        && [lsearch -exact $lines "xcore vpheld vnheld vc gp gn ibias vdd vss msense_gateboot_core\
+            line_length={line_length} degeneration_length={degeneration_length}"] > 0}
+}
+fails boot_hold_port_after_parameter {
+    boot::hold_netlist ".subckt msense_gateboot vp vn vc gp gn ibias vdd line_length=76u vss\n.ends\n"
+} {has "vss" where a port or name=value is expected}
+fails boot_hold_continued_subckt {
+    boot::hold_netlist ".subckt msense_gateboot vp vn vc gp gn ibias vdd vss\n+ line_length=76u\n.ends\n"
+} {continues on the next line}
 fails boot_hold_cell_missing {
     boot::hold_netlist ".subckt msense_runit a b vc vcm\n.ends msense_runit\n"
 } {exactly one .subckt msense_gateboot line, found 0}
