@@ -122,8 +122,10 @@ arithmetic. The figures that these benches print are in the README's results tab
      - hid the servo's state at fast
      - The amplifiers' bias references run at 20 uA, which takes gmin stepping past the fold that
        their 5 uA references made. The channel bench holds its supplies for the reference
-       operating point and withholds every figure if vdd is not at its level there. amp_loop and
-       one trim search deck still reach the fallback at some corners (listed in signoff/pending).
+       operating point and withholds every figure if vdd is not at its level there. A DC iteration
+       limit of 1000 (the [spice] options of both configurations) lets the first operating point of
+       integrator1_loop converge by gmin stepping with the extracted integrator1. No run log of a
+       whole `make test` run holds ngspice's "Transient op" note.
      - every bench; signoff's notes on the run
    * - 15
      - HD2 near -53.6 dBc with no mismatch, because vcm followed the input common mode through a
