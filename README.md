@@ -187,6 +187,28 @@ resistors (Design failures, Gate line pole).
 | V2 lines' -3 dB point | 15.5 MHz | 18.9 MHz | none below 1 GHz | 17.7 MHz |
 | V1 and V3 lines' -3 dB point | 17.6 MHz | 20.7 MHz | 15.1 MHz | 15.5 MHz |
 
+### Supply current
+
+The channel draws 1.595 mA at typical against the 2 mA limit. The split below comes from the
+operating point of a copy of the channel bench's typical deck with a zero-volt source in each
+block's vdd pin (plain ngspice, schematic with integrator1 extracted, the design as in the results
+table). The bias mirrors draw nothing from vdd themselves, because their sinks are fed by the blocks
+they bias.
+
+| block | current |
+|---|---|
+| three integrators (amplifiers) | 420 uA each, 1260 uA |
+| gate buffer (msense_vcbuf) | 124 uA |
+| four msense_gateboot cells | 33 uA each, 133 uA |
+| servo | 58 uA |
+| trim DAC | 20 uA |
+| total | 1595 uA |
+
+The gate buffer and the bootstrap cells take 257 uA, where the first budget gave 150 uA to the
+buffer and two cells. Four cells are needed, because every unit is bootstrapped, and the buffer
+also sources the 26 uA that the cells' 360 kohm loads draw from vc. The servo, bias and trim DAC take
+78 uA of their 300 uA, so the total stays under the first budget's 1.65 mA.
+
 ### Benches
 
 | bench | what it runs |
