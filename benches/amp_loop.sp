@@ -18,7 +18,7 @@ xtrim ibias6 trim3 trim2 trim1 trim0 iservo vdd 0 msense_trimdac
 xservo inp inn vref iservo vc vg vcm ibias4 vdd 0 msense_servo
 xvcbuf vg vc ibias5 vdd 0 msense_vcbuf
 xboot1 v1p v1n vc vc1p vc1n ibias7 vdd 0 msense_gateboot
-xbootin inp inn vc vcip vcin ibias7 vdd 0 msense_gateboot line_length=26u degeneration_length=25u
+xbootin inp inn vc vcip vcin ibias7 vdd 0 msense_gateboot
 xboot3 outp outn vc vc3p vc3n ibias8 vdd 0 msense_gateboot
 xboot2 v2p v2n vc vc2p vc2n ibias8 vdd 0 msense_gateboot line_length=44u degeneration_length=72u
 

@@ -50,7 +50,7 @@ xampbias3 ibias3 ibias3 vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 * The units' ends and the cells' inputs sit on the integrators' low-impedance nodes, which a quiet
 * source at the input common mode stands for, so the channel charge loads the lines and not vcm.
 * Each line carries the units and Cgc/2 capacitors that it carries in the channel.
-xbootin unitends unitends vc vcip vcin ibias7 vdd vss msense_gateboot line_length=26u degeneration_length=25u
+xbootin unitends unitends vc vcip vcin ibias7 vdd vss msense_gateboot
 xboot1 unitends unitends vc vc1p vc1n ibias7 vdd vss msense_gateboot
 xboot2 unitends unitends vc vc2p vc2n ibias8 vdd vss msense_gateboot line_length=44u degeneration_length=72u
 xboot3 unitends unitends vc vc3p vc3n ibias8 vdd vss msense_gateboot

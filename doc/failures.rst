@@ -731,3 +731,14 @@ Side effects
    units' HD2. The operating point is also sensitive to the input cell's sizes: 24 um of
    degeneration with 26 um lines fell back to the transient operating point at typical, code 9, in
    plain ngspice, where 25 and 30 um converge by gmin stepping.
+
+   The whole ``make test`` run that followed showed a worse side effect. ringing_dc_shift missed at
+   three corners (-26.5 dB at slow_cold, against -28 dB), because input lines that follow 5 MHz let
+   a one-sided ringing of the rail reach the input units' gates, where the units' square law
+   rectifies it. The input cell went back to the default 20 kohm lines and 40 kohm of degeneration,
+   and the V2 cell kept its shorter resistors. ``signoff sim signoff/msense.toml ringing --corner
+   typical,slow,slow_cold,fast --samples 0`` then gives -30.9, -35.7, -31.2 and -28.9 dB
+   (schematic, integrator1 extracted). The input lines' pole of 5 to 7 MHz is kept on purpose, so
+   the line_pole row now covers the lines driven from V1, V2 and V3, and boot_ac still prints the
+   input lines' pole as line_pole_in_mhz. It leaves the bootstrap's phase at 300 kHz, the third
+   harmonic of the thd tone, within 4 degrees.

@@ -353,7 +353,7 @@ check boot_figures_known {
     set figures [boot::figures $working $held]
     expr {[near [dict get $figures boot_edge_split_1m_pct] 0.12 1e-9]
         && [near [dict get $figures boot_edge_split_500k_pct] -0.2 1e-9]
-        && [dict get $figures line_pole_mhz] == 6.5 && [dict get $figures line_pole_2_mhz] == 10.82132}
+        && [dict get $figures line_pole_mhz] == 10.82132 && [dict get $figures line_pole_in_mhz] == 6.5}
 }
 fails boot_figures_pole_missing {
     lassign [boot_logs boot_ac_working.log boot_ac_held.log] working held
