@@ -20,7 +20,7 @@ xvcbuf vg vc ibias5 vdd 0 msense_vcbuf
 xboot1 v1p v1n vc vc1p vc1n ibias7 vdd 0 msense_gateboot
 xbootin inp inn vc vcip vcin ibias7 vdd 0 msense_gateboot
 xboot3 outp outn vc vc3p vc3n ibias8 vdd 0 msense_gateboot
-xboot2 v2p v2n vc vc2p vc2n ibias8 vdd 0 msense_gateboot line_length=44u degeneration_length=72u
+xboot2 v2p v2n vc vc2p vc2n ibias8 vdd 0 msense_gateboot
 
 xnetwork1 inp inn v2p v2n outp outn v1p v1n vc vcip vcin vc1p vc1n vc2p vc2n vcm sel_500k vdd 0 x1p x1n msense_integrator1_network
 xamp1 in1p in1n v1p v1n sense1p sense1n vcm ibias1 sel_500k vdd 0 msense_amp_core

@@ -52,7 +52,7 @@ xampbias3 ibias3 ibias3 vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 * Each line carries the units and Cgc/2 capacitors that it carries in the channel.
 xbootin unitends unitends vc vcip vcin ibias7 vdd vss msense_gateboot
 xboot1 unitends unitends vc vc1p vc1n ibias7 vdd vss msense_gateboot
-xboot2 unitends unitends vc vc2p vc2n ibias8 vdd vss msense_gateboot line_length=44u degeneration_length=72u
+xboot2 unitends unitends vc vc2p vc2n ibias8 vdd vss msense_gateboot
 xboot3 unitends unitends vc vc3p vc3n ibias8 vdd vss msense_gateboot
 xunit0 unitends unitends vcip vcm msense_runit
 xunit1 unitends unitends vcip vcm msense_runit

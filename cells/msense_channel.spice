@@ -12,17 +12,12 @@ xvcbuf vg vc ibias5 vdd vss msense_vcbuf
 * Two cells share each 5 uA sink, so each runs at half the bias of a cell alone.
 * Every unit needs its gate on a line. A unit left on vc injects an even-order common-mode current
 * into its virtual ground, and that 2f swing mixes with the bootstrapped gates into HD3.
-* The V2 lines carry four units, so their cell takes shorter line resistors to keep the pole above
-* 10 MHz, and shorter degeneration to keep k. V2 swings about half of V1 and V3, so its crest
-* current stays below theirs.
 xboot1 v1p v1n vc vc1p vc1n ibias7 vdd vss msense_gateboot
-* The input lines carry eight units and keep the default 20 kohm, so their pole sits near 5 to
-* 7 MHz. Faster input lines let a one-sided 5 MHz ringing of the rail reach the input units' gates,
-* and ringing_dc_shift then misses by 1.5 dB at slow_cold.
+* The input lines' pole sits near 5 to 7 MHz. Faster input lines let a one-sided 5 MHz ringing
+* of the rail reach the input units' gates, and ringing_dc_shift then misses by 1.5 dB.
 xbootin inp inn vc vcip vcin ibias7 vdd vss msense_gateboot
 xboot3 outp outn vc vc3p vc3n ibias8 vdd vss msense_gateboot
-* 11.4 kohm lines, 18.7 kohm degeneration
-xboot2 v2p v2n vc vc2p vc2n ibias8 vdd vss msense_gateboot line_length=44u degeneration_length=72u
+xboot2 v2p v2n vc vc2p vc2n ibias8 vdd vss msense_gateboot
 
 * ladder: V1, IL/2 and V3 = output
 xint1 inp inn v2p v2n outp outn v1p v1n vcip vcin vc1p vc1n vc2p vc2n vcm ibias1 sel_500k vdd vss msense_integrator1

@@ -1,5 +1,5 @@
 * msense_gateboot: bootstrapped gate lines gp, gn = vc +- k (vp - vn)/4 for the units on one node pair
-.subckt msense_gateboot vp vn vc gp gn ibias vdd vss line_length=76u degeneration_length=155u
+.subckt msense_gateboot vp vn vc gp gn ibias vdd vss
 
 * bias
 * 2.5 uA, half of a msense_bias sink that two cells share
@@ -23,16 +23,15 @@ xtailn sn nbias vss vss sg13_hv_nmos w=19.2u l=2u ng=2
 * crossed, so that gp rises with vp
 xpairp gn fp sp vss sg13_hv_nmos w=10u l=1u
 xpairn gp fn sn vss sg13_hv_nmos w=10u l=1u
-* 40 kohm by default. With the pair's 2/gm at half bias it sets k near 1.15 against 20 kohm lines,
-* and an instance that shortens its lines shortens this too, so that k stays put.
-xdegen sp sn vss rppd w=1u l={degeneration_length}
+* about 40 kohm with the pair's 2/gm sets k near 1.15 at half bias against the lines' 20 kohm
+xdegen sp sn vss rppd w=1u l=155u
 
 * line loads
-* rppd, the same material as the degeneration, so k holds over temperature. The default 20 kohm
-* suits a line with two units (V1, V3), whose pole sits near 15 MHz at slow_cold. Lines with more
-* units take shorter resistors at their instance.
-xlinep vc gp vss rppd w=1u l={line_length}
-xlinen vc gn vss rppd w=1u l={line_length}
+* 20 kohm of rppd, the same material as the degeneration, so k holds over temperature. A line with
+* two units (V1, V3) keeps its pole near 15 MHz at slow_cold. The V2 lines carry four units and the
+* input lines eight, so their poles sit near 9 and 5 MHz.
+xlinep vc gp vss rppd w=1u l=76u
+xlinen vc gn vss rppd w=1u l=76u
 * Four cells can push more current into vc than the gate buffer sinks while gmin stepping
 * starves their tails, and the operating point then fails. 360 kohm to vss from each cell keeps the
 * buffer sourcing (25 uA for four cells at fast).

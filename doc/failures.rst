@@ -742,3 +742,14 @@ Side effects
    the line_pole row now covers the lines driven from V1, V2 and V3, and boot_ac still prints the
    input lines' pole as line_pole_in_mhz. It leaves the bootstrap's phase at 300 kHz, the third
    harmonic of the thd tone, within 4 degrees.
+
+   The next whole ``make test`` run, with the input cell on the defaults and only the V2 cell on
+   44 and 72 um, met every locked row but brought ngspice's transient operating point back: the
+   trim search decks at codes 3 and 10 at slow and slow_cold (in trim and thd), ac in typical
+   sample 14, and integrator1_loop at typical. signoff noted the fallback for ac. The V2 cell went
+   back to the defaults too, which is the design of the run before the change, where no run log
+   held a transient operating point. ``signoff sim signoff/msense.toml boot_ac --corner
+   typical,fast,slow,slow_cold --samples 0`` then gives 10.8, none below 1 GHz, 9.83 and 9.07 MHz
+   on the V2 lines and 15.1 MHz or more on the V1 and V3 lines (schematic, integrator1
+   extracted), so line_pole stays open at slow and slow_cold. A V2 cell with other sizes was not
+   tried in a whole run.
