@@ -26,37 +26,39 @@ channel runs from 3.0 to 3.6 V and from 0 to 110 C.
 
 ## Results
 
-Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold at 3.0 V and 0 C; fast at 3.6 V and 0 C) or over the typical corner's mismatch samples, from one `make test` run of the whole channel on the schematic (transistors; integrator1 is drawn, but the channel benches still simulate its schematic). `signoff/pending` lists every row that is not met or not built.
+Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold at 3.0 V and 0 C; fast at 3.6 V and 0 C) or over the typical corner's mismatch samples. They come from one whole `make test` run of the design as committed (the run of 2026-12-22 at 23:07, before the gate line sizes were tried and set back, see Design failures, Gate line pole), and the boot_ac figures from `signoff sim signoff/msense.toml boot_ac --corner typical,fast,slow,slow_cold --samples 0` after that. Every channel bench simulates integrator1's extracted netlist (Magic, capacitance only) with every other block from its schematic, which the source column calls "channel, integrator1 extracted". `signoff/pending` lists every row that is not met or not built.
 
-| row | limit | worst figure | where | bench |
-|---|---|---|---|---|
-| edge before trim, 1 MHz range | within 12% | +11.4% | fast | ac |
-| edge before trim, 500 kHz range | within 12% | +11.3% | fast | ac |
-| edge before trim, mismatch, 1 MHz / 500 kHz | within 12% | -4.3% / -4.4% | typical, 16 samples | ac |
-| edge after trim, 1 MHz / 500 kHz | within 2% | +1.5% / +1.4% | fast | trim |
-| stopband after trim, 1 MHz / 500 kHz range | 28 dB or more | 32.0 / 32.0 dB | fast | trim |
-| stopband at code 8, mismatch, 1 MHz / 500 kHz | 28 dB or more | 32.0 / 32.0 dB | typical, 16 samples | ac |
-| THD at the trimmed code, 1 MHz range | -50 dBc or less | -53.7 dBc | slow | thd |
-| THD at the trimmed code, 500 kHz range | -50 dBc or less | -51.9 dBc | slow | thd |
-| THD at code 8, mismatch, 1 MHz / 500 kHz | -50 dBc or less | -56.1 / -54.2 dBc | typical, 8 samples | thd |
-| output noise, 10 Hz to 1 MHz | 150 uVrms or less | 97.4 uVrms | slow | noise |
-| amplifier phase margin, differential | 55 degrees or more | 64.6 degrees | fast | amp_loop |
-| amplifier phase margin, common mode | 50 degrees or more | 59.1 degrees | fast | amp_loop |
-| servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 83.8, 70.4 degrees | fast | servo_loop |
-| servo settling from power-on | 20 us or less | 9.6 us | slow_cold | channel |
-| supply current | 2 mA or less | 1.59 mA | typical | channel |
-| gain against 4 at 100 kHz | within 3% | -0.66% | fast | channel |
-| supply rejection at 100 kHz (stretch) | 40 dB or more | 91.3 dB | typical, 16 samples | ac |
-| DC shift from 5 MHz ringing (own row) | -28 dB or less | -29.1 dB | fast | ringing |
-| sense pin current with vdd at 0 V (own row) | 3 uA or less | 4.3 nA | slow | channel |
-| vcm tracking at 100 kHz / 5 MHz (own rows) | 0.3% / 10% or less | 0.14% / 6.8% | slow | ac |
-| vc tracking at 100 kHz (own row) | 0.2% or less | 0.15% | slow_cold | ac |
-| gate line offset from vc (own row) | within 2 mV | 0.58 mV | typical | thd |
-| gate line offset from vc, mismatch (own row) | within 2 mV | 11.2 mV, missed | typical, 8 samples | thd |
-| gate line margin to vdd (own row) | 0.1 V or more | 0.13 V | slow | thd |
-| dynamic range, model edge agreement | | not built | | model |
+| row | limit | worst figure | where | bench | source |
+|---|---|---|---|---|---|
+| edge before trim, 1 MHz / 500 kHz range | within 12% | +11.1% / -11.1% | fast / slow_cold | ac | channel, integrator1 extracted |
+| edge before trim, mismatch, 1 MHz / 500 kHz | within 12% | -4.4% / -4.4% | typical, 16 samples | ac | channel, integrator1 extracted |
+| edge after trim, 1 MHz / 500 kHz | within 2% | +1.4% / -1.5% | fast / slow | trim | channel, integrator1 extracted |
+| stopband after trim, 1 MHz / 500 kHz range | 28 dB or more | 32.0 / 32.0 dB | fast | trim | channel, integrator1 extracted |
+| stopband at code 8, mismatch, 1 MHz / 500 kHz | 28 dB or more | 32.0 / 32.0 dB | typical, 16 samples | ac | channel, integrator1 extracted |
+| THD at the trimmed code, 1 MHz range | -50 dBc or less | -53.6 dBc | slow | thd | channel, integrator1 extracted |
+| THD at the trimmed code, 500 kHz range | -50 dBc or less | -51.9 dBc | slow | thd | channel, integrator1 extracted |
+| THD at code 8, mismatch, 1 MHz / 500 kHz | -50 dBc or less | -56.3 / -54.5 dBc | typical, 8 samples | thd | channel, integrator1 extracted |
+| output noise, 10 Hz to 1 MHz | 150 uVrms or less | 96.7 uVrms | slow | noise | channel, integrator1 extracted |
+| amplifier phase margin, differential | 55 degrees or more | 64.9 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
+| amplifier phase margin, common mode | 50 degrees or more | 59.9 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
+| integrator1's amplifier, differential, in place | 55 degrees or more | 70.5 degrees | fast | integrator1_loop | integrator1 extracted |
+| servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 83.8, 70.4 degrees | fast | servo_loop | schematic |
+| servo settling from power-on, vc and the eight gate lines | 20 us or less | 10.1 us | slow_cold | channel | channel, integrator1 extracted |
+| supply current | 2 mA or less | 1.60 mA | typical | channel | channel, integrator1 extracted |
+| gain against 4 at 100 kHz | within 3% | -0.66% | fast | channel | channel, integrator1 extracted |
+| supply rejection at 100 kHz (stretch) | 40 dB or more | 93.8 dB | typical, 16 samples | ac | channel, integrator1 extracted |
+| DC shift from 5 MHz ringing (own row) | -28 dB or less | -28.9 dB | fast | ringing | channel, integrator1 extracted |
+| sense pin current with vdd at 0 V (own row) | 3 uA or less | 4.4 nA | slow | channel | channel, integrator1 extracted |
+| vcm tracking at 100 kHz / 5 MHz (own rows) | 0.3% / 10% or less | 0.14% / 6.9% | slow | ac | channel, integrator1 extracted |
+| vc tracking at 100 kHz (own row) | 0.2% or less | 0.15% | slow_cold | ac | channel, integrator1 extracted |
+| gate line offset from vc (own row) | within 2 mV | 0.61 mV | typical | thd | channel, integrator1 extracted |
+| gate line offset from vc, mismatch (own row) | within 2 mV | 11.2 mV, missed | typical, 8 samples | thd | channel, integrator1 extracted |
+| gate line margin to vdd (own row) | 0.1 V or more | 0.13 V | slow | thd | channel, integrator1 extracted |
+| edge split, bootstrap working against held, 1 MHz / 500 kHz (own rows) | within 0.05% | +0.20% / +0.13%, missed | slow_cold | boot_ac | channel, integrator1 extracted |
+| gate line pole, V1, V2 and V3 lines (own row) | 10 MHz or more | 9.07 MHz, missed | slow_cold | boot_ac | channel, integrator1 extracted |
+| dynamic range, model edge agreement | | not built | | model | |
 
-The drawn integrator1, 327.8 by 454.4 um, has no DRC errors in the kit's KLayout deck and matches its schematic in LVS (115 devices, 19 ports): `make layout` followed by `signoff run signoff/msense_integrator1.toml --only drc,lvs` passes both, and LVS catches the planted layout fault (`--only faults`). Its extracted phase-margin bench is not built and is listed in `signoff/pending`. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
+The drawn integrator1, 327.8 by 454.4 um, has no DRC errors in the kit's KLayout deck and matches its schematic in LVS (115 devices, 19 ports), and LVS catches the planted layout fault unit_on_wrong_ground. `make layout` followed by `signoff run signoff/msense_integrator1.toml` gives SIGNOFF PASS for it. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
 
 ## Tools
 
@@ -126,25 +128,14 @@ virtual ground, so the charge that the moving gate injects there is common mode.
 unit couples from its gate to each end at typical in the kit's model, a little under the Cgc/2
 that the oxide alone gives.
 
-Each line's pole must stay above 10 MHz, and a line's capacitance grows with the units on it, so
-the line resistors and the degeneration are parameters of the cell (line_length and
-degeneration_length, both rppd 1 um wide) and are set for each instance. The input swings a
-quarter of V1 and V3 at full scale and V2 about half, so the input and V2 cells can take shorter
-resistors with the same 12 uA tails. Their crest currents at full scale stay below the 7.5 uA of
-the V1 and V3 cells (5.3 uA input, 6.5 uA V2, from a plain ngspice transient of the boot_ac deck
-at typical with the thd bench's tone).
-
-| instance | units a line | line resistors | degeneration |
-|---|---|---|---|
-| xboot1 (V1), xboot3 (V3) | 2 | 20 kohm (76 um) | 40 kohm (155 um) |
-| xboot2 (V2) | 4 | 11.4 kohm (44 um) | 18.7 kohm (72 um) |
-| xbootin (inp, inn) | 8 | 6.8 kohm (26 um) | 6.5 kohm (25 um) |
-
-The pair's own 2/gm is a larger share of the input cell's degeneration, so its k moves more over
-the corners, from 1.10 at slow to 1.24 at slow_cold against 1.11 to 1.21 for the V1 and V3 cells
-(boot_ac, twice the lines' gain at 100 kHz). The faster input lines also cost about 2 dB of THD at
-slow, where the thd bench gives -51.7 and -51.0 dBc against -53.6 and -51.9 dBc with 20 kohm input
-lines (Design failures, Gate line pole).
+Every cell drives its lines through 20 kohm from vc, so a line's pole falls with the units on it.
+The V1 and V3 lines (two units each) sit at 15 MHz or more at every corner, the V2 lines (four
+units) at 9.1 to 10.8 MHz where they have one, and the input lines (eight units) at 5.1 to 7.5 MHz.
+The input lines are left slow on purpose, because they keep a one-sided 5 MHz ringing of the rail
+off the input units' gates. With 6.8 kohm input lines ringing_dc_shift missed by 1.5 dB. Shorter V2
+line resistors (11.4 kohm) met the 10 MHz of line_pole, but brought ngspice's transient operating
+point back in a whole run, so they were set back and the row stays open (Design failures, Gate line
+pole).
 
 No unit may stay on vc. A unit with a fixed gate injects an even-order common-mode current into its
 virtual ground, and the amplifiers do not hold their inputs' common mode, so the virtual grounds
@@ -157,34 +148,34 @@ Two cells share each 5 uA sink, so each runs with 12 uA in each tail. Each cell 
 cells' tails. Without it the four cells push more current into vc than the buffer can sink and the
 operating point fails.
 
-| figure, thd bench, schematic | typical, code 9 | fast, code 3 | slow, code 14 | slow_cold, code 14 |
+| figure, thd bench | typical, code 9 | fast, code 3 | slow, code 14 | slow_cold, code 14 |
 |---|---|---|---|---|
-| line offset from vc | 0.61 mV | 0.49 mV | 0.22 mV | 0.49 mV |
+| line offset from vc | 0.61 mV | 0.49 mV | 0.22 mV | 0.51 mV |
 | least margin from a line's peak to vdd | 0.68 V | 1.13 V | 0.13 V | 0.29 V |
 
-These come from `signoff sim signoff/msense.toml thd --corner CORNER --samples 0`, each corner at
-the code that its own trim search picks.
+These come from `signoff sim signoff/msense.toml thd --corner CORNER --samples 0` on the design as
+committed, each corner at the code that its own trim search picks (channel, integrator1
+extracted). The whole run of the results table gives the same worst figures.
 
-In eight typical mismatch samples the worst line sits 2.7 to 9.0 mV off vc, against the 2 mV of
+In eight typical mismatch samples the worst line sits 3.3 to 11.2 mV off vc, against the 2 mV of
 gate_line_offset_mismatch, which is still open.
 
 The boot_ac bench runs the channel's AC at code 8 twice, once as built and once with every cell's
 inputs held (a bench-side wrapper feeds vp and vn through 1 Gohm and 1 F, so the operating point
 stays and the lines stop following). It prints the edge split, 100 (f3 working / f3 held - 1), in
 both ranges, and the lowest -3 dB frequency of a line pair's transfer (gp - gn) / (vp - vn) in
-place. The figures below come from `signoff sim signoff/msense.toml boot_ac --corner CORNER
---samples 0` on the schematic. Without the cross capacitors the split is about -1.0% at typical in
-the 1 MHz range, and the cap_cmim corners against the gate oxide leave about 0.2% either way at
+place. The figures below come from `signoff sim signoff/msense.toml boot_ac --corner
+typical,fast,slow,slow_cold --samples 0` (channel, integrator1 extracted). Without the cross
+capacitors the split is about -1.0% at typical in the 1 MHz range, and the cap_cmim corners against the gate oxide leave about 0.2% either way at
 fast and slow_cold, so boot_edge_split_1m and boot_edge_split_500k stay open (Design failures, Edge
-split from the gate bootstrap). line_pole is met since the input and V2 cells took their own line
-resistors (Design failures, Gate line pole).
+split from the gate bootstrap).
 
-| figure, boot_ac bench, schematic | typical | fast | slow | slow_cold |
+| figure, boot_ac bench | typical | fast | slow | slow_cold |
 |---|---|---|---|---|
-| edge split, 1 MHz range | +0.006% | -0.187% | +0.128% | +0.202% |
-| edge split, 500 kHz range | +0.003% | -0.111% | +0.072% | +0.128% |
-| lowest line pole (input lines) | 13.4 MHz | 15.7 MHz | 11.7 MHz | 11.8 MHz |
-| V2 lines' -3 dB point | 15.5 MHz | 18.9 MHz | none below 1 GHz | 17.7 MHz |
+| edge split, 1 MHz range | +0.005% | -0.180% | +0.121% | +0.196% |
+| edge split, 500 kHz range | +0.004% | -0.110% | +0.070% | +0.126% |
+| input lines' -3 dB point | 6.12 MHz | 7.47 MHz | 5.49 MHz | 5.12 MHz |
+| V2 lines' -3 dB point | 10.8 MHz | none below 1 GHz | 9.83 MHz | 9.07 MHz |
 | V1 and V3 lines' -3 dB point | 17.6 MHz | 20.7 MHz | 15.1 MHz | 15.5 MHz |
 
 ### Supply current
