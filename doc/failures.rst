@@ -425,16 +425,89 @@ Gate line offset with a low-gain loop
 What failed
    The diode-loaded common-mode loop of msense_gateboot corrects only about seven eighths of the
    mismatch between its PMOS sources and its pair's tails. Changing the diode from 3.6 um to 4.4 um
-   moved the lines from +13 mV to -12.6 mV off vc in a cell-alone deck at typical.
+   moved the lines from +13 mV to -12.6 mV off vc in a cell-alone deck at typical. With four cells
+   in the channel, ``signoff sim signoff/msense.toml thd --corner typical --samples 8`` put the
+   worst line 3.3 to 11.2 mV off vc in the eight samples, against 2 mV (schematic).
+
+Cause
+   A line's offset has a common-mode part, (gp + gn)/2 - vc, which the cell's loop sees, and a
+   differential part, (gp - gn)/2, which it cannot see. We split every line pair at the operating
+   point of copies of the run folders' decks (plain ngspice, the same seeds and mismatch models).
+   In sample 8 the input lines sat +9.9 mV off vc in common mode and 1.3 mV apart in differential
+   mode, and the V1 lines +4.8 mV and -3.3 mV. So the common-mode part was the larger one.
+
+   Note that -2.2 mV of the V1 lines' differential part is no error. V1 carries -7.7 mV of DC
+   differential offset in that sample, and the lines follow k/4 of it, as they should. The row
+   measures the whole distance to vc, so the amplifiers' offsets count against it.
+
+   A cell-alone deck (two cells on one 5 uA sink, vp = vn = 1.2 V, vc = 2.4 V, typical) gives each
+   device's share. Each gate takes a 1 mV step, and the lines' shift is scaled by the kit's
+   sigma of Vth for that device (7 mV um for NMOS and 4.5 mV um for PMOS over the root of its
+   area). The table gives the sigma of each group's share, common mode / differential, in mV, for
+   the cell as built (before) and for the sizes of attempt 4 below (after).
+
+   ===================================== ============== ==============
+   group                                 before         after
+   ===================================== ============== ==============
+   loop tail (a sixth of a tail)         2.48 / 0       0.45 / 0
+   loop diode (a twelfth of a source)    1.30 / 0       0.98 / 0
+   loop pair                             0.44 / 0       0.25 / 0
+   tails                                 0.72 / 1.40    0.13 / 0.34
+   sources                               0.27 / 0.67    0.20 / 0.67
+   pair                                  0 / 0.92       0 / 0.76
+   followers and their sources           0 / 0.71       0 / 0.53
+   total                                 2.94 / 1.94    1.14 / 1.20
+   ===================================== ============== ==============
+
+   The loop's own ratios set the common-mode part, not the loop gain. The diode-loaded pair must
+   hand the diode exactly the current that a twelfth of a source needs, from half of a tail that
+   is a sixth of a main tail. An error in either ratio comes back divided by the pair's gm, however
+   high the loop gain is, and the loop tail (3.2 by 2 um) and the diode (4 by 2 um) were the
+   smallest devices in the cell. The differential part comes from the tails, the sources, the pair
+   and the followers, every one of which works straight onto a line: 1% of a source's 12 uA is
+   2.4 mV on 20 kohm.
 
 Attempts
    1. The diode is 4 um wide, which puts the lines within 0.2 mV of vc at every corner in the
-   cell-alone deck and 0.16 mV (typical) and 0.03 mV (fast, code 2) in the thd bench. In the eight
-   typical mismatch samples (``signoff sim signoff/msense.toml thd --corner typical --samples 8``)
-   the worst line sits 4.1 to 6.6 mV off vc, against 2 mV. At slow, code 14
-   (``signoff sim signoff/msense.toml thd --corner slow --samples 0 --at code=14``) the sources run
-   close to triode and the lines sit 3.2 mV off, with 0.156 V of margin left to vdd. That needs a loop gain near 50, which
-   the diode load cannot give, so the row stays open.
+      cell-alone deck and 0.16 mV (typical) and 0.03 mV (fast, code 2) in the thd bench. In the
+      eight typical mismatch samples (``signoff sim signoff/msense.toml thd --corner typical
+      --samples 8``) the worst line sits 4.1 to 6.6 mV off vc, against 2 mV. At slow, code 14
+      (``signoff sim signoff/msense.toml thd --corner slow --samples 0 --at code=14``) the sources
+      run close to triode and the lines sit 3.2 mV off, with 0.156 V of margin left to vdd. That
+      needs a loop gain near 50, which the diode load cannot give, so the row stays open.
+   2. Every ratio-matched device larger at the same current density: the NMOS sinks (tails, loop
+      tail, their diode and the shunt's copy) 8 um long, the sources and the loop diode 4 um long,
+      the loop pair 80 by 10 um a side, and the pair and followers somewhat larger. The same
+      command gave 0.9 to 3.8 mV in the eight samples, but THD fell to -53.8 / -50.9 dBc (1 MHz /
+      500 kHz range) in the worst sample, against -56.1 / -54.2 dBc before (schematic). The larger
+      loop pair lags cms behind vc, and the pair then drives the sources at 2f, which raised HD2
+      by about 4 dB (1 pF on cms alone does the same in a plain ngspice run of the typical thd deck).
+   3. As attempt 2, with vc reaching the loop pair through the same 150 kohm as cms, so both
+      inputs lag alike. THD at typical became better than before (-61.4 / -58.0 dBc), and the
+      eight samples gave 2.2 to 3.5 mV. But ``signoff sim signoff/msense.toml thd --corner slow
+      --samples 0`` gave -50.6 / -49.0 dBc at code 14, against -53.7 / -51.9 dBc before, because
+      4 um sources leave saturation sooner on the crest. 60 by 2 um sources (W/L 30) restored the
+      slow corner, but then the trim search deck at code 1 reached the transient fallback at slow
+      and slow_cold.
+   4. As attempt 3 with the sources back at 48 by 2 um and the loop diode at 3.98 by 2 um. ``signoff
+      sim signoff/msense.toml thd --corner typical --samples 8`` gave 2.6 to 3.8 mV in the eight
+      samples and -57.5 / -55.4 dBc of THD in the worst one, and ``--samples 0`` gave -61.0 / -57.7
+      dBc at typical (schematic, run on the design before the boot_ac cross capacitors were
+      resized). This attempt is not in the design: it was finished too late to be run over every
+      corner in a whole run together with the other changes of this revision, so the cell stays as
+      it was and the row stays open at 11.2 mV.
+
+Still open
+   In attempt 4's worst sample the V1 lines sat +1.1 mV off vc in common mode and 2.7 mV apart, of
+   which 2.4 mV follows V1's own 8.4 mV of DC differential offset. Three limits remain:
+
+   - The loop diode must stay 2 um long like the sources (4 um moved the offset by 2.5 mV across
+     the corners), so at 1 uA it is 8 um2. More current in the loop would cost supply current.
+   - The pair and the followers cannot grow without lowering the lines' bandwidth, and the
+     sources cannot grow or lengthen (see attempt 3).
+   - The row measures the line's distance to vc, so k/4 of each node's DC differential offset
+     counts. A row on the lines' common-mode offset and on (gp - gn)/2 - k (vp - vn)/4 would judge
+     the cell alone.
 
 HD3 from the virtual grounds' common mode
 -----------------------------------------
