@@ -147,9 +147,7 @@ proc boot::figures {working held} {
     }
     set result [dict merge $poles $result]
 
-    # The input lines are left slow on purpose: they filter the rail's ringing out of the input
-    # units' gates (ringing_dc_shift), so line_pole_mhz covers the lines driven from V1, V2 and V3.
-    dict set result line_pole_mhz [lowest_pole [dict remove $poles line_pole_in_mhz]]
+    dict set result line_pole_mhz [lowest_pole $poles]
     return $result
 }
 

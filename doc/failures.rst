@@ -811,9 +811,9 @@ Side effects
    rectifies it. The input cell went back to the default 20 kohm lines and 40 kohm of degeneration,
    and the V2 cell kept its shorter resistors. ``signoff sim signoff/msense.toml ringing --corner
    typical,slow,slow_cold,fast --samples 0`` then gives -30.9, -35.7, -31.2 and -28.9 dB
-   (schematic, integrator1 extracted). The input lines' pole of 5 to 7 MHz is kept on purpose, so
-   the line_pole row now covers the lines driven from V1, V2 and V3, and boot_ac still prints the
-   input lines' pole as line_pole_in_mhz. It leaves the bootstrap's phase at 300 kHz, the third
+   (schematic, integrator1 extracted). The input lines' pole of 5 to 7 MHz is kept, so line_pole
+   stays open on the input lines (5.1 MHz at slow_cold), and boot_ac prints each cell's pole beside
+   the lowest. That pole leaves the bootstrap's phase at 300 kHz, the third
    harmonic of the thd tone, within 4 degrees.
 
    The next whole ``make test`` run, with the input cell on the defaults and only the V2 cell on
@@ -824,5 +824,5 @@ Side effects
    held a transient operating point. ``signoff sim signoff/msense.toml boot_ac --corner
    typical,fast,slow,slow_cold --samples 0`` then gives 10.8, none below 1 GHz, 9.83 and 9.07 MHz
    on the V2 lines and 15.1 MHz or more on the V1 and V3 lines (schematic, integrator1
-   extracted), so line_pole stays open at slow and slow_cold. A V2 cell with other sizes was not
-   tried in a whole run.
+   extracted). With the input lines at 5.1 to 7.5 MHz, line_pole stays open at every corner. A V2
+   cell with other sizes was not tried in a whole run.

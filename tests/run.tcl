@@ -311,7 +311,7 @@ check boot_hold_netlist {
 }
 check boot_hold_product_cell {
     set text [boot::hold_netlist [trim::read_text [file join $::projectRoot cells msense_gateboot.spice]]]
-    regexp {\nxcore vpheld vnheld vc gp gn ibias vdd vss msense_gateboot_core( \w+=\{\w+\})*\n} $text
+    expr {[string first "\nxcore vpheld vnheld vc gp gn ibias vdd vss msense_gateboot_core\n" $text] > 0}
 }
 check boot_hold_parameters {
     set cell ".subckt msense_gateboot vp vn vc gp gn ibias vdd vss line_length=76u degeneration_length=155u\n"
@@ -353,7 +353,7 @@ check boot_figures_known {
     set figures [boot::figures $working $held]
     expr {[near [dict get $figures boot_edge_split_1m_pct] 0.12 1e-9]
         && [near [dict get $figures boot_edge_split_500k_pct] -0.2 1e-9]
-        && [dict get $figures line_pole_mhz] == 10.82132 && [dict get $figures line_pole_in_mhz] == 6.5}
+        && [dict get $figures line_pole_mhz] == 6.5 && [dict get $figures line_pole_2_mhz] == 10.82132}
 }
 fails boot_figures_pole_missing {
     lassign [boot_logs boot_ac_working.log boot_ac_held.log] working held

@@ -55,7 +55,7 @@ Every figure below is the worst over the four corners (typical; slow at 3.0 V an
 | gate line offset from vc, mismatch (own row) | within 2 mV | 11.2 mV, missed | typical, 8 samples | thd | channel, integrator1 extracted |
 | gate line margin to vdd (own row) | 0.1 V or more | 0.13 V | slow | thd | channel, integrator1 extracted |
 | edge split, bootstrap working against held, 1 MHz / 500 kHz (own rows) | within 0.05% | +0.20% / +0.13%, missed | slow_cold | boot_ac | channel, integrator1 extracted |
-| gate line pole, V1, V2 and V3 lines (own row) | 10 MHz or more | 9.07 MHz, missed | slow_cold | boot_ac | channel, integrator1 extracted |
+| gate line pole, every line (own row) | 10 MHz or more | 5.12 MHz (input lines), missed | slow_cold | boot_ac | channel, integrator1 extracted |
 | dynamic range, model edge agreement | | not built | | model | |
 
 The drawn integrator1, 327.8 by 454.4 um, has no DRC errors in the kit's KLayout deck and matches its schematic in LVS (115 devices, 19 ports), and LVS catches the planted layout fault unit_on_wrong_ground. `make layout` followed by `signoff run signoff/msense_integrator1.toml` gives SIGNOFF PASS for it. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
@@ -131,11 +131,11 @@ that the oxide alone gives.
 Every cell drives its lines through 20 kohm from vc, so a line's pole falls with the units on it.
 The V1 and V3 lines (two units each) sit at 15 MHz or more at every corner, the V2 lines (four
 units) at 9.1 to 10.8 MHz where they have one, and the input lines (eight units) at 5.1 to 7.5 MHz.
-The input lines are left slow on purpose, because they keep a one-sided 5 MHz ringing of the rail
-off the input units' gates. With 6.8 kohm input lines ringing_dc_shift missed by 1.5 dB. Shorter V2
-line resistors (11.4 kohm) met the 10 MHz of line_pole, but brought ngspice's transient operating
-point back in a whole run, so they were set back and the row stays open (Design failures, Gate line
-pole).
+line_pole asks for 10 MHz on every line and stays open. The input lines are left slow on purpose,
+because they keep a one-sided 5 MHz ringing of the rail off the input units' gates. With 6.8 kohm
+input lines ringing_dc_shift missed by 1.5 dB. Shorter V2 line resistors (11.4 kohm) brought the V2
+lines above 10 MHz, but brought ngspice's transient operating point back in a whole run, so they
+were set back (Design failures, Gate line pole).
 
 No unit may stay on vc. A unit with a fixed gate injects an even-order common-mode current into its
 virtual ground, and the amplifiers do not hold their inputs' common mode, so the virtual grounds
