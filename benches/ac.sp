@@ -10,6 +10,8 @@ iload inn 0 dc 0 ac {acload}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let fedge1 = 1e6
 let fedge5 = 5e5
 
@@ -19,6 +21,8 @@ let gain = v(outp,outn)/v(inp,inn)
 let gdb = db(gain)
 meas ac g100a find gdb at=100k
 let rel = gdb - g100a
+let response_1m_db = rel
+wrdata response_1m.dat response_1m_db
 meas ac f3a when rel=-3 fall=1
 meas ac worst1 max rel from=2e6 to=5e6
 let edge_dev_1m_pct = (f3a/fedge1 - 1)*100
@@ -35,6 +39,8 @@ let gain = v(outp,outn)/v(inp,inn)
 let gdb = db(gain)
 meas ac g100b find gdb at=100k
 let rel = gdb - g100b
+let response_500k_db = rel
+wrdata response_500k.dat response_500k_db
 meas ac f3b when rel=-3 fall=1
 meas ac worst5 max rel from=1e6 to=2.5e6
 let edge_dev_500k_pct = (f3b/fedge5 - 1)*100

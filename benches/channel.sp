@@ -14,6 +14,8 @@ iload inn 0 dc 0 sin(0 5 100k 40u)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let vdd90 = 0.9*vddnom
 set vdd90 = "$&vdd90"
 
@@ -42,6 +44,10 @@ else
   let vin = v(inp) - v(inn)
   let vout = v(outp) - v(outn)
   meas tran tvdd90a when vsup=$vdd90 rise=1
+  let powerup_vdd = v(vdd)
+  let powerup_vc = v(xdut.vc)
+  let powerup_vcm = v(xdut.vcm)
+  wrdata powerup.dat powerup_vdd powerup_vc powerup_vcm
 
   * Each measure has its own name, because a failed one keeps an old value.
   let tlasta = 0
