@@ -3,7 +3,7 @@
 CONFIG := signoff/msense.toml
 BENCHES := ac trim thd noise amp_loop servo_loop channel ringing boot_ac
 
-.PHONY: sim test unit signoff crossings lock clean layout layout-png
+.PHONY: sim test unit signoff crossings lock clean layout layout-png plots plots-test
 
 # Every bench runs even after a miss, so the whole channel's figures are printed; the target
 # still fails at the end and names the benches with a missed or unmeasured row.
@@ -39,6 +39,18 @@ layout-png: layout
 
 unit:
 	tclsh tests/run.tcl
+
+# Datasheet plots from the last `signoff run` and the model's THD table. gnuplot-nox comes from
+# Debian when gnuplot is missing.
+plots:
+	command -v gnuplot >/dev/null || { apt-get update -qq && \
+		DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	tclsh scripts/plots.tcl build/signoff/msense/spec build/model doc/plots
+
+plots-test:
+	command -v gnuplot >/dev/null || { apt-get update -qq && \
+		DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	tclsh tests/plots.tcl
 
 # Both runs go on after a failure, so the second verdict is printed too.
 signoff: layout

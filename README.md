@@ -75,6 +75,8 @@ of its GDS, and the PNG) are Python, because KLayout scripts in Python or Ruby; 
 | `make sim` | runs every bench of the whole channel at the typical corner, without mismatch samples, and prints its figures; it fails at the end and names the benches with a missed row |
 | `make layout` | draws integrator1 with Magic from `layout/msense_integrator1.tcl` into `build/layout/msense_integrator1.gds` |
 | `make layout-png` | draws the layout again and renders `doc/msense_integrator1.png` with KLayout |
+| `make plots` | draws the datasheet plots into `doc/plots/` from the last `signoff run` (`build/signoff/msense/spec`) and the model's `build/model/thd_level.txt`, installing gnuplot-nox if gnuplot is missing |
+| `make plots-test` | runs the plot script's tests, `tclsh tests/plots.tcl` |
 | `make test` | runs the Tcl tests, then draws the layout and runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what it needs and calls `make test`.
