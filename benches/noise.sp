@@ -1,5 +1,6 @@
 msense noise: differential output noise, 1 MHz range, code 8
 .include $ROOT/benches/fixture.sp
+.param code=8
 
 vvdd vdd 0 dc {vdd}
 vrail rail 0 dc {vrail}
@@ -11,6 +12,6 @@ set wr_singlescale
 set wr_vecnames
 noise v(outp,outn) iload dec 20 10 1Meg
 setplot noise1
-wrdata noise.dat onoise_spectrum
+wrdata noise.dat onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -826,3 +826,20 @@ Side effects
    on the V2 lines and 15.1 MHz or more on the V1 and V3 lines (schematic, integrator1
    extracted). With the input lines at 5.1 to 7.5 MHz, line_pole stays open at every corner. A V2
    cell with other sizes was not tried in a whole run.
+
+Command benches simulated integrator1's schematic
+-------------------------------------------------
+
+What failed
+   The command benches (trim, thd and boot_ac) built their decks from the cells' files and
+   signoff's netlist of the leaf cells they listed. msense_integrator1 was not among them, so
+   their decks inlined integrator1's schematic, while every plain deck (ac, noise, channel and the
+   rest) got the extracted netlist from signoff. The trimmed edge, THD and boot_ac rows of earlier
+   runs therefore came from integrator1's schematic, not from its layout.
+
+Fix
+   Those benches list msense_integrator1 among their cells, and the deck builder drops from the
+   inlined files every subcircuit that signoff's netlist defines, so the extracted cell stands in
+   its place. ``signoff sim signoff/msense.toml trim --corner typical --samples 0`` then picks code
+   9 as before and gives +0.80 / +0.76% after trim (1 MHz / 500 kHz range), against +0.92 / +0.86%
+   with the schematic (schematic, integrator1 extracted).

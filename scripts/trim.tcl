@@ -67,12 +67,50 @@ proc trim::expand_includes {text root {depth 0}} {
     return [join $result \n]
 }
 
-# Title, header, netlist, then the bench body at the given code
+# Names of the subcircuits that a netlist defines
+proc trim::subckt_names {text} {
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    return $names
+}
+
+# Drop the named subcircuits' definitions, or fail on one left open
+proc trim::drop_subckts {text names} {
+    set result {}
+    set dropping ""
+    foreach line [split $text \n] {
+        if {$dropping ne ""} {
+            if {[regexp -nocase {^\s*\.ends\M} $line]} {
+                set dropping ""
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]
+                && [string tolower $name] in $names} {
+            set dropping $name
+            lappend result "* $name comes from the netlist"
+            continue
+        }
+        lappend result $line
+    }
+    if {$dropping ne ""} {
+        error "subcircuit $dropping has no .ends"
+    }
+    return [join $result \n]
+}
+
+# Title, header, netlist, then the bench body at the given code. A cell that the netlist holds
+# (integrator1 extracted) replaces its schematic copy in the included files.
 proc trim::build_deck {bench header netlist root code} {
     set lines [split $bench \n]
     set title [lindex $lines 0]
     set body [set_code [join [lrange $lines 1 end] \n] $code]
     set body [expand_includes $body $root]
+    set body [drop_subckts $body [subckt_names [read_text $netlist]]]
     return [join [list $title ".include $header" ".include $netlist" $body] \n]
 }
 

@@ -4,6 +4,8 @@ set projectRoot [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $projectRoot tests cases]
 source [file join $projectRoot scripts trim.tcl]
 source [file join $projectRoot benches boot_ac.tcl]
+source [file join $projectRoot benches model.tcl]
+source [file join $projectRoot scripts datasheet.tcl]
 
 set testsPassed 0
 set testsFailed 0
@@ -246,11 +248,22 @@ check includes_inlined {
 }
 check deck_layout {
     set bench "title line\n.include \$ROOT/benches/inner.sp\n.param code=8\n.end\n"
-    set deck [trim::build_deck $bench /runs/header.spice /runs/netlist.spice [case root] 4]
+    set netlist [case netlist_other.spice]
+    set deck [trim::build_deck $bench /runs/header.spice $netlist [case root] 4]
     set lines [split $deck \n]
-    expr {[lrange $lines 0 2] eq {{title line} {.include /runs/header.spice} {.include /runs/netlist.spice}}
-        && [lsearch -exact $lines ".param code=4"] > 0 && [string first {$ROOT} $deck] < 0}
+    expr {[lrange $lines 0 2] eq [list {title line} {.include /runs/header.spice} ".include $netlist"]
+        && [lsearch -exact $lines ".param code=4"] > 0 && [string first {$ROOT} $deck] < 0
+        && [string first "r0 a b 1k" $deck] > 0}
 }
+# The extracted leaf replaces the schematic's, and the lines around it stay.
+check deck_extracted_cell_replaces_schematic {
+    set bench "title line\n.include \$ROOT/benches/inner.sp\n.param code=8\n.end\n"
+    set deck [trim::build_deck $bench /runs/header.spice [case extracted_leaf.spice] [case root] 4]
+    expr {[string first "r0 a b 1k" $deck] < 0 && [string first "* kept under" $deck] < 0
+        && [string first "* leaf comes from the netlist" $deck] > 0 && [string first "r1 a b 1k" $deck] > 0}
+}
+fails deck_netlist_missing {trim::build_deck "t\n.param code=8\n" h [case no_such_netlist.spice] [case root] 4} {not found}
+fails drop_subckt_unclosed {trim::drop_subckts [trim::read_text [case unclosed_leaf.spice]] {leaf}} {leaf has no .ends}
 check log_figures_good {
     set figures [trim::log_figures [trim::read_text [case log_good.log]] {edge_dev_1m_pct edge_dev_500k_pct stopband_1m_db stopband_500k_db} good]
     expr {[dict get $figures edge_dev_500k_pct] == -0.1234 && [dict get $figures stopband_500k_db] == 41.02}
@@ -425,6 +438,151 @@ check noise_post_garbled_record {
     lassign [run_post noise_post.tcl $scratch] failed output
     expr {$failed && [string match "*not a number*" $output] && [string first "=" $output] < 0}
 }
+
+# model bench: block fits
+# response of gain/(1 + j w tau) behind a lag 1/(1 + j w lag)
+proc integrator_response {gain tau pole freq} {
+    set pi [expr {acos(-1.0)}]
+    set w [expr {2 * $pi * $freq}]
+    set lag [expr {1 / (2 * $pi * $pole)}]
+    set re [expr {1 - $w * $w * $tau * $lag}]
+    set im [expr {$w * $tau}]
+    set magnitude [expr {$re * $re + $im * $im}]
+    return [list [expr {$gain * $re / $magnitude}] [expr {-$gain * $im / $magnitude}]]
+}
+check integrator_fit_known {
+    lassign [integrator_response 8 2.5e-7 5e7 1e6] re im
+    lassign [blocks::integrator_fit $re $im 8 1e6] tau pole
+    expr {abs($tau / 2.5e-7 - 1) < 1e-9 && abs($pole / 5e7 - 1) < 1e-9}
+}
+# The same response read with the wrong gain must not give the same time constant.
+check integrator_fit_gain_matters {
+    lassign [integrator_response 8 2.5e-7 5e7 1e6] re im
+    lassign [blocks::integrator_fit $re $im 4 1e6] tau pole
+    expr {abs($tau / 2.5e-7 - 0.5) < 1e-9}
+}
+check integrator_fit_two_lags_in_order {
+    lassign [integrator_response 1 4e-7 3e7 5e5] re im
+    lassign [blocks::integrator_fit $re $im 1 5e5] tauSlow poleSlow
+    lassign [integrator_response 1 4e-7 9e7 5e5] re im
+    lassign [blocks::integrator_fit $re $im 1 5e5] tauFast poleFast
+    expr {abs($poleSlow / 3e7 - 1) < 1e-6 && abs($poleFast / 9e7 - 1) < 1e-6 && abs($tauFast / $tauSlow - 1) < 1e-9}
+}
+fails integrator_fit_leading {blocks::integrator_fit 1.9 3.5 8 1e6} {does not lag}
+fails integrator_fit_no_pole {
+    lassign [integrator_response 8 2.5e-7 -5e7 1e6] re im
+    blocks::integrator_fit $re $im 8 1e6
+} {leads its ideal one}
+fails integrator_fit_zero {blocks::integrator_fit 0 0 8 1e6} {zero}
+
+proc servo_currents {fixed bits} {
+    set currents [dict create]
+    foreach code {0 1 2 4 8} {
+        set fraction $fixed
+        foreach bit {0 1 2 3} weight $bits {
+            if {($code >> $bit) & 1} {
+                set fraction [expr {$fraction + $weight}]
+            }
+        }
+        dict set currents $code [expr {$fraction * 10e-6}]
+    }
+    return $currents
+}
+check dac_fractions_known {
+    set fractions [blocks::dac_fractions [servo_currents 0.856 {0.018 0.036 0.072 0.144}]]
+    expr {abs([dict get $fractions DAC_FIXED] - 0.856) < 1e-12 && abs([dict get $fractions DAC_BIT0] - 0.018) < 1e-12
+        && abs([dict get $fractions DAC_BIT3] - 0.144) < 1e-12 && abs([dict get $fractions DAC_BIT2] - 0.072) < 1e-12}
+}
+fails dac_fractions_missing_code {
+    blocks::dac_fractions [dict remove [servo_currents 0.856 {0.018 0.036 0.072 0.144}] 4]
+} {code 4 is missing}
+fails dac_fractions_dead_bit {blocks::dac_fractions [servo_currents 0.856 {0.018 0 0.072 0.144}]} {bit 1 adds no}
+
+proc pair_current {conductance cubic u} {
+    return [expr {$conductance * $u * (1 + $cubic * $u * $u)}]
+}
+check unit_cubic_known {
+    set cubic [blocks::unit_cubic [pair_current 3.3e-5 0.02 0.1] [pair_current 3.3e-5 0.02 0.5]]
+    expr {abs($cubic - 0.02) < 1e-12}
+}
+check unit_cubic_negative {
+    set cubic [blocks::unit_cubic [pair_current 3.3e-5 -0.05 0.1] [pair_current 3.3e-5 -0.05 0.5]]
+    expr {abs($cubic + 0.05) < 1e-12}
+}
+fails unit_cubic_wrong_way {blocks::unit_cubic -3.3e-6 -1.6e-5} {wrong way}
+
+check unit_overdrive_known {
+    set overdrive [blocks::unit_overdrive 3.2e-7 [expr {3.2e-7 * (1 + 0.01 / 0.5)}]]
+    expr {abs($overdrive - 0.5) < 1e-9}
+}
+fails unit_overdrive_swapped {blocks::unit_overdrive [expr {3.2e-7 * 1.02}] 3.2e-7} {no gate sensitivity}
+
+# a first-order lag at 20 MHz seen at 100 kHz: |1 - H| = x / sqrt(1 + x^2)
+check track_bandwidth_known {
+    set x [expr {1e5 / 2e7}]
+    set bandwidth [blocks::track_bandwidth [expr {100 * $x / sqrt(1 + $x * $x)}] 1e5]
+    expr {abs($bandwidth / 2e7 - 1) < 1e-6}
+}
+check track_bandwidth_slower {
+    set x [expr {1e5 / 5e6}]
+    set bandwidth [blocks::track_bandwidth [expr {100 * $x / sqrt(1 + $x * $x)}] 1e5]
+    expr {abs($bandwidth / 5e6 - 1) < 1e-6}
+}
+fails track_bandwidth_exact {blocks::track_bandwidth 0 1e5} {out of range}
+fails track_bandwidth_lost {blocks::track_bandwidth 120 1e5} {out of range}
+
+# 1 uA/rtHz flat into 10 mohm is 10 nV/rtHz; 1/f below 10 kHz adds its own power
+check noise_density_flat {
+    lassign [log_grid 10 1e6 50 {f {expr {1e-6}}}] freqs values
+    expr {abs([blocks::noise_density $freqs $values 1e6] / 1e-8 - 1) < 1e-3}
+}
+check noise_density_flicker_raises {
+    lassign [log_grid 10 1e6 50 {f {expr {1e-6 * sqrt(1 + 1e4 / $f)}}}] freqs values
+    set density [blocks::noise_density $freqs $values 1e6]
+    set expected [expr {1e-8 * sqrt(1 + 1e4 * log(1e5) / (1e6 - 10))}]
+    expr {abs($density / $expected - 1) < 0.01}
+}
+fails parameters_figure_missing {blocks::parameters [measure::figures "h1_re_1m = 1\n"] {} {}} {h1_im_1m is missing}
+
+# datasheet row table
+check datasheet_values_good {
+    set values [datasheet::read_values [case datasheet_values.csv]]
+    expr {[llength $values] == 8 && [lindex $values 3 2] == 11.07 && [lindex $values 4 1] eq "typical sample 1"}
+}
+fails datasheet_values_missing {datasheet::read_values [case no_such_values.csv]} {not found}
+fails datasheet_values_garbled {datasheet::read_values [case datasheet_values_garbled.csv]} {-1.0x is not a number}
+fails datasheet_values_short {datasheet::read_values [case datasheet_values_short.csv]} {expected 5 fields, found 4}
+fails datasheet_values_header {datasheet::read_values [case datasheet_values_header.csv]} {header}
+check datasheet_rows_read {
+    set rows [datasheet::read_rows [list [case datasheet_rows.toml]]]
+    expr {[dict keys $rows] eq {edge thd_mismatch range_stretch} && [dict get $rows edge min] == -12
+        && [dict get $rows thd_mismatch samples] == 2 && [dict get $rows range_stretch stretch] eq "true"}
+}
+fails datasheet_rows_twice {datasheet::read_rows [list [case datasheet_rows_twice.toml]]} {edge is defined twice}
+# worst picks the least margin whichever order the values come in
+check datasheet_worst_max_both_orders {
+    expr {[datasheet::worst {-60.4 -56.3} {max -50}] == -56.3 && [datasheet::worst {-56.3 -60.4} {max -50}] == -56.3}
+}
+check datasheet_worst_min_both_orders {
+    expr {[datasheet::worst {71.2 69.5} {min 67}] == 69.5 && [datasheet::worst {69.5 71.2} {min 67}] == 69.5}
+}
+check datasheet_worst_window_both_orders {
+    expr {[datasheet::worst {-11.1 10.5} {min -12 max 12}] == -11.1 && [datasheet::worst {10.5 -11.1} {min -12 max 12}] == -11.1
+        && [datasheet::worst {11.07 -1.0} {min -12 max 12}] == 11.07}
+}
+fails datasheet_worst_no_limit {datasheet::worst {1 2} {}} {neither min nor max}
+check datasheet_table_cells {
+    set table [datasheet::table [datasheet::read_rows [list [case datasheet_rows.toml]]] \
+        [datasheet::read_values [case datasheet_values.csv]] msense]
+    expr {[string first "     - -11.1\n     - 11.07\n" $table] > 0 && [string first "-56.3 (worst of 2)" $table] > 0
+        && [string first "-50 dBc or less" $table] > 0 && [string first "model, stretch" $table] > 0
+        && [string first "     - not run\n     - not run\n" $table] > 0}
+}
+fails datasheet_table_row_without_value {
+    datasheet::table [datasheet::read_rows [list [case datasheet_rows.toml]]] \
+        [lrange [datasheet::read_values [case datasheet_values.csv]] 0 5] msense
+} {range_stretch has no value}
+
 if {$testsFailed == 0} { file delete -force $scratch }
 
 puts "$testsPassed passed, $testsFailed failed"
