@@ -14,7 +14,8 @@ namespace eval model {
     }
     variable optional {STEP SEED NOISE_ON}
 
-    # figures that each testbench mode must print
+    # Figures that each testbench mode must print. A hold run prints the model's own errors on
+    # purpose, so it is judged from run_log rather than run.
     variable modeFigures {
         edge {edge_hz gain_100k}
         noise {noise_vrms dr_db}
