@@ -1,9 +1,9 @@
 # msense: benches at the typical corner, tests and sign-off
 
 CONFIG := signoff/msense.toml
-BENCHES := ac trim thd noise amp_loop servo_loop channel ringing boot_ac
+BENCHES := ac trim thd noise amp_loop servo_loop channel ringing boot_ac model
 
-.PHONY: sim test unit signoff crossings lock clean layout layout-png plots plots-test
+.PHONY: sim test unit signoff crossings lock clean layout layout-png plots plots-test model-records datasheet-table plots plots-test
 
 # Every bench runs even after a miss, so the whole channel's figures are printed; the target
 # still fails at the end and names the benches with a missed or unmeasured row.
@@ -39,6 +39,25 @@ layout-png: layout
 
 unit:
 	tclsh tests/run.tcl
+	tclsh tests/model.tcl
+	tclsh tests/plots.tcl
+
+# Records too long for CI, from the model at the parameters of model bench runs: the four corners,
+# and the typical corner at other temperatures for the trim code held from 27 C. Results go to
+# build/model; doc/datasheet.rst records them with the run.
+MODEL_TEMPERATURES := 0,55,85,110
+model-records: layout
+	mkdir -p build/model
+	signoff sim $(CONFIG) model --corner typical,slow,slow_cold,fast --samples 0 -j 4 \
+		--out build/model/corners > build/model/corners.log 2>&1 || { tail -20 build/model/corners.log; exit 1; }
+	signoff sim $(CONFIG) model --corner typical --at temp=$(MODEL_TEMPERATURES) --samples 0 -j 4 \
+		--out build/model/temperatures > build/model/temperatures.log 2>&1 || { tail -20 build/model/temperatures.log; exit 1; }
+	tclsh scripts/model_records.tcl build/model/corners/spec/model build/model/temperatures/spec/model build/model
+
+# The datasheet's row table from the last `signoff run` of both configurations; RUN names that run.
+datasheet-table:
+	@if [ -z "$(RUN)" ]; then echo "datasheet-table: give RUN=\"the run that made build/signoff\""; exit 1; fi
+	tclsh scripts/datasheet.tcl doc/datasheet_rows.rst "$(RUN)" build/signoff
 
 # Datasheet plots from the last `signoff run` and the model's THD table. gnuplot-nox comes from
 # Debian when gnuplot is missing.

@@ -182,7 +182,9 @@ proc blocks::main {root} {
     write_parameters $parameterFile $parameters $corner
 
     # the model
-    model::compile [model::read_parameters $parameterFile] $folder
+    # 10 ns steps move the edge by under 0.01% against 1 ns and cut the noise record's run from
+    # about 100 s to 11 s
+    model::compile [dict merge [model::read_parameters $parameterFile] {STEP 1e-8}] $folder
     set edge1m [dict get [model::run $folder edge_1m {+edge +code=8 +sel=0}] edge_hz]
     set edge500k [dict get [model::run $folder edge_500k {+edge +code=8 +sel=1}] edge_hz]
     set noiseRun [model::run $folder noise {+noise +code=8 +sel=0}]
