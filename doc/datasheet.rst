@@ -1,0 +1,186 @@
+msense datasheet
+================
+
+msense is a current-sense anti-alias channel for an accelerator die's power telemetry, on IHP
+SG13G2. It amplifies the differential drop across an on-die sense resistor in a 1.2 V rail by 4 and
+removes everything above the band with a fully balanced third-order elliptic lowpass. The -3 dB
+edge is 1 MHz, or 500 kHz with ``sel_500k`` high. Every resistor of the filter is an sg13_hv NMOS
+whose resistance a replica servo holds against a reference current, and a 4-bit trim code on static
+pins corrects the spread of the capacitors. The channel has no clock and no logic.
+
+Block diagram
+-------------
+
+::
+
+                    vc = vcm + servo control, bootstrapped per node pair
+         +---------------------------------------------------------------+
+         |                                                               |
+    inp -+-[8 Ru]-> integrator1 --V1--> integrator2 --IL/2--> integrator3 +--> outp
+    inn -+-[8 Ru]->  (C1+C2)  <-[2 Ru]--   (2 L)    --[2 Ru]-> (C3+C2)    +--> outn
+         |           ^ C2 from V3        <--V3--              C2 from V1 ^ |
+         |                                                               |
+    iref -> bias --> trimdac --iservo--> servo (replica at 0.3 V) --vg--> vcbuf --> vc
+    vref ---------------------------------^
+    inp, inn --> passive average --> vcm: CMFB references, unit wells, gate lines
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - inp, inn
+     - analog in
+     - sense resistor ends, inp on the rail side; common mode at the rail (1.2 V)
+   * - outp, outn
+     - analog out
+     - differential output, 4 times the drop; common mode follows the input's; up to 2 pF a side
+   * - iref
+     - current in
+     - 10 uA reference current into the pin, which sits near 1.05 V
+   * - vref
+     - analog in
+     - 0.3 V reference of the servo; a MOS gate, so a source impedance of 10 kohm is fine
+   * - trim3 .. trim0
+     - static logic
+     - trim code, binary, trim3 the MSB; code 8 is nominal
+   * - sel_500k
+     - static logic
+     - low for the 1 MHz edge, high for 500 kHz
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply vdd
+     - 3.0 to 3.6 V
+   * - temperature
+     - 0 to 110 C
+   * - rail (input common mode)
+     - 1.2 V
+   * - differential input
+     - 250 mVpp for a 1 Vpp differential output (THD row)
+   * - iref, vref
+     - 10 uA, 0.3 V
+   * - load
+     - 2 pF a side
+
+Using the channel
+-----------------
+
+Choosing the trim code
+   The code sets the servo current to iref (0.856 + 0.018 code), so one step moves the edge by
+   1.8% of the nominal, and the edge rises with the code. The code is chosen once, at 27 C and
+   3.3 V, and held over supply and temperature. Measure the edge at code 8 in both ranges, and take
+   the code that brings the larger of the two errors closest to zero. For example, an edge 5.3% low
+   at code 8 in both ranges needs three steps up, so code 11 leaves it 0.2% low. Both ranges share
+   the code, because their capacitors are switched halves of the same arrays and move together.
+   The table under Model records shows how far the edge moves from 27 C with the code held.
+
+Input impedance and source impedance
+   The differential input impedance is @ZIN@ at 100 kHz at the typical corner. It is the input units
+   (3.75 kohm a side to integrator1's virtual ground) in parallel with the two 1.1 kohm halves of
+   the passive common-mode average. A source impedance Rs in series with the pins lowers the gain
+   by about Rs / Zin, so 1.7 ohm costs 0.1% and 17 ohm 1%. The sense resistor and the rail are
+   milliohms, so the channel is meant to sit directly on them.
+
+Range switching
+   sel_500k doubles every integrating capacitor and every amplifier's Miller capacitor through
+   switches, so both ranges have the same gain, the same shape and the same trim code. Parked
+   capacitor halves are tied across themselves, so they hold no charge. sel_500k is a static pin.
+   No bench switches it during a run, so the transient after a change is not characterised, and
+   the output should not be used until the filter has settled.
+
+Power-up
+   The servo starts by itself when vdd comes up, in either order against the rail. vc and the
+   eight gate lines settle within @SETTLE@ of vdd reaching 90% at every corner. With the rail up
+   and vdd at 0 V the sense pins draw at most @ISENSE@.
+
+Characteristics
+---------------
+
+Every row of the specification and the project's own rows, with the figure at every corner and the
+worst mismatch sample. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 110 C, wcs
+passives), slow_cold (ss, 3.0 V, 0 C, wcs) and fast (ff, 3.6 V, 0 C, bcs). The source says what
+was simulated: "schematic, integrator1 extracted" is the whole channel with integrator1's layout
+extracted by Magic (capacitance only) and every other block from its schematic with estimated
+wiring, "schematic" is a loop bench wired from schematics, "extracted" is the drawn integrator1
+alone, and "model" is the real-number model with parameters from block runs at the same corner.
+Noise comes from .noise, because ngspice devices are silent in transient. A row listed in
+signoff/pending is unmet in that run, and the README says which.
+
+.. include:: datasheet_rows.rst
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (``scripts/plots.tcl``) from the same run's records, and
+THD against level from ``make model-records``.
+
+.. figure:: plots/response.png
+
+   Response against the 100 kHz gain in both ranges at typical, slow_cold and fast, at code 8
+   (ac bench, schematic with integrator1 extracted).
+
+.. figure:: plots/thd_level.png
+
+   THD against input level at 100 kHz, both ranges, typical corner, code 8 (model).
+
+.. figure:: plots/noise.png
+
+   Output noise density at every corner, 1 MHz range, code 8 (noise bench, .noise, schematic with
+   integrator1 extracted).
+
+.. figure:: plots/powerup.png
+
+   Power-up with the rail first at typical: vdd, vc and vcm (channel bench, schematic with
+   integrator1 extracted).
+
+.. figure:: msense_integrator1.png
+
+   integrator1 as drawn, 327.8 by 454.4 um: the amplifier, 22 units with dummies in one isolation
+   box, and the capacitor arrays with their switches.
+
+Model
+-----
+
+``model/msense_channel.sv`` is a real-number SystemVerilog model of the channel for chip
+simulation, with the ports of the transistor cell (real values on the analog pins, logic on the
+trim and range pins). It integrates the ladder's state equations in fixed steps, with each
+integrator's time constant, its amplifier's lag, the trim DAC's weights, the units' residual cubic
+term, the gate line's tracking of the input common mode, an input-referred noise density and the
+supply current as parameters. Every parameter must be set, and a missing or unphysical one stops
+the simulation at time zero with a message that names it. An unknown level on a trim or range pin,
+or a non-positive iref or vref, is reported as an error and the outputs hold until it clears.
+
+The model bench (``benches/model.tcl``) takes the parameters from block runs at each corner and
+writes them to ``parameters.txt`` in its run folder. Each integrator is run alone with its
+amplifier and its next stage's load, and its time constant and lag come from its response at the
+range's nominal edge. The trim DAC's weights come from the servo current at codes 0, 1, 2, 4 and 8,
+the cubic term from a bootstrapped pair of units at 0.1 and 0.5 V, the noise density from the
+channel's .noise (a white density with the same power from 10 Hz to 1 MHz), and the gate line's
+tracking from the channel's AC. The bench then holds the model's -3 dB edge against the
+transistors' at code 8 in both ranges, and takes the dynamic range from a 1 Vpp differential
+output against the model's own output noise.
+
+The model has no mismatch, so its THD holds only the third order of the units and the second order
+of the common-mode tracking. The transistor THD rows, which mismatch and the amplifiers' common
+mode dominate, are 5 to 10 dB worse, so the model's THD is a lower bound for level and frequency
+trends, not a figure to design against. Its noise is white at the input, so it leaves out the
+shape of the amplifiers' 1/f noise.
+
+Model records
+-------------
+
+@RECORDS@

@@ -41,7 +41,8 @@ Every figure below is the worst over the four corners (typical; slow at 3.0 V an
 | output noise, 10 Hz to 1 MHz | 150 uVrms or less | 96.7 uVrms | slow | noise | channel, integrator1 extracted |
 | amplifier phase margin, differential | 55 degrees or more | 64.9 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
 | amplifier phase margin, common mode | 50 degrees or more | 59.9 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
-| integrator1's amplifier, differential, in place | 55 degrees or more | 70.5 degrees | fast | integrator1_loop | integrator1 extracted |
+| integrator1's amplifier, differential, in place | 55 degrees or more | 70.5 degrees | fast | model | Tcl command: block runs at the corner (the trim DAC's servo current at codes 0, 1, 2, 4 and 8, each integrator alone with its amplifier and next stage's load in both ranges, a bootstrapped pair of units, two probe units), the channel's .noise and ac at code 8, then the real-number model in Icarus: its -3 dB edge in both ranges against the transistors', and its dynamic range from its own noise |
+| integrator1_loop | integrator1 extracted |
 | servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 83.8, 70.4 degrees | fast | servo_loop | schematic |
 | servo settling from power-on, vc and the eight gate lines | 20 us or less | 10.1 us | slow_cold | channel | channel, integrator1 extracted |
 | supply current | 2 mA or less | 1.60 mA | typical | channel | channel, integrator1 extracted |
@@ -63,8 +64,9 @@ The drawn integrator1, 327.8 by 454.4 um, has no DRC errors in the kit's KLayout
 ## Tools
 
 The project needs these on the machine: ngspice (45), tclsh 8.6 with tcllib, GNU make, Magic and
-KLayout (with its Python module) for the drawn integrator1, the ihp-sg13g2 PDK under `$PDK_ROOT`,
-and `signoff`, the sign-off command that judges every row of the specification over the corners and
+KLayout (with its Python module) for the drawn integrator1, Icarus Verilog 13 (`iverilog -g2012`
+and `vvp`) for the real-number model, gnuplot (Debian's gnuplot-nox) for the datasheet's plots,
+the ihp-sg13g2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification over the corners and
 mismatch. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. The two KLayout steps of the layout (the resistor layers that Magic leaves out
@@ -75,9 +77,12 @@ of its GDS, and the PNG) are Python, because KLayout scripts in Python or Ruby; 
 | `make sim` | runs every bench of the whole channel at the typical corner, without mismatch samples, and prints its figures; it fails at the end and names the benches with a missed row |
 | `make layout` | draws integrator1 with Magic from `layout/msense_integrator1.tcl` into `build/layout/msense_integrator1.gds` |
 | `make layout-png` | draws the layout again and renders `doc/msense_integrator1.png` with KLayout |
+| `make unit` | runs the Tcl tests of the measurement and bench scripts (`tests/run.tcl`), the model (`tests/model.tcl`) and the plot script (`tests/plots.tcl`) |
+| `make model-records` | runs the model bench at the four corners and at 0, 55, 85 and 110 C (typical process, 3.3 V), then the model for THD against level and frequency and for the trim code held from 27 C; results in `build/model` |
+| `make datasheet-table RUN="..."` | writes `doc/datasheet_rows.rst`, the datasheet's row table, from the last `signoff run` of both configurations, naming that run |
 | `make plots` | draws the datasheet plots into `doc/plots/` from the last `signoff run` (`build/signoff/msense/spec`) and the model's `build/model/thd_level.txt`, installing gnuplot-nox if gnuplot is missing |
 | `make plots-test` | runs the plot script's tests, `tclsh tests/plots.tcl` |
-| `make test` | runs the Tcl tests, then draws the layout and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs `make unit`, then draws the layout and runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -215,6 +220,17 @@ also sources the 26 uA that the cells' 360 kohm loads draw from vc. The servo, b
 | channel | power-on in both supply orders, settling of vc and the eight gate lines to their own powered operating points, sense pin current with the rail up and vdd off, idle current, 100 kHz gain, vc |
 | ringing | DC shift from a full-scale one-sided 5 MHz tone (the project's own row) |
 | boot_ac | Tcl command: AC at code 8 in both ranges with the gate bootstrap working and with the four cells' inputs held, edge split and the gate lines' pole (the project's own rows) |
+| model | Tcl command: block runs at the corner (the trim DAC's servo current at codes 0, 1, 2, 4 and 8, each integrator alone with its amplifier and next stage's load in both ranges, a bootstrapped pair of units, two probe units), the channel's .noise and ac at code 8, then the real-number model in Icarus: its -3 dB edge in both ranges against the transistors', and its dynamic range from its own noise |
 | integrator1_loop | Tcl command of `signoff/msense_integrator1.toml`: amp_loop's deck with integrator1's extracted netlist opened at its input pair's gates (every PMOS gate on a virtual ground moves to a port of its own), differential loop of integrator1's amplifier in place, both ranges |
 
 Every deck of the whole channel includes `benches/sources.sp` (through `benches/fixture.sp`, except amp_loop and integrator1_loop, which wire the blocks themselves so that they can break each amplifier's loops). It drives the channel as it is used: the rail through 1 mohm, a 10 mohm sense resistor with inp on the rail side, iref through 100 Mohm, vref through 10 kohm, and 2 pF on each output. Zero-volt sources in series with inp and inn measure the channel's own pin currents.
+
+### Model
+
+`model/msense_channel.sv` is a real-number SystemVerilog model of msense_channel for chip simulation, with the transistor cell's ports (real values on the analog pins, logic on trim3..trim0 and sel_500k). It integrates the ladder's state equations with the exact step update of the linear ladder, each integrator's time constant scaled by the trim code, the range, vref and iref, and each amplifier's finite bandwidth as a first-order lag on its integrator's output. The units' residual cubic term, their overdrive's modulation by the gate line's tracking error, a seeded white input noise and the supply current are parameters too. Every parameter must be given, and a missing or unphysical one stops the simulation at time zero naming it. `model/msense_channel_tb.sv` is its testbench, `scripts/model.tcl` reads a parameter file, compiles and runs it, and `benches/model.tcl` makes the parameters from block runs at each corner (see doc/datasheet.rst, Model).
+
+The model has no mismatch, so it reproduces the edge and the noise but not the THD that mismatch and the amplifiers' common mode add on transistors. Records too long for CI (THD against level and frequency, and the trim code against temperature) come from the model through `make model-records`, and doc/datasheet.rst keeps them with the run that made them.
+
+### No logic bench, reset test or flow
+
+The channel has no logic. trim3..trim0 and sel_500k are static pins that switch capacitor halves and current sources directly, with one minimum-size inverter per integrator and amplifier for the complement, and nothing is clocked or holds state. There is therefore no logic bench, no reset test in Icarus and no run of the kit's digital flow, and the Liberty checks of `signoff run` say N/A with that reason. The model's testbench checks that an unknown level on those pins is reported.
