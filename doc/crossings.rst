@@ -75,7 +75,9 @@ mode within 0.14% at 100 kHz and 6.5% at 5 MHz.
 
 One row of the project's own misses. vc tracks the input common mode within 0.25% at 100 kHz at
 fast_slowpassives_hot against the 0.2% that `vc_tracking_100k` holds at the locked corners (0.04 to
-0.21% at the other crossings). It is listed in signoff/pending.
+0.21% at the other crossings). It is listed in signoff/pending. The attempts at it, none of
+which holds 0.2% there and at the four locked corners, are in Design failures, section vc tracking
+at the crossings.
 
 The 100 kHz point of that row sits near a null. An AC sweep of the input common mode on copies of
 the ac run folders' decks (plain ngspice, schematic with integrator1 extracted) puts vc's

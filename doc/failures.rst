@@ -826,3 +826,77 @@ Side effects
    on the V2 lines and 15.1 MHz or more on the V1 and V3 lines (schematic, integrator1
    extracted). With the input lines at 5.1 to 7.5 MHz, line_pole stays open at every corner. A V2
    cell with other sizes was not tried in a whole run.
+
+vc tracking at the crossings
+----------------------------
+
+What failed
+   vc_tracking_100k at the crossing fast_slowpassives_hot (ff, 3.3 V, 110 C, wcs passives).
+   ``signoff sim crossings/msense_crossings.toml ac --corner fast_slowpassives_hot --samples 0``
+   gives cm_vc_err_100k_pct of 0.252% against 0.2% (schematic, integrator1 extracted). The same
+   bench at the locked corners (``--corner typical``, ``slow``, ``slow_cold`` and ``fast``, each
+   with ``--samples 0``) gives 0.114%, 0.111%, 0.148% and 0.127%.
+
+Cause
+   We split the error on stand-ins: copies of those ac run folders' decks in plain ngspice, one
+   thread, with only the common-mode sweep kept and the servo and the gate buffer swapped in as
+   separate files. Unchanged, they give the bench's figures to four digits. At
+   fast_slowpassives_hot vc follows the input common mode 0.61% short at 1 kHz, and 1 - vc/vincm
+   is -0.17% + 0.19j at 100 kHz (in-phase and quadrature parts). Three terms add up there.
+
+   1. The error amplifier's DC gain. vg must move with the common mode, and the uncascoded
+      xeadown (2 by 4 um) and xeaup draw that current from the amplifier. The 0.61% at 1 kHz is
+      almost all of it. With an ideal 20 uS transconductor in place of the amplifier, vc is
+      0.015% off at 1 kHz.
+   2. The gate buffer's lag, 1.58% in quadrature at 100 kHz at this crossing (its crossover is
+      5.4 MHz there). The servo removes it only below its own crossover of 0.20 MHz, and what is
+      left comes back in phase and negative. Terms 1 and 2 cancel near 100 kHz, least well at this
+      crossing, because its servo and buffer are the slowest and its DC error the largest.
+   3. The ladder sits on vcm, which lags the input common mode by 0.137% at 100 kHz. The servo
+      takes vcm as its reference, so vc inherits that lag, raised by the ladder's and the
+      replica's own lag. With both output devices cascoded, the buffer of attempt 2 below and the
+      ladder centre on an ideal copy of (inp + inn)/2, vc is 0.078% off at 100 kHz.
+
+   The output devices are the hard part. On an amplifier-alone deck at slow (3.0 V, 110 C) with
+   the NMOS output cascoded, a PMOS output of 48 by 12 um conducts 16 nS at vg = 2.65 V and
+   0.94 uS at 2.80 V, against 29 nS and 0.91 uS for the original 16 by 4 um. vg must reach about vdd - 0.25 V
+   at slow, code 14, and the sg13_hv PMOS is not saturated there. A PMOS cascode biased from
+   ladderpin runs in triode even at fast_slowpassives_hot (57 mV across it with vg at 2.47 V).
+
+Attempts
+   1. Output cascodes and a faster loop. xeadown cascoded from lnpin and xeaup from ladderpin,
+      the buffer's tail four times wider and its Miller capacitor a quarter, and xcint 30 by 30 um.
+      On the stand-in vc is 0.22% off at 100 kHz at fast_slowpassives_hot (0.31% with the tail
+      doubled, the Miller capacitor halved and xcint kept). The buffer's lag falls to 0.17%, not
+      0.1%. A copy of the ``signoff sim signoff/msense.toml servo_loop --corner fast --samples 0``
+      run folder's deck with these cells gives pm_buffer 51.6 degrees at 37 MHz and pm_servo 80.9
+      degrees at 1.29 MHz, so the buffer cannot go much faster. Term 3 stays, and the PMOS
+      cascode is in triode. Not run at the locked corners.
+   2. Feed-forward of the Miller current. The buffer's own lag comes from the current that the
+      Miller capacitor draws as vc moves, which the first stage must supply from an input error.
+      Two capacitors of 25.5 by 25.5 um from inp and inn into the first stage's mirror diode hand
+      the same current to the mirror, which cancels it at stage1. They track the Miller capacitor
+      over the corners (both cap_cmim) and sit outside the buffer's loop. With them the buffer's
+      lag at 100 kHz is 0.003%. The same attempt cascodes xeadown from lnpin, makes xeapdiode and
+      xeaup 48 by 12 um, and hangs the ladder centre on its own average of inp and inn (two rppd
+      halves of 4 by 16 um behind NMOS switches of 20 by 0.45 um gated by vdd, so that the sense
+      pins still draw nothing with vdd off). Stand-in figures at 100 kHz are 0.127% at
+      fast_slowpassives_hot, 0.111% at typical, 0.093% at fast and 0.286% at slow, where the
+      PMOS output leaves 0.38% of DC error. At slow_cold the stand-in found no operating point
+      ("timestep too small" in the replica's isolation box), so that corner failed. The
+      servo_loop stand-in at fast gives pm_servo 74.3, pm_buffer 66.3 and pm_local 70.8 degrees.
+      The buffer's margin falls because the feed-forward capacitors load the mirror diode.
+      Splitting xcint onto inp and inn as well made it worse (0.152% at the crossing).
+   3. The ladder centre alone on its own average, as in attempt 2, with the amplifier and the
+      buffer unchanged. The stand-ins give 0.244% at fast_slowpassives_hot, 0.033% at typical,
+      0.090% at slow, 0.019% at slow_cold and 0.074% at fast. The servo_loop stand-in at fast
+      gives 85.1, 83.8 and 70.9 degrees. This moves the cancellation of terms 1 and 2 in favour
+      of the locked corners but leaves the crossing, where the in-phase part is -0.24%.
+
+Still open
+   No attempt holds 0.2% at fast_slowpassives_hot and at the four locked corners, so none is in
+   the cells. Every figure above is from a stand-in (schematic, integrator1 extracted). The
+   channel, thd and ringing benches were not run on any attempt. With the fix in Gate line off
+   the input common mode at 100 kHz, four attempts at this row are recorded. Attempt 2 leaves one
+   piece missing, an error amplifier that keeps its gain within 0.25 V of vdd. A gate buffer that
+   shifts vc up from vg, so that the amplifier's output runs mid-supply, would be one way.
