@@ -1,22 +1,14 @@
 # Row table of the datasheet, from the rows' files and a sign-off run's values
 
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+
 namespace eval datasheet {
     variable corners {typical slow slow_cold fast}
 }
 
-proc datasheet::read_text {path} {
-    if {![file exists $path]} {
-        error "file not found: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # values.csv as a list of {row where value unit netlist}
 proc datasheet::read_values {path} {
-    set lines [split [string trimright [read_text $path] \n] \n]
+    set lines [split [string trimright [trim::read_text $path] \n] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: header is not row,where,value,unit,netlist"
     }
@@ -46,7 +38,7 @@ proc datasheet::read_rows {paths} {
         set inSpec 0
         set current ""
         set number 0
-        foreach line [split [read_text $path] \n] {
+        foreach line [split [trim::read_text $path] \n] {
             incr number
             set line [string trim $line]
             if {$line eq "" || [string index $line 0] eq "#"} {

@@ -4,51 +4,10 @@ set projectRoot [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $projectRoot tests cases]
 source [file join $projectRoot scripts model.tcl]
 
-set testsPassed 0
-set testsFailed 0
-
-proc report {name ok detail} {
-    if {$ok} {
-        incr ::testsPassed
-        puts "$name: PASS"
-    } else {
-        incr ::testsFailed
-        puts "$name: FAIL ($detail)"
-    }
-}
-
-# script must return true
-proc check {name script} {
-    if {[catch {uplevel #0 $script} result]} {
-        report $name 0 "raised: $result"
-    } elseif {![string is boolean -strict $result]} {
-        report $name 0 "returned $result"
-    } else {
-        report $name $result "returned $result"
-    }
-}
-
-# script must raise an error whose message matches pattern
-proc fails {name script pattern} {
-    if {![catch {uplevel #0 $script} result]} {
-        report $name 0 "no error, returned $result"
-    } elseif {![regexp -nocase -- $pattern $result]} {
-        report $name 0 "unexpected message: $result"
-    } else {
-        report $name 1 ""
-    }
-}
-
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
+source [file join $projectRoot tests harness.tcl]
 
 proc relative {value expected} {
     return [expr {abs($value / double($expected) - 1.0)}]
-}
-
-proc case {name} {
-    return [file join $::cases $name]
 }
 
 # Reference answers from the ladder's state equations, with complex numbers as {real imaginary}

@@ -4,48 +4,7 @@ set projectRoot [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $projectRoot tests cases plots]
 source [file join $projectRoot scripts plots.tcl]
 
-set testsPassed 0
-set testsFailed 0
-
-proc report {name ok detail} {
-    if {$ok} {
-        incr ::testsPassed
-        puts "$name: PASS"
-    } else {
-        incr ::testsFailed
-        puts "$name: FAIL ($detail)"
-    }
-}
-
-# script must return true
-proc check {name script} {
-    if {[catch {uplevel #0 $script} result]} {
-        report $name 0 "raised: $result"
-    } elseif {![string is boolean -strict $result]} {
-        report $name 0 "returned $result"
-    } else {
-        report $name $result "returned $result"
-    }
-}
-
-# script must raise an error whose message matches pattern
-proc fails {name script pattern} {
-    if {![catch {uplevel #0 $script} result]} {
-        report $name 0 "no error, returned $result"
-    } elseif {![regexp -nocase -- $pattern $result]} {
-        report $name 0 "unexpected message: $result"
-    } else {
-        report $name 1 ""
-    }
-}
-
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
-
-proc case {name} {
-    return [file join $::cases $name]
-}
+source [file join $projectRoot tests harness.tcl]
 
 proc all_near {values expected tolerance} {
     if {[llength $values] != [llength $expected]} {
@@ -117,16 +76,6 @@ fails axis_zero_on_log {
 } {log axis}
 
 # generated run folder
-proc write_wrdata {path names columns} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel " [join [lmap name $names {format %-17s $name}] { }]"
-    set count [llength [lindex $columns 0]]
-    for {set i 0} {$i < $count} {incr i} {
-        puts $channel " [join [lmap column $columns {format %.10e [lindex $column $i]}] {  }] "
-    }
-    close $channel
-}
 
 # Third-order Butterworth magnitude in dB as a stand-in response
 proc response_db {edge f} {

@@ -7,48 +7,7 @@ source [file join $projectRoot benches boot_ac.tcl]
 source [file join $projectRoot benches model.tcl]
 source [file join $projectRoot scripts datasheet.tcl]
 
-set testsPassed 0
-set testsFailed 0
-
-proc report {name ok detail} {
-    if {$ok} {
-        incr ::testsPassed
-        puts "$name: PASS"
-    } else {
-        incr ::testsFailed
-        puts "$name: FAIL ($detail)"
-    }
-}
-
-# script must return true
-proc check {name script} {
-    if {[catch {uplevel #0 $script} result]} {
-        report $name 0 "raised: $result"
-    } elseif {![string is boolean -strict $result]} {
-        report $name 0 "returned $result"
-    } else {
-        report $name $result "returned $result"
-    }
-}
-
-# script must raise an error whose message matches pattern
-proc fails {name script pattern} {
-    if {![catch {uplevel #0 $script} result]} {
-        report $name 0 "no error, returned $result"
-    } elseif {![regexp -nocase -- $pattern $result]} {
-        report $name 0 "unexpected message: $result"
-    } else {
-        report $name 1 ""
-    }
-}
-
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
-
-proc case {name} {
-    return [file join $::cases $name]
-}
+source [file join $projectRoot tests harness.tcl]
 
 # Sine with harmonics at the given levels (dBc), step in seconds over a span
 proc waveform {step span {levels {-40 -46}} {offset 0.2}} {
@@ -387,15 +346,6 @@ fails boot_figures_operating_point_moved {
 } {operating point moves vc1n}
 
 # post scripts on generated records
-proc write_wrdata {path names columns} {
-    set channel [open $path w]
-    puts $channel " [join [lmap name $names {format %-17s $name}] { }]"
-    set count [llength [lindex $columns 0]]
-    for {set i 0} {$i < $count} {incr i} {
-        puts $channel " [join [lmap column $columns {format %.10e [lindex $column $i]}] {  }] "
-    }
-    close $channel
-}
 
 proc run_post {script folder} {
     set ::env(SIGNOFF_DIR) $folder
