@@ -52,7 +52,8 @@ model-records: layout
 		--out build/model/corners > build/model/corners.log 2>&1 || { tail -20 build/model/corners.log; exit 1; }
 	signoff sim $(CONFIG) model --corner typical --at temp=$(MODEL_TEMPERATURES) --samples 0 -j 4 \
 		--out build/model/temperatures > build/model/temperatures.log 2>&1 || { tail -20 build/model/temperatures.log; exit 1; }
-	tclsh scripts/model_records.tcl build/model/corners/spec/model build/model/temperatures/spec/model build/model
+	tclsh scripts/model_records.tcl build/model/corners/spec/model build/model/temperatures/spec/model build/model \
+		"make model-records"
 
 # The datasheet's row table from the last `signoff run` of both configurations; RUN names that run.
 datasheet-table:

@@ -6,6 +6,7 @@ source [file join $projectRoot scripts trim.tcl]
 source [file join $projectRoot benches boot_ac.tcl]
 source [file join $projectRoot benches model.tcl]
 source [file join $projectRoot scripts datasheet.tcl]
+source [file join $projectRoot scripts model_records.tcl]
 
 source [file join $projectRoot tests harness.tcl]
 
@@ -532,6 +533,31 @@ fails datasheet_table_row_without_value {
     datasheet::table [datasheet::read_rows [list [case datasheet_rows.toml]]] \
         [lrange [datasheet::read_values [case datasheet_values.csv]] 0 5] msense
 } {range_stretch has no value}
+
+# model records
+check records_folder_temperature {
+    expr {[records::folder_temperature typical_temp_55.0] == 55 && [records::folder_temperature typical_temp_-5] == -5}
+}
+fails records_folder_without_temperature {records::folder_temperature typical} {cannot read a temperature}
+# Edge errors that fall 1.8% a code from +x at code 0, so the best code is the one nearest x / 1.8.
+proc code_sweep {offset} {
+    set errors {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend errors [expr {$offset + 1.8 * ($code - 8)}]
+    }
+    return $errors
+}
+check records_trim_held_from_27c {
+    set errors [dict create 110 [list [code_sweep 3.6] [code_sweep 3.6]] 27 [list [code_sweep -5.4] [code_sweep -5.4]] \
+        0 [list [code_sweep -7.2] [code_sweep -7.2]]]
+    set rows [records::trim_rows $errors]
+    expr {[lindex $rows 0] eq "0 11 -1.800 -1.800 12" && [lindex $rows 1] eq "27 11 0.000 0.000 11"
+        && [lindex $rows 2] eq "110 11 9.000 9.000 6"}
+}
+fails records_trim_without_27c {records::trim_rows [dict create 0 [list [code_sweep 0] [code_sweep 0]]]} {no run at 27 C}
+check records_rst_table {
+    expr {[records::rst_table "a b" {"1 2"}] eq ".. list-table::\n   :header-rows: 1\n\n   * - a\n     - b\n   * - 1\n     - 2\n"}
+}
 
 if {$testsFailed == 0} { file delete -force $scratch }
 
