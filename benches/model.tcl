@@ -159,7 +159,7 @@ proc blocks::main {root} {
 
     # block runs
     set bench [trim::read_text [file join $root benches model_blocks.sp]]
-    set deck [trim::build_deck $bench $header $netlist $root 8]
+    set deck [trim::build_deck $bench $header $netlist $root 8 0]
     set names {iservo_0 iservo_1 iservo_2 iservo_4 iservo_8 idd probe1 probe2 pair_low pair_high
         h1_re_1m h1_im_1m h2_re_1m h2_im_1m h3_re_1m h3_im_1m
         h1_re_500k h1_im_500k h2_re_500k h2_im_500k h3_re_500k h3_im_500k}
@@ -167,14 +167,14 @@ proc blocks::main {root} {
 
     # channel noise density from .noise
     set bench [trim::read_text [file join $root benches noise.sp]]
-    set deck [trim::build_deck $bench $header $netlist $root 8]
+    set deck [trim::build_deck $bench $header $netlist $root 8 0]
     trim::run_deck $folder model_noise $deck {}
     set noise [measure::read_wrdata [file join $folder noise.dat]]
 
     # transistors' edges at code 8, and the gate line's tracking of the input common mode, which
     # the channel's gate bootstrap cells load as the block runs cannot
     set bench [trim::read_text [file join $root benches ac.sp]]
-    set deck [trim::build_deck $bench $header $netlist $root 8]
+    set deck [trim::build_deck $bench $header $netlist $root 8 0]
     set transistors [trim::run_deck $folder model_ac $deck {edge_dev_1m_pct edge_dev_500k_pct cm_vc_err_100k_pct}]
 
     set parameters [parameters $figures $noise $transistors]

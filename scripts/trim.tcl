@@ -107,14 +107,16 @@ proc trim::drop_subckts {text names} {
 # (integrator1 extracted) replaces its schematic copy in the included files.
 # With integrator1 extracted, the 500 kHz range's operating point at ss, 27 C, 3.3 V and code 8
 # found a singular matrix at a CMFB sense resistor's midpoint and failed every stepping method.
-# 1 Tohm from every node to ground lets it converge and moves the edge by under 0.001%.
-proc trim::build_deck {bench header netlist root code} {
+# 1 Tohm from every node to ground (shunt 1) lets it converge and moves the edge by under 0.001%.
+# The model's block deck is built without it, because there it made slow_cold fail instead.
+proc trim::build_deck {bench header netlist root code {shunt 1}} {
     set lines [split $bench \n]
     set title [lindex $lines 0]
     set body [set_code [join [lrange $lines 1 end] \n] $code]
     set body [expand_includes $body $root]
     set body [drop_subckts $body [subckt_names [read_text $netlist]]]
-    return [join [list $title ".include $header" ".include $netlist" ".option rshunt=1e12" $body] \n]
+    set options [expr {$shunt ? ".option rshunt=1e12" : "* no node shunts"}]
+    return [join [list $title ".include $header" ".include $netlist" $options $body] \n]
 }
 
 # Fail on an ngspice error or a stalled transient

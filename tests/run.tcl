@@ -222,6 +222,12 @@ check deck_extracted_cell_replaces_schematic {
     expr {[string first "r0 a b 1k" $deck] < 0 && [string first "* kept under" $deck] < 0
         && [string first "* leaf comes from the netlist" $deck] > 0 && [string first "r1 a b 1k" $deck] > 0}
 }
+check deck_shunt_switch {
+    set bench "title line\n.param code=8\n.end\n"
+    set with [split [trim::build_deck $bench h [case netlist_other.spice] [case root] 4] \n]
+    set without [split [trim::build_deck $bench h [case netlist_other.spice] [case root] 4 0] \n]
+    expr {[lindex $with 3] eq ".option rshunt=1e12" && [lsearch -glob $without "*rshunt*"] < 0}
+}
 fails deck_netlist_missing {trim::build_deck "t\n.param code=8\n" h [case no_such_netlist.spice] [case root] 4} {not found}
 fails drop_subckt_unclosed {trim::drop_subckts [trim::read_text [case unclosed_leaf.spice]] {leaf}} {leaf has no .ends}
 check log_figures_good {
