@@ -917,3 +917,13 @@ Fix
    its place. ``signoff sim signoff/msense.toml trim --corner typical --samples 0`` then picks code
    9 as before and gives +0.80 / +0.76% after trim (1 MHz / 500 kHz range), against +0.92 / +0.86%
    with the schematic (schematic, integrator1 extracted).
+
+   The whole ``make test`` run that followed put the extracted cell into the trim searches and
+   found their weak spot: at slow and slow_cold the search deck at code 8 (ss, 27 C, 3.3 V) found a
+   singular matrix at the midpoint of a CMFB sense resistor in the 500 kHz range, every stepping
+   method failed, and the transient operating point stopped on a too small timestep. The command
+   benches' decks now carry ``.option rshunt=1e12``. On a copy of that deck (plain ngspice) it
+   converges, and the 1 MHz edge moves from -10.4419 to -10.4411%. The next whole run met every
+   trim and thd row, but the model bench's block deck, built the same way, then failed its
+   operating point at slow_cold, where it had converged without the shunts. The model bench builds
+   its decks without them.
