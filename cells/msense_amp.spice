@@ -17,15 +17,26 @@ xnref nbias ibias vdd vdd sg13_hv_pmos w=20u l=2u ng=4
 xlref loadbias ibias vdd vdd sg13_hv_pmos w=20u l=2u ng=4
 * long L keeps the CMFB tail ratio steady against its low drain voltage
 xnbias ndrain nbias vss vss sg13_hv_nmos w=40u l=4u ng=4
-* drops the diode's drain to the CMFB tail's level, which holds the output CM offset near zero
-xnmatch nbias ndrain vss rhigh w=2u l=9u
+* A copy of one CMFB input at the same current and gate, so the diode's drain sits on cmtail at
+* every corner. The 0.3 V that a fixed drop leaves between the two drains puts 3.7 mV on the
+* output common mode.
+xnmatch nbias vcm ndrain vss sg13_hv_nmos w=20u l=2u
 * four tenths of a first-stage load, with 2.5 times its degeneration
 xlbias loadbias loadbias lsource vss sg13_hv_nmos w=32u l=8u ng=8
-xlres lsource vss vss rppd w=1u l=47.5u
+* Five of the loads' 9.5 um segments against their two, so the end resistance scales with the
+* ratio. One 47.5 um piece against 19 um leaves the loads 0.9% short.
+xlres1 lsource lres1 vss rppd w=1u l=9.5u
+xlres2 lres1 lres2 vss rppd w=1u l=9.5u
+xlres3 lres2 lres3 vss rppd w=1u l=9.5u
+xlres4 lres3 lres4 vss rppd w=1u l=9.5u
+xlres5 lres4 vss vss rppd w=1u l=9.5u
 
 * input pair
 * the common-mode loop sets the tail at five times the CMFB diode; short L keeps its gate node fast
-xtail tail cmgate vdd vdd sg13_hv_pmos w=28u l=0.7u ng=5
+xtail tailmid cmgate vdd vdd sg13_hv_pmos w=28u l=0.7u ng=5
+* The cascode holds the tail's Vsd on the diode's. Without it the short tail follows vdd and
+* temperature, and the output common mode moves from -1.9 mV (fast) to +3.1 mV (slow_cold).
+xtailcascode tail cascodebias tailmid vdd sg13_hv_pmos w=56u l=0.7u ng=10
 * 320 um2 a side keeps the 1/f corner near 20 kHz; 0.66 mS gives 7 nV/rtHz differential
 xinp midp inp tail tail sg13_hv_pmos w=320u l=1u ng=32
 xinn midn inn tail tail sg13_hv_pmos w=320u l=1u ng=32
@@ -35,8 +46,10 @@ xinn midn inn tail tail sg13_hv_pmos w=320u l=1u ng=32
 xloadp midp loadbias sourcep vss sg13_hv_nmos w=80u l=8u ng=20
 xloadn midn loadbias sourcen vss sg13_hv_nmos w=80u l=8u ng=20
 * 5 kohm drops 0.25 V and still leaves the loads saturated at 0.7 V
-xdegp sourcep vss vss rppd w=1u l=19u
-xdegn sourcen vss vss rppd w=1u l=19u
+xdegp1 sourcep degp vss rppd w=1u l=9.5u
+xdegp2 degp vss vss rppd w=1u l=9.5u
+xdegn1 sourcen degn vss rppd w=1u l=9.5u
+xdegn2 degn vss vss rppd w=1u l=9.5u
 
 * output stage
 * wide and short for 1.7 mS at 115 uA, which keeps the output pole above the loop crossover
@@ -93,7 +106,15 @@ xcmtail cmtail nbias vss vss sg13_hv_nmos w=80u l=4u ng=8
 * 40 um2 for about 1 mV of CM offset per sigma
 xcmsense cmgate sense cmtail vss sg13_hv_nmos w=20u l=2u
 xcmref cmdump vcm cmtail vss sg13_hv_nmos w=20u l=2u
-* one fifth of the tail
-xcmdiode cmgate cmgate vdd vdd sg13_hv_pmos w=5.6u l=0.7u
+* one fifth of the tail, cascoded like it
+xcmdiode cmmid cmgate vdd vdd sg13_hv_pmos w=5.6u l=0.7u
+xcmcascode cmgate cascodebias cmmid vdd sg13_hv_pmos w=11.2u l=0.7u ng=2
 xcmdump cmdump cmdump vdd vdd sg13_hv_pmos w=5.6u l=0.7u
+
+* cascode bias
+* 10 uA into a W/L 0.5 diode puts both cascodes' sources 0.6 to 0.8 V below vdd, which still
+* leaves the tail cascode 0.33 V at slow. The same density at 5 uA and at 20 uA each sent one
+* slow_cold deck's operating point to ngspice's transient fallback (boot_ac, and thd at code 14).
+xcascodesink cascodebias nbias vss vss sg13_hv_nmos w=20u l=4u ng=2
+xcascodediode cascodebias cascodebias vdd vdd sg13_hv_pmos w=2u l=4u
 .ends msense_amp_core

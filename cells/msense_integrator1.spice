@@ -19,26 +19,26 @@ xinn5 inn xn vcin vcm msense_runit
 xinn6 inn xn vcin vcm msense_runit
 xinn7 inn xn vcin vcm msense_runit
 xinn8 inn xn vcin vcm msense_runit
-* A unit couples 81 fF from its gate to each end at typical (ac of one unit), a little under
-* Cgc/2. Eight of them: 20.72 um square
-xincp vcin xp cap_cmim w=20.72u l=20.72u
-xincn vcip xn cap_cmim w=20.72u l=20.72u
+* Gate-oxide capacitors on the opposite lines, half a unit's gate area for each unit, so that they
+* follow the units' gate-to-end capacitance over the corners, which cap_cmim does not. Source and
+* drain sit on the virtual ground and the body on vcm, like the units' own channels.
+xincp xp vcin xp vcm sg13_hv_nmos w=32u l=5u ng=8
+xincn xn vcip xn vcm sg13_hv_nmos w=32u l=5u ng=8
 
 * source termination, one unit across the feedback, gates on the V1 lines
 xdampp outp xn vc1p vcm msense_runit
 xdampn outn xp vc1n vcm msense_runit
-* one unit's 81 fF from the opposite line, so the gates' injected current is common mode at xp and xn
-xdampcp vc1n xn cap_cmim w=7.33u l=7.33u
-xdampcn vc1p xp cap_cmim w=7.33u l=7.33u
+* one unit's worth from the opposite line, so the gates' injected current is common mode at xp and xn
+xdampcp xn vc1n xn vcm sg13_hv_nmos w=4u l=5u
+xdampcn xp vc1p xp vcm sg13_hv_nmos w=4u l=5u
 
 * IL/2 from integrator2, two units crossed, gates on the V2 lines
 xilp1 ilp xn vc2p vcm msense_runit
 xilp2 ilp xn vc2p vcm msense_runit
 xiln1 iln xp vc2n vcm msense_runit
 xiln2 iln xp vc2n vcm msense_runit
-* two units' 81 fF: 10.36 um square
-xilcp vc2n xn cap_cmim w=10.36u l=10.36u
-xilcn vc2p xp cap_cmim w=10.36u l=10.36u
+xilcp xn vc2n xn vcm sg13_hv_nmos w=8u l=5u ng=2
+xilcn xp vc2p xp vcm sg13_hv_nmos w=8u l=5u ng=2
 
 * C1 + C2 feedback, fixed half: 73.885 um square is 8.20 pF
 xcfp xp outn cap_cmim w=73.885u l=73.885u

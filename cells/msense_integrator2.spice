@@ -5,14 +5,15 @@
 * V1 in, one unit direct, gates on the V1 lines
 xv1p v1p xp vc1p vcm msense_runit
 xv1n v1n xn vc1n vcm msense_runit
-xv1cp vc1n xp cap_cmim w=7.33u l=7.33u
-xv1cn vc1p xn cap_cmim w=7.33u l=7.33u
+* gate-oxide capacitor from the opposite line, half a unit's gate area
+xv1cp xp vc1n xp vcm sg13_hv_nmos w=4u l=5u
+xv1cn xn vc1p xn vcm sg13_hv_nmos w=4u l=5u
 
 * V3 in, one unit crossed, gates on the V3 lines
 xv3p v3p xn vc3p vcm msense_runit
 xv3n v3n xp vc3n vcm msense_runit
-xv3cp vc3n xn cap_cmim w=7.33u l=7.33u
-xv3cn vc3p xp cap_cmim w=7.33u l=7.33u
+xv3cp xn vc3n xn vcm sg13_hv_nmos w=4u l=5u
+xv3cn xp vc3p xp vcm sg13_hv_nmos w=4u l=5u
 
 * 2L feedback, fixed half: 95.235 um square is 13.62 pF
 xcfp xp outn cap_cmim w=95.235u l=95.235u

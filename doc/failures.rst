@@ -719,10 +719,66 @@ Attempts
       outputs sit 3.1 mV above vcm (1.9 mV below at fast) and integrator1's input, damping and
       IL/2 units carry 0.9 to 2.3 mV of DC, so the moving gate changes their current directly.
 
-Still open
-   Both rows. Matching needs compensating capacitors that track the gate oxide, such as the MOS
-   capacitors of attempt 2, which also changes the drawn integrator1, and the amplifiers' output
-   common mode held closer to vcm.
+   3. Attempt 2's MOS capacitors together with msense_amp's output common mode brought onto vcm.
+      Kept (see Fix). First a stand-in: plain ngspice on copies of the four corners' decks, with
+      attempt 2's capacitors and an ideal source in each amplifier's CMFB reference that moves
+      the output common mode to within 0.06 mV of vcm. The split is then +0.012 / +0.006% at
+      typical, +0.013 / +0.007% at fast, +0.009 / +0.005% at slow and +0.013 / +0.007% at
+      slow_cold, so the offset was the whole rest. A fixed shift of the reference cannot do the
+      same, because the offset spans 5 mV over the corners (-0.05 mV at typical, -1.9 mV at fast,
+      +1.1 mV at slow, +3.1 mV at slow_cold) and the split moves by about 0.02% a millivolt.
+
+      The offset is the CMFB's answer to three current errors that its diode load turns into
+      input voltage. Each was found from the devices' currents in an operating point of the
+      copied decks and removed in turn:
+
+      * The PMOS tail (L 0.7 um) runs at vdd minus the pair's source, 1.0 V at slow_cold and 1.7 V
+        at fast, while its diode sits at its own Vsg near 1.0 V. This is what follows vdd and
+        temperature. A cascode on the tail and one on the diode, both from one bias, hold the two
+        at the same Vsd. A tail cascode alone has no room at slow_cold.
+      * The rhigh in the NMOS reference diode left its drain 0.3 V above the CMFB tail's. An NMOS
+        copy of one CMFB input, its gate on vcm, puts it on the tail's drain at every corner. This
+        alone moves the offset by -3.7 mV.
+      * The loads' 19 um degeneration against the 47.5 um one of their reference gave 2.479 times
+        the reference current instead of 2.5, because the ends do not scale. Both are now made of
+        the same 9.5 um segment (two and five).
+
+      With all three the output common mode sits at -1.15 mV at typical and fast, -1.71 mV at slow
+      and -1.06 mV at slow_cold (operating point of copies of the signoff decks, schematic). The rest
+      is the loads' lower Vds against their reference. The operating point is sensitive to the
+      cascode bias branch. With 5 uA in it, boot_ac at slow_cold fell back to ngspice's transient
+      operating point, and with 20 uA the thd deck at slow_cold and code 14 did, where the
+      transient then failed. 10 uA (same density) solved the operating point without the fallback
+      in copies of all 21 decks at hand (boot_ac at the four corners, thd's 16 trim search decks
+      and its code 14 deck at slow_cold), and in the signoff runs below.
+
+Fix
+   Attempt 3. ``signoff sim signoff/msense.toml boot_ac --corner CORNER --samples 0``, one corner a
+   run (schematic, integrator1 included, because boot_ac inlines its schematic):
+
+   =========  ===========  =============  ===========  =========  =========  ============
+   corner     1 MHz range  500 kHz range  input lines  V2 lines   V1, V3     edge, 1 MHz
+   =========  ===========  =============  ===========  =========  =========  ============
+   typical    -0.012%      -0.014%        5.90 MHz     10.4 MHz   17.2 MHz   994.8 kHz
+   fast       -0.015%      -0.018%        6.47 MHz     11.4 MHz   18.8 MHz   1113.1 kHz
+   slow       -0.012%      -0.013%        5.85 MHz     10.0 MHz   15.9 MHz   896.6 kHz
+   slow_cold  -0.013%      -0.015%        5.39 MHz     9.67 MHz   16.3 MHz   900.2 kHz
+   =========  ===========  =============  ===========  =========  =========  ============
+
+   No run log holds a transient operating point. The edge at code 8 moves by +0.3% at typical
+   (991.8 kHz before) and +1.0% at slow_cold (891.1 kHz). ``signoff sim signoff/msense.toml
+   amp_loop --corner fast --samples 0`` gives 64.7 degrees differential and 59.3 degrees common
+   mode (64.9 and 59.8 before). ``signoff sim signoff/msense.toml thd --corner slow_cold
+   --samples 0`` (schematic) picks code 14 as before and gives -63.8 dBc in the 1 MHz range and
+   -59.9 dBc in the 500 kHz range (-57.6 and -55.2 before), with the lines 0.51 mV off vc and
+   0.29 V below vdd at their peak.
+
+   Not run on this design: the whole ``make test``, channel (settling and supply current), noise,
+   ringing, trim, servo_loop and the mismatch samples. The cascode bias adds 10 uA to each
+   amplifier, about 30 uA to the channel. The drawn integrator1 still has the cap_cmim cross
+   capacitors and the old amplifier, so its LVS fails until its layout follows, and the deck
+   benches that simulate its extracted netlist (ac among them) run the old integrator1 beside
+   the new integrators 2 and 3 until then.
 
 Gate line pole
 --------------

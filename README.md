@@ -54,11 +54,11 @@ Every figure below is the worst over the four corners (typical; slow at 3.0 V an
 | gate line offset from vc (own row) | within 2 mV | 0.61 mV | typical | thd | channel, integrator1 extracted |
 | gate line offset from vc, mismatch (own row) | within 2 mV | 11.2 mV, missed | typical, 8 samples | thd | channel, integrator1 extracted |
 | gate line margin to vdd (own row) | 0.1 V or more | 0.13 V | slow | thd | channel, integrator1 extracted |
-| edge split, bootstrap working against held, 1 MHz / 500 kHz (own rows) | within 0.05% | +0.20% / +0.13%, missed | slow_cold | boot_ac | channel, integrator1 extracted |
-| gate line pole, every line (own row) | 10 MHz or more | 5.12 MHz (input lines), missed | slow_cold | boot_ac | channel, integrator1 extracted |
+| edge split, bootstrap working against held, 1 MHz / 500 kHz (own rows) | within 0.05% | -0.015% / -0.018% | fast | boot_ac | channel, schematic |
+| gate line pole, every line (own row) | 10 MHz or more | 5.39 MHz (input lines), missed | slow_cold | boot_ac | channel, schematic |
 | dynamic range, model edge agreement | | not built | | model | |
 
-The drawn integrator1, 327.8 by 454.4 um, has no DRC errors in the kit's KLayout deck and matches its schematic in LVS (115 devices, 19 ports), and LVS catches the planted layout fault unit_on_wrong_ground. `make layout` followed by `signoff run signoff/msense_integrator1.toml` gives SIGNOFF PASS for it. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
+The drawn integrator1, 327.8 by 454.4 um, has no DRC errors in the kit's KLayout deck, and LVS catches the planted layout fault unit_on_wrong_ground. It matched its schematic in LVS (115 devices, 19 ports, SIGNOFF PASS from `make layout` and `signoff run signoff/msense_integrator1.toml`) until the cross capacitors became MOS capacitors and msense_amp took its CMFB cascodes. The layout has not followed yet, so its LVS fails (Design failures, Edge split from the gate bootstrap). Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
 
 ## Tools
 
@@ -125,14 +125,15 @@ an rppd resistor, and the pair's currents flow through two rppd line resistors f
 sit at vc +- k (vp - vn)/4, with k near 1.15 set by the ratio of the two. A slow common-mode loop
 trims the PMOS sources so that the lines' mean stays on vc. A PMOS shunt across the lines turns on
 when vc comes within about 0.25 V of vdd, which lowers k at the slow corner, where the units need
-no correction. Each bootstrapped unit has 81 fF of cap_cmim from the opposite line to its own
-virtual ground, so the charge that the moving gate injects there is common mode. 81 fF is what one
-unit couples from its gate to each end at typical in the kit's model, a little under the Cgc/2
-that the oxide alone gives.
+no correction. Each bootstrapped unit has a gate-oxide capacitor from the opposite line to its own
+virtual ground, so the charge that the moving gate injects there is common mode. It is an
+sg13_hv_nmos of half a unit's gate area (W 4 um, L 5 um) with source and drain on the virtual
+ground and the body on vcm, so it follows the units' gate capacitance over the corners, which a
+cap_cmim does not.
 
 Every cell drives its lines through 20 kohm from vc, so a line's pole falls with the units on it.
 The V1 and V3 lines (two units each) sit at 15 MHz or more at every corner, the V2 lines (four
-units) at 9.1 to 10.8 MHz where they have one, and the input lines (eight units) at 5.1 to 7.5 MHz.
+units) at 9.7 to 11.4 MHz and the input lines (eight units) at 5.4 to 6.5 MHz.
 line_pole asks for 10 MHz on every line and stays open. The input lines are left slow on purpose,
 because they keep a one-sided 5 MHz ringing of the rail off the input units' gates. With 6.8 kohm
 input lines ringing_dc_shift missed by 1.5 dB. Shorter V2 line resistors (11.4 kohm) brought the V2
@@ -167,18 +168,19 @@ inputs held (a bench-side wrapper feeds vp and vn through 1 Gohm and 1 F, so the
 stays and the lines stop following). It prints the edge split, 100 (f3 working / f3 held - 1), in
 both ranges, and the lowest -3 dB frequency of a line pair's transfer (gp - gn) / (vp - vn) in
 place. The figures below come from `signoff sim signoff/msense.toml boot_ac --corner
-typical,fast,slow,slow_cold --samples 0` (channel, integrator1 extracted). Without the cross
-capacitors the split is about -1.0% at typical in the 1 MHz range, and the cap_cmim corners against the gate oxide leave about 0.2% either way at
-fast and slow_cold, so boot_edge_split_1m and boot_edge_split_500k stay open (Design failures, Edge
-split from the gate bootstrap).
+typical,fast,slow,slow_cold --samples 0`, run one corner at a time (channel, schematic, because
+the bench inlines integrator1's schematic). Without the cross capacitors the split is about -1.0%
+at typical in the 1 MHz range. The MOS cross capacitors track the units' gate capacitance, and the
+amplifiers hold their output common mode within 1.7 mV of vcm, so integrator1's units carry little
+DC for the moving gate to act on (Design failures, Edge split from the gate bootstrap).
 
 | figure, boot_ac bench | typical | fast | slow | slow_cold |
 |---|---|---|---|---|
-| edge split, 1 MHz range | +0.005% | -0.180% | +0.121% | +0.196% |
-| edge split, 500 kHz range | +0.004% | -0.110% | +0.070% | +0.126% |
-| input lines' -3 dB point | 6.12 MHz | 7.47 MHz | 5.49 MHz | 5.12 MHz |
-| V2 lines' -3 dB point | 10.8 MHz | none below 1 GHz | 9.83 MHz | 9.07 MHz |
-| V1 and V3 lines' -3 dB point | 17.6 MHz | 20.7 MHz | 15.1 MHz | 15.5 MHz |
+| edge split, 1 MHz range | -0.012% | -0.015% | -0.012% | -0.013% |
+| edge split, 500 kHz range | -0.014% | -0.018% | -0.013% | -0.015% |
+| input lines' -3 dB point | 5.90 MHz | 6.47 MHz | 5.85 MHz | 5.39 MHz |
+| V2 lines' -3 dB point | 10.4 MHz | 11.4 MHz | 10.0 MHz | 9.67 MHz |
+| V1 and V3 lines' -3 dB point | 17.2 MHz | 18.8 MHz | 15.9 MHz | 16.3 MHz |
 
 ### Supply current
 
@@ -186,7 +188,8 @@ The channel draws 1.595 mA at typical against the 2 mA limit. The split below co
 operating point of a copy of the channel bench's typical deck with a zero-volt source in each
 block's vdd pin (plain ngspice, schematic with integrator1 extracted, the design as in the results
 table). The bias mirrors draw nothing from vdd themselves, because their sinks are fed by the blocks
-they bias.
+they bias. The cascode bias that msense_amp has since taken draws 10 uA more in each amplifier by
+design, about 30 uA for the channel, and the channel bench has not been run since.
 
 | block | current |
 |---|---|
