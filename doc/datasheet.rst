@@ -149,8 +149,8 @@ THD against level from ``make model-records``.
 
 .. figure:: msense_integrator1.png
 
-   integrator1 as drawn, 327.8 by 454.4 um: the amplifier, 22 units with dummies in one isolation
-   box, and the capacitor arrays with their switches.
+   integrator1 as drawn, 355.2 by 427.9 um: the amplifier, 22 units with dummies and the six MOS
+   cross capacitors in one isolation box, and the capacitor arrays with their switches.
 
 Model
 -----

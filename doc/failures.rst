@@ -780,6 +780,19 @@ Fix
    benches that simulate its extracted netlist (ac among them) run the old integrator1 beside
    the new integrators 2 and 3 until then.
 
+Layout
+   layout/msense_integrator1.tcl now draws the new schematic. The six cross capacitors are
+   sg13_hv_nmos rows at the right end of the two unit rows, so the isolation box grows to hold
+   them, and the amplifier rows take the cascodes, the NMOS copy (drawn as two 10 um fingers like
+   the CMFB inputs) and the 9.5 um rppd segments. After ``make layout``, ``signoff run
+   signoff/msense_integrator1.toml`` gives no DRC errors, an LVS match of 125 devices and 19
+   ports, 69.4 degrees of differential phase margin at fast (integrator1_loop, extracted) and
+   SIGNOFF PASS. With the extracted cell, ``signoff sim signoff/msense.toml boot_ac --corner
+   CORNER --samples 0`` gives -0.019 / -0.021% at fast and -0.017 / -0.018% at slow_cold. ``ac
+   --corner slow_cold`` and ``thd --corner slow`` (each with ``--samples 0``) ran as well, and no
+   log of these four runs holds a transient operating point. Typical and slow were not run on
+   the extracted cell.
+
 Gate line pole
 --------------
 
@@ -882,6 +895,16 @@ Side effects
    on the V2 lines and 15.1 MHz or more on the V1 and V3 lines (schematic, integrator1
    extracted). With the input lines at 5.1 to 7.5 MHz, line_pole stays open at every corner. A V2
    cell with other sizes was not tried in a whole run.
+
+Drawn MOS cross capacitors
+   Once the layout drew the MOS cross capacitors (Edge split from the gate bootstrap, Layout),
+   ``signoff sim signoff/msense.toml boot_ac --corner CORNER --samples 0`` gives the input lines'
+   pole at 5.11 MHz at fast and 4.25 MHz at slow_cold with integrator1 extracted, against 6.47 and
+   5.39 MHz on the schematic. The extracted netlist puts 242 fF of wiring on vcin and 248 fF on
+   vcip. Of this, 119 and 170 fF go to vcm (the isolation box's p-well lies under the lines'
+   tracks between the two unit rows), and 50 fF lie between the two lines. Plain ngspice on a
+   copy of the slow_cold working deck with the wiring capacitors of the six gate lines removed
+   gives 5.42 MHz. No layout change was tried against it, and line_pole stays pending.
 
 vc tracking at the crossings
 ----------------------------

@@ -202,34 +202,38 @@ mos cmtail sg13_hv_nmos 4 20 4 cmtail nbias vss vss
 mos cmsense sg13_hv_nmos 2 10 2 cmgate sense cmtail vss
 mos cmref sg13_hv_nmos 2 10 2 cmdump vcm cmtail vss
 mos rangen sg13_hv_nmos 1 0.5 0.45 range sel_500k vss vss
-row nbias lbias loadp loadn drivep driven switchp switchn parkp parkn invn cmtail cmsense cmref rangen
+mos nmatch sg13_hv_nmos 2 10 2 nbias vcm ndrain vss
+mos cascodesink sg13_hv_nmos 2 10 4 cascodebias nbias vss vss
+row nbias nmatch lbias loadp loadn drivep driven switchp switchn parkp parkn invn cascodesink cmtail cmsense cmref rangen
 
 # amplifier pMOS, bulk vdd; the input pair sits on its tail, common-centroid
 mos bias sg13_hv_pmos 2 5 2 ibias ibias vdd vdd
 mos nref sg13_hv_pmos 4 5 2 nbias ibias vdd vdd
 mos lref sg13_hv_pmos 4 5 2 loadbias ibias vdd vdd
-mos tail sg13_hv_pmos 5 5.6 0.7 tail cmgate vdd vdd
+mos tail sg13_hv_pmos 5 5.6 0.7 tailmid cmgate vdd vdd
+mos tailcascode sg13_hv_pmos 10 5.6 0.7 tail cascodebias tailmid vdd
 foreach {part side} {1 p 2 n 3 n 4 p 5 n 6 p 7 p 8 n} {
 	mos in$side$part sg13_hv_pmos 8 10 1 mid$side x$side tail tail
 }
-mos cmdiode sg13_hv_pmos 1 5.6 0.7 cmgate cmgate vdd vdd
+mos cmdiode sg13_hv_pmos 1 5.6 0.7 cmmid cmgate vdd vdd
+mos cmcascode sg13_hv_pmos 2 5.6 0.7 cmgate cascodebias cmmid vdd
 mos cmdump sg13_hv_pmos 1 5.6 0.7 cmdump cmdump vdd vdd
+mos cascodediode sg13_hv_pmos 1 2 4 cascodebias cascodebias vdd vdd
 mos invp sg13_hv_pmos 1 2 0.45 sel1m sel_500k vdd vdd
 mos rangep sg13_hv_pmos 1 1 0.45 range sel_500k vdd vdd
-row bias nref lref tail inp1 inn2 inn3 inp4 inn5 inp6 inp7 inn8 cmdiode cmdump invp 2 rangep
+row bias nref lref tail tailcascode inp1 inn2 inn3 inp4 inn5 inp6 inp7 inn8 cmdiode cmcascode cmdump cascodediode invp 2 rangep
 
 # output sources and the resistors
 mos sourcep sg13_hv_pmos 23 5 2 outp ibias vdd vdd
 mos sourcen sg13_hv_pmos 23 5 2 outn ibias vdd vdd
-resistor nmatch rhigh 2 9 nbias ndrain vss
-resistor lres rppd 1 47.5 lsource vss vss
-resistor degp rppd 1 19 sourcep vss vss
-resistor degn rppd 1 19 sourcen vss vss
+resistor lres rppd 1 9.5 lsource vss vss 5
+resistor degp rppd 1 9.5 sourcep vss vss 2
+resistor degn rppd 1 9.5 sourcen vss vss 2
 resistor zerop rppd 2 18 midp zerop vss
 resistor zeron rppd 2 18 midn zeron vss
 resistor sensep rhigh 5 73 outp sense vss 5
 resistor sensen rhigh 5 73 outn sense vss 5
-row sourcep sourcen nmatch lres degp degn zerop 1.5 zeron sensep sensen
+row sourcep sourcen lres degp degn zerop 1.5 zeron sensep sensen
 
 # amplifier capacitors, top plate first
 cap millerp 30 zerop outp
@@ -264,8 +268,16 @@ mos sern sg13_hv_nmos 8 5 0.45 freecn sel_500k xn vcm
 mos tien sg13_hv_nmos 1 1 0.45 freecn range outp vcm
 mos ser2n sg13_hv_nmos 2 5 0.45 free2n sel_500k xn vcm
 mos tie2n sg13_hv_nmos 1 1 0.45 free2n range v3n vcm
-row {*}[lrange $isolated 0 12] serp tiep ser2p tie2p
-row {*}[lrange $isolated 13 end] sern 2 tien ser2n tie2n
+
+# gate-oxide cross capacitors from the opposite line, body on vcm like the units
+mos incp sg13_hv_nmos 8 4 5 xp vcin xp vcm
+mos dampcp sg13_hv_nmos 1 4 5 xn vc1n xn vcm
+mos ilcp sg13_hv_nmos 2 4 5 xn vc2n xn vcm
+mos incn sg13_hv_nmos 8 4 5 xn vcip xn vcm
+mos dampcn sg13_hv_nmos 1 4 5 xp vc1p xp vcm
+mos ilcn sg13_hv_nmos 2 4 5 xp vc2p xp vcm
+row {*}[lrange $isolated 0 12] serp tiep ser2p tie2p incp dampcp ilcp
+row {*}[lrange $isolated 13 end] sern 2 tien ser2n tie2n incn dampcn ilcn
 
 # unit compensation capacitors, Cgc/6 each
 set compensation {}
@@ -276,15 +288,6 @@ foreach name $isolated {
 	lappend compensation c$name
 }
 row {*}$compensation
-
-# Cgc/2 per bootstrapped unit from the opposite line to the unit's own virtual ground
-cap incp 20.72 vcin xp
-cap incn 20.72 vcip xn
-cap dampcp 7.33 vc1n xn
-cap dampcn 7.33 vc1p xp
-cap ilcp 10.36 vc2n xn
-cap ilcn 10.36 vc2p xp
-row incp incn dampcp dampcn ilcp ilcn
 
 # C2 halves, then the C1 + C2 halves as 3 x 3 arrays of 24.63 um units
 cap c2p 24.415 xp v3p

@@ -41,7 +41,7 @@ Every figure below is the worst over the four corners (typical; slow at 3.0 V an
 | output noise, 10 Hz to 1 MHz | 150 uVrms or less | 96.7 uVrms | slow | noise | channel, integrator1 extracted |
 | amplifier phase margin, differential | 55 degrees or more | 64.9 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
 | amplifier phase margin, common mode | 50 degrees or more | 59.9 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
-| integrator1's amplifier, differential, in place | 55 degrees or more | 70.5 degrees | fast | model | Tcl command: block runs at the corner (the trim DAC's servo current at codes 0, 1, 2, 4 and 8, each integrator alone with its amplifier and next stage's load in both ranges, a bootstrapped pair of units, two probe units), the channel's .noise and ac at code 8, then the real-number model in Icarus: its -3 dB edge in both ranges against the transistors', and its dynamic range from its own noise |
+| integrator1's amplifier, differential, in place | 55 degrees or more | 69.4 degrees | fast | model | Tcl command: block runs at the corner (the trim DAC's servo current at codes 0, 1, 2, 4 and 8, each integrator alone with its amplifier and next stage's load in both ranges, a bootstrapped pair of units, two probe units), the channel's .noise and ac at code 8, then the real-number model in Icarus: its -3 dB edge in both ranges against the transistors', and its dynamic range from its own noise |
 | integrator1_loop | integrator1 extracted |
 | servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 83.8, 70.4 degrees | fast | servo_loop | schematic |
 | servo settling from power-on, vc and the eight gate lines | 20 us or less | 10.1 us | slow_cold | channel | channel, integrator1 extracted |
@@ -55,11 +55,11 @@ Every figure below is the worst over the four corners (typical; slow at 3.0 V an
 | gate line offset from vc (own row) | within 2 mV | 0.61 mV | typical | thd | channel, integrator1 extracted |
 | gate line offset from vc, mismatch (own row) | within 2 mV | 11.2 mV, missed | typical, 8 samples | thd | channel, integrator1 extracted |
 | gate line margin to vdd (own row) | 0.1 V or more | 0.13 V | slow | thd | channel, integrator1 extracted |
-| edge split, bootstrap working against held, 1 MHz / 500 kHz (own rows) | within 0.05% | -0.015% / -0.018% | fast | boot_ac | channel, schematic |
-| gate line pole, every line (own row) | 10 MHz or more | 5.39 MHz (input lines), missed | slow_cold | boot_ac | channel, schematic |
+| edge split, bootstrap working against held, 1 MHz / 500 kHz (own rows) | within 0.05% | -0.019% / -0.021% | fast | boot_ac | channel, integrator1 extracted at fast and slow_cold, schematic at typical and slow |
+| gate line pole, every line (own row) | 10 MHz or more | 4.25 MHz (input lines), missed | slow_cold | boot_ac | channel, integrator1 extracted |
 | dynamic range, model edge agreement | | not built | | model | |
 
-The drawn integrator1, 327.8 by 454.4 um, has no DRC errors in the kit's KLayout deck, and LVS catches the planted layout fault unit_on_wrong_ground. It matched its schematic in LVS (115 devices, 19 ports, SIGNOFF PASS from `make layout` and `signoff run signoff/msense_integrator1.toml`) until the cross capacitors became MOS capacitors and msense_amp took its CMFB cascodes. The layout has not followed yet, so its LVS fails (Design failures, Edge split from the gate bootstrap). Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
+The drawn integrator1, 355.2 by 427.9 um, has no DRC errors in the kit's KLayout deck and matches its schematic in LVS (125 devices, 19 ports), and LVS catches the planted layout fault unit_on_wrong_ground. `make layout` followed by `signoff run signoff/msense_integrator1.toml` gives SIGNOFF PASS for it. The six MOS cross capacitors sit in the isolation box at the right end of the two unit rows. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
 
 ## Tools
 
@@ -186,6 +186,13 @@ DC for the moving gate to act on (Design failures, Edge split from the gate boot
 | input lines' -3 dB point | 5.90 MHz | 6.47 MHz | 5.85 MHz | 5.39 MHz |
 | V2 lines' -3 dB point | 10.4 MHz | 11.4 MHz | 10.0 MHz | 9.67 MHz |
 | V1 and V3 lines' -3 dB point | 17.2 MHz | 18.8 MHz | 15.9 MHz | 16.3 MHz |
+
+The table is from the schematic. Once the layout followed, the same command at fast and slow_cold
+simulated the extracted integrator1. The edge split is then -0.019 / -0.021% at fast and
+-0.017 / -0.018% at slow_cold (1 MHz / 500 kHz range), and the input lines' -3 dB point falls to
+5.11 MHz at fast and 4.25 MHz at slow_cold, because the layout adds about 0.24 pF of wiring to each
+input line (Design failures, Gate line pole). The V2 lines have no -3 dB point below 1 GHz there.
+Typical and slow were not run with the extracted cell.
 
 ### Supply current
 
