@@ -789,9 +789,11 @@ Layout
    ports, 69.4 degrees of differential phase margin at fast (integrator1_loop, extracted) and
    SIGNOFF PASS. With the extracted cell, ``signoff sim signoff/msense.toml boot_ac --corner
    CORNER --samples 0`` gives -0.019 / -0.021% at fast and -0.017 / -0.018% at slow_cold. ``ac
-   --corner slow_cold`` and ``thd --corner slow`` (each with ``--samples 0``) ran as well, and no
-   log of these four runs holds a transient operating point. Typical and slow were not run on
-   the extracted cell.
+   --corner slow_cold --samples 0`` gives an untrimmed edge of -10.15 / -10.12% and 32.1 dB of
+   stopband, and ``thd --corner slow --samples 0`` picks code 14 and gives -52.2 / -50.7 dBc,
+   0.23 mV of line offset and 0.127 V of line margin (1 MHz / 500 kHz range, integrator1
+   extracted). No log of these four runs holds a transient operating point. Other corners and
+   benches were not run on the extracted cell.
 
 Gate line pole
 --------------

@@ -202,6 +202,7 @@ mos cmtail sg13_hv_nmos 4 20 4 cmtail nbias vss vss
 mos cmsense sg13_hv_nmos 2 10 2 cmgate sense cmtail vss
 mos cmref sg13_hv_nmos 2 10 2 cmdump vcm cmtail vss
 mos rangen sg13_hv_nmos 1 0.5 0.45 range sel_500k vss vss
+# the NMOS copy is drawn in two 10 um fingers like the CMFB inputs it copies
 mos nmatch sg13_hv_nmos 2 10 2 nbias vcm ndrain vss
 mos cascodesink sg13_hv_nmos 2 10 4 cascodebias nbias vss vss
 row nbias nmatch lbias loadp loadn drivep driven switchp switchn parkp parkn invn cascodesink cmtail cmsense cmref rangen
