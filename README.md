@@ -41,8 +41,7 @@ Every figure below is the worst over the four corners (typical; slow at 3.0 V an
 | output noise, 10 Hz to 1 MHz | 150 uVrms or less | 96.7 uVrms | slow | noise | channel, integrator1 extracted |
 | amplifier phase margin, differential | 55 degrees or more | 64.9 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
 | amplifier phase margin, common mode | 50 degrees or more | 59.9 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
-| integrator1's amplifier, differential, in place | 55 degrees or more | 69.4 degrees | fast | model | Tcl command: block runs at the corner (the trim DAC's servo current at codes 0, 1, 2, 4 and 8, each integrator alone with its amplifier and next stage's load in both ranges, a bootstrapped pair of units, two probe units), the channel's .noise and ac at code 8, then the real-number model in Icarus: its -3 dB edge in both ranges against the transistors', and its dynamic range from its own noise |
-| integrator1_loop | integrator1 extracted |
+| integrator1's amplifier, differential, in place | 55 degrees or more | 69.4 degrees | fast | integrator1_loop | integrator1 extracted |
 | servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 83.8, 70.4 degrees | fast | servo_loop | schematic |
 | servo settling from power-on, vc and the eight gate lines | 20 us or less | 10.1 us | slow_cold | channel | channel, integrator1 extracted |
 | supply current | 2 mA or less | 1.60 mA | typical | channel | channel, integrator1 extracted |
