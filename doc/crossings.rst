@@ -14,7 +14,9 @@ every row and limit is the same as in CI.
 That runs `signoff sim crossings/msense_crossings.toml ac amp_loop servo_loop channel --corner ...
 --samples 0` and leaves its log in `build/crossings.log`. The figures below come from that run on
 the schematic of the design with the passive vcm, the cascoded replica follower and the gate
-bootstrap of every unit, at code 8.
+bootstrap of every unit, at code 8. The run predates the resized cross capacitors, the drawn
+integrator1 in the channel, the MOS cross capacitors and the amplifier's common-mode cascodes, and
+``make crossings`` was not run again after those changes.
 
 .. list-table::
    :header-rows: 1
