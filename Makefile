@@ -44,7 +44,7 @@ unit:
 
 # Records too long for CI, from the model at the parameters of model bench runs: the four corners,
 # and the typical corner at other temperatures for the trim code held from 27 C. Results go to
-# build/model; doc/datasheet.rst records them with the run.
+# build/model, and their tables to doc/model_records.rst, which doc/datasheet.rst includes.
 MODEL_TEMPERATURES := 0,55,85,110
 model-records: layout
 	mkdir -p build/model
@@ -54,6 +54,7 @@ model-records: layout
 		--out build/model/temperatures > build/model/temperatures.log 2>&1 || { tail -20 build/model/temperatures.log; exit 1; }
 	tclsh scripts/model_records.tcl build/model/corners/spec/model build/model/temperatures/spec/model build/model \
 		"make model-records"
+	cp build/model/model_records.rst doc/model_records.rst
 
 # The datasheet's row table from the last `signoff run` of both configurations; RUN names that run.
 datasheet-table:

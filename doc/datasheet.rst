@@ -89,7 +89,9 @@ Choosing the trim code
    The table under Model records shows how far the edge moves from 27 C with the code held.
 
 Input impedance and source impedance
-   The differential input impedance is @ZIN@ at 100 kHz at the typical corner. It is the input units
+   The differential input impedance is 1.71 kohm at 100 kHz at the typical corner (an AC run in
+   plain ngspice of the ac bench's typical deck from the run of the table below, schematic with
+   integrator1 extracted). It is the input units
    (3.75 kohm a side to integrator1's virtual ground) in parallel with the two 1.1 kohm halves of
    the passive common-mode average. A source impedance Rs in series with the pins lowers the gain
    by about Rs / Zin, so 1.7 ohm costs 0.1% and 17 ohm 1%. The sense resistor and the rail are
@@ -104,8 +106,8 @@ Range switching
 
 Power-up
    The servo starts by itself when vdd comes up, in either order against the rail. vc and the
-   eight gate lines settle within @SETTLE@ of vdd reaching 90% at every corner. With the rail up
-   and vdd at 0 V the sense pins draw at most @ISENSE@.
+   eight gate lines settle within 10.1 us of vdd reaching 90% at every corner (the worst, at slow_cold). With the
+   rail up and vdd at 0 V the sense pins draw at most 3.2 nA (at slow).
 
 Characteristics
 ---------------
@@ -125,8 +127,8 @@ signoff/pending is unmet in that run, and the README says which.
 Curves
 ------
 
-The curves are drawn by ``make plots`` (``scripts/plots.tcl``) from the same run's records, and
-THD against level from ``make model-records``.
+The curves are drawn by ``make plots`` (``scripts/plots.tcl``) from the records of the run of the
+row table, and THD against level from the model records below.
 
 .. figure:: plots/response.png
 
@@ -174,13 +176,28 @@ tracking from the channel's AC. The bench then holds the model's -3 dB edge agai
 transistors' at code 8 in both ranges, and takes the dynamic range from a 1 Vpp differential
 output against the model's own output noise.
 
-The model has no mismatch, so its THD holds only the third order of the units and the second order
-of the common-mode tracking. The transistor THD rows, which mismatch and the amplifiers' common
-mode dominate, are 5 to 10 dB worse, so the model's THD is a lower bound for level and frequency
-trends, not a figure to design against. Its noise is white at the input, so it leaves out the
-shape of the amplifiers' 1/f noise.
+The model's -3 dB edge sits 0.54% to 0.82% below the transistors' at the four corners (the row
+table). Its noise is white at the input, with the power of the channel's own noise from 10 Hz to
+1 MHz, so it leaves out the shape of the amplifiers' 1/f noise. The model has no mismatch, and its
+THD holds only the units' third order and the second order of the common-mode tracking. At
+250 mVpp and 100 kHz in the 1 MHz range it gives -68.0 dBc at typical and -87.7 dBc at slow,
+where the transistors give -63.0 and -52.2 dBc at their trimmed codes. The model's THD therefore
+shows trends with level and frequency, and is not a figure to design against.
 
 Model records
 -------------
 
-@RECORDS@
+Records too long for CI come from the model. ``make model-records`` runs the model bench at the
+four corners and at 0, 55, 85 and 110 C (typical process, 3.3 V), then the model for THD against
+level and frequency, and for the edge over temperature with the code chosen at 27 C held. The
+tables below were made by its script, ``scripts/model_records.tcl``, from the model bench runs of
+the make test run of the row table and from ``signoff sim signoff/msense.toml model --corner
+typical --at temp=0,55,85,110 --samples 0`` on the same design.
+
+In the model HD3 grows by 12 dB for each doubling of the level, as a cubic term must, and THD in
+the 1 MHz range rises by 4 dB (typical, slow_cold and fast) to 9 dB (slow) from 100 to 300 kHz.
+The code that the model picks at 27 C, code 9, is also the best code from 0 to 110 C, and the edge
+stays 0.08% to 0.54% high over that range in both ranges. The transistors' own search picks code 8
+at typical, one step lower, because the model's edge sits 0.66% below theirs there.
+
+.. include:: model_records.rst

@@ -26,37 +26,38 @@ channel runs from 3.0 to 3.6 V and from 0 to 110 C.
 
 ## Results
 
-Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold at 3.0 V and 0 C; fast at 3.6 V and 0 C) or over the typical corner's mismatch samples. They come from one whole `make test` run of the design as committed (the run of 2026-12-22 at 23:07, before the gate line sizes were tried and set back, see Design failures, Gate line pole), and the boot_ac figures from `signoff sim signoff/msense.toml boot_ac --corner typical,fast,slow,slow_cold --samples 0` after that. Every channel bench simulates integrator1's extracted netlist (Magic, capacitance only) with every other block from its schematic, which the source column calls "channel, integrator1 extracted". `signoff/pending` lists every row that is not met or not built.
+Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold at 3.0 V and 0 C; fast at 3.6 V and 0 C) or over the typical corner's mismatch samples. They come from one whole `make test` run of commit 0b58c21 on 2026-12-23 (05:25 to 06:00), the design as committed. Every channel bench, the command benches (trim, thd, boot_ac, model) among them, simulates integrator1's extracted netlist (Magic, capacitance only) with every other block from its schematic, which the source column calls "channel, integrator1 extracted". doc/datasheet.rst has every row at every corner. `signoff/pending` lists every row that is not met.
 
 | row | limit | worst figure | where | bench | source |
 |---|---|---|---|---|---|
-| edge before trim, 1 MHz / 500 kHz range | within 12% | +11.1% / -11.1% | fast / slow_cold | ac | channel, integrator1 extracted |
-| edge before trim, mismatch, 1 MHz / 500 kHz | within 12% | -4.4% / -4.4% | typical, 16 samples | ac | channel, integrator1 extracted |
-| edge after trim, 1 MHz / 500 kHz | within 2% | +1.4% / -1.5% | fast / slow | trim | channel, integrator1 extracted |
+| edge before trim, 1 MHz / 500 kHz range | within 12% | +11.1% / -10.6% | fast / slow | ac | channel, integrator1 extracted |
+| edge before trim, mismatch, 1 MHz / 500 kHz | within 12% | -4.3% / -4.4% | typical, 16 samples | ac | channel, integrator1 extracted |
+| edge after trim, 1 MHz / 500 kHz | within 2% | +1.16% / -1.18% | fast / slow | trim | channel, integrator1 extracted |
 | stopband after trim, 1 MHz / 500 kHz range | 28 dB or more | 32.0 / 32.0 dB | fast | trim | channel, integrator1 extracted |
 | stopband at code 8, mismatch, 1 MHz / 500 kHz | 28 dB or more | 32.0 / 32.0 dB | typical, 16 samples | ac | channel, integrator1 extracted |
-| THD at the trimmed code, 1 MHz range | -50 dBc or less | -53.6 dBc | slow | thd | channel, integrator1 extracted |
-| THD at the trimmed code, 500 kHz range | -50 dBc or less | -51.9 dBc | slow | thd | channel, integrator1 extracted |
-| THD at code 8, mismatch, 1 MHz / 500 kHz | -50 dBc or less | -56.3 / -54.5 dBc | typical, 8 samples | thd | channel, integrator1 extracted |
-| output noise, 10 Hz to 1 MHz | 150 uVrms or less | 96.7 uVrms | slow | noise | channel, integrator1 extracted |
-| amplifier phase margin, differential | 55 degrees or more | 64.9 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
-| amplifier phase margin, common mode | 50 degrees or more | 59.9 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
+| THD at the trimmed code, 1 MHz range | -50 dBc or less | -52.2 dBc | slow | thd | channel, integrator1 extracted |
+| THD at the trimmed code, 500 kHz range | -50 dBc or less | -50.7 dBc | slow | thd | channel, integrator1 extracted |
+| THD at code 8, mismatch, 1 MHz / 500 kHz | -50 dBc or less | -60.2 / -57.1 dBc | typical, 8 samples | thd | channel, integrator1 extracted |
+| output noise, 10 Hz to 1 MHz | 150 uVrms or less | 96.4 uVrms | slow | noise | channel, integrator1 extracted |
+| dynamic range, 1 Vpp against the model's noise | 67 dB or more (70 dB stretch) | 70.8 dB | slow | model | model |
+| model edge against the transistors, 1 MHz / 500 kHz | within 2% | -0.81% / -0.82% | fast | model | model against channel, integrator1 extracted |
+| amplifier phase margin, differential | 55 degrees or more | 64.7 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
+| amplifier phase margin, common mode | 50 degrees or more | 59.3 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
 | integrator1's amplifier, differential, in place | 55 degrees or more | 69.4 degrees | fast | integrator1_loop | integrator1 extracted |
 | servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 83.8, 70.4 degrees | fast | servo_loop | schematic |
 | servo settling from power-on, vc and the eight gate lines | 20 us or less | 10.1 us | slow_cold | channel | channel, integrator1 extracted |
-| supply current | 2 mA or less | 1.60 mA | typical | channel | channel, integrator1 extracted |
-| gain against 4 at 100 kHz | within 3% | -0.66% | fast | channel | channel, integrator1 extracted |
-| supply rejection at 100 kHz (stretch) | 40 dB or more | 93.8 dB | typical, 16 samples | ac | channel, integrator1 extracted |
-| DC shift from 5 MHz ringing (own row) | -28 dB or less | -28.9 dB | fast | ringing | channel, integrator1 extracted |
-| sense pin current with vdd at 0 V (own row) | 3 uA or less | 4.4 nA | slow | channel | channel, integrator1 extracted |
-| vcm tracking at 100 kHz / 5 MHz (own rows) | 0.3% / 10% or less | 0.14% / 6.9% | slow | ac | channel, integrator1 extracted |
+| supply current | 2 mA or less | 1.63 mA | typical | channel | channel, integrator1 extracted |
+| gain against 4 at 100 kHz | within 3% | -0.67% | slow | channel | channel, integrator1 extracted |
+| supply rejection at 100 kHz (stretch) | 40 dB or more | 99.3 dB | typical, 16 samples | ac | channel, integrator1 extracted |
+| DC shift from 5 MHz ringing (own row) | -28 dB or less | -29.3 dB | fast | ringing | channel, integrator1 extracted |
+| sense pin current with vdd at 0 V (own row) | 3 uA or less | 3.2 nA | slow | channel | channel, integrator1 extracted |
+| vcm tracking at 100 kHz / 5 MHz (own rows) | 0.3% / 10% or less | 0.15% / 6.9% | slow | ac | channel, integrator1 extracted |
 | vc tracking at 100 kHz (own row) | 0.2% or less | 0.15% | slow_cold | ac | channel, integrator1 extracted |
-| gate line offset from vc (own row) | within 2 mV | 0.61 mV | typical | thd | channel, integrator1 extracted |
+| gate line offset from vc (own row) | within 2 mV | 0.59 mV | typical | thd | channel, integrator1 extracted |
 | gate line offset from vc, mismatch (own row) | within 2 mV | 11.2 mV, missed | typical, 8 samples | thd | channel, integrator1 extracted |
 | gate line margin to vdd (own row) | 0.1 V or more | 0.13 V | slow | thd | channel, integrator1 extracted |
-| edge split, bootstrap working against held, 1 MHz / 500 kHz (own rows) | within 0.05% | -0.019% / -0.021% | fast | boot_ac | channel, integrator1 extracted at fast and slow_cold, schematic at typical and slow |
+| edge split, bootstrap working against held, 1 MHz / 500 kHz (own rows) | within 0.05% | -0.019% / -0.021% | fast | boot_ac | channel, integrator1 extracted |
 | gate line pole, every line (own row) | 10 MHz or more | 4.25 MHz (input lines), missed | slow_cold | boot_ac | channel, integrator1 extracted |
-| dynamic range, model edge agreement | | not built | | model | |
 
 The drawn integrator1, 355.2 by 427.9 um, has no DRC errors in the kit's KLayout deck and matches its schematic in LVS (125 devices, 19 ports), and LVS catches the planted layout fault unit_on_wrong_ground. `make layout` followed by `signoff run signoff/msense_integrator1.toml` gives SIGNOFF PASS for it. The six MOS cross capacitors sit in the isolation box at the right end of the two unit rows. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
 
@@ -77,7 +78,7 @@ of its GDS, and the PNG) are Python, because KLayout scripts in Python or Ruby; 
 | `make layout` | draws integrator1 with Magic from `layout/msense_integrator1.tcl` into `build/layout/msense_integrator1.gds` |
 | `make layout-png` | draws the layout again and renders `doc/msense_integrator1.png` with KLayout |
 | `make unit` | runs the Tcl tests of the measurement and bench scripts (`tests/run.tcl`), the model (`tests/model.tcl`) and the plot script (`tests/plots.tcl`) |
-| `make model-records` | runs the model bench at the four corners and at 0, 55, 85 and 110 C (typical process, 3.3 V), then the model for THD against level and frequency and for the trim code held from 27 C; results in `build/model` |
+| `make model-records` | runs the model bench at the four corners and at 0, 55, 85 and 110 C (typical process, 3.3 V), then the model for THD against level and frequency and for the trim code held from 27 C; results in `build/model`, tables in `doc/model_records.rst` |
 | `make datasheet-table RUN="..."` | writes `doc/datasheet_rows.rst`, the datasheet's row table, from the last `signoff run` of both configurations, naming that run |
 | `make plots` | draws the datasheet plots into `doc/plots/` from the last `signoff run` (`build/signoff/msense/spec`) and the model's `build/model/thd_level.txt`, installing gnuplot-nox if gnuplot is missing |
 | `make plots-test` | runs the plot script's tests, `tclsh tests/plots.tcl` |
@@ -137,7 +138,8 @@ cap_cmim does not.
 
 Every cell drives its lines through 20 kohm from vc, so a line's pole falls with the units on it.
 The V1 and V3 lines (two units each) sit at 15 MHz or more at every corner, the V2 lines (four
-units) at 9.7 to 11.4 MHz and the input lines (eight units) at 5.4 to 6.5 MHz.
+units) show no -3 dB point below 1 GHz, and the input lines (eight units) sit at 4.3 to 5.1 MHz
+with integrator1 extracted.
 line_pole asks for 10 MHz on every line and stays open. The input lines are left slow on purpose,
 because they keep a one-sided 5 MHz ringing of the rail off the input units' gates. With 6.8 kohm
 input lines ringing_dc_shift missed by 1.5 dB. Shorter V2 line resistors (11.4 kohm) brought the V2
@@ -155,52 +157,46 @@ Two cells share each 5 uA sink, so each runs with 12 uA in each tail. Each cell 
 cells' tails. Without it the four cells push more current into vc than the buffer can sink and the
 operating point fails.
 
-| figure, thd bench | typical, code 9 | fast, code 3 | slow, code 14 | slow_cold, code 14 |
+| figure, thd bench | typical, code 8 | fast, code 3 | slow, code 14 | slow_cold, code 14 |
 |---|---|---|---|---|
-| line offset from vc | 0.61 mV | 0.49 mV | 0.22 mV | 0.51 mV |
-| least margin from a line's peak to vdd | 0.68 V | 1.13 V | 0.13 V | 0.29 V |
+| line offset from vc | 0.59 mV | 0.50 mV | 0.23 mV | 0.52 mV |
+| least margin from a line's peak to vdd | 0.69 V | 1.13 V | 0.13 V | 0.29 V |
 
-These come from `signoff sim signoff/msense.toml thd --corner CORNER --samples 0` on the design as
-committed, each corner at the code that its own trim search picks (channel, integrator1
-extracted). The whole run of the results table gives the same worst figures.
+These come from the run of the results table, each corner at the code that its own trim search
+picks (channel, integrator1 extracted).
 
-In eight typical mismatch samples the worst line sits 3.3 to 11.2 mV off vc, against the 2 mV of
+In eight typical mismatch samples the worst line sits 3.5 to 11.2 mV off vc, against the 2 mV of
 gate_line_offset_mismatch, which is still open.
 
 The boot_ac bench runs the channel's AC at code 8 twice, once as built and once with every cell's
 inputs held (a bench-side wrapper feeds vp and vn through 1 Gohm and 1 F, so the operating point
 stays and the lines stop following). It prints the edge split, 100 (f3 working / f3 held - 1), in
 both ranges, and the lowest -3 dB frequency of a line pair's transfer (gp - gn) / (vp - vn) in
-place. The figures below come from `signoff sim signoff/msense.toml boot_ac --corner
-typical,fast,slow,slow_cold --samples 0`, run one corner at a time (channel, schematic, because
-the bench inlines integrator1's schematic). Without the cross capacitors the split is about -1.0%
-at typical in the 1 MHz range. The MOS cross capacitors track the units' gate capacitance, and the
-amplifiers hold their output common mode within 1.7 mV of vcm, so integrator1's units carry little
-DC for the moving gate to act on (Design failures, Edge split from the gate bootstrap).
+place. The figures below come from the run of the results table (channel, integrator1 extracted).
+Without the cross capacitors the split is about -1.0% at typical in the 1 MHz range. The MOS cross
+capacitors track the units' gate capacitance, and the amplifiers hold their output common mode
+within 1.7 mV of vcm, so integrator1's units carry little DC for the moving gate to act on (Design
+failures, Edge split from the gate bootstrap).
 
 | figure, boot_ac bench | typical | fast | slow | slow_cold |
 |---|---|---|---|---|
-| edge split, 1 MHz range | -0.012% | -0.015% | -0.012% | -0.013% |
-| edge split, 500 kHz range | -0.014% | -0.018% | -0.013% | -0.015% |
-| input lines' -3 dB point | 5.90 MHz | 6.47 MHz | 5.85 MHz | 5.39 MHz |
-| V2 lines' -3 dB point | 10.4 MHz | 11.4 MHz | 10.0 MHz | 9.67 MHz |
-| V1 and V3 lines' -3 dB point | 17.2 MHz | 18.8 MHz | 15.9 MHz | 16.3 MHz |
+| edge split, 1 MHz range | -0.016% | -0.019% | -0.014% | -0.017% |
+| edge split, 500 kHz range | -0.017% | -0.021% | -0.015% | -0.018% |
+| input lines' -3 dB point | 4.64 MHz | 5.11 MHz | 4.45 MHz | 4.25 MHz |
+| V2 lines' -3 dB point | none below 1 GHz | none below 1 GHz | none below 1 GHz | none below 1 GHz |
+| V1 and V3 lines' -3 dB point | 17.0 MHz | 18.8 MHz | 15.5 MHz | 15.9 MHz |
 
-The table is from the schematic. Once the layout followed, the same command at fast and slow_cold
-simulated the extracted integrator1. The edge split is then -0.019 / -0.021% at fast and
--0.017 / -0.018% at slow_cold (1 MHz / 500 kHz range), and the input lines' -3 dB point falls to
-5.11 MHz at fast and 4.25 MHz at slow_cold, because the layout adds about 0.24 pF of wiring to each
-input line (Design failures, Gate line pole). The V2 lines have no -3 dB point below 1 GHz there.
-Typical and slow were not run with the extracted cell.
+The layout adds about 0.24 pF of wiring to each input line, which lowers the input lines' pole
+against the schematic's 5.4 to 6.5 MHz (Design failures, Gate line pole).
 
 ### Supply current
 
-The channel draws 1.595 mA at typical against the 2 mA limit. The split below comes from the
-operating point of a copy of the channel bench's typical deck with a zero-volt source in each
-block's vdd pin (plain ngspice, schematic with integrator1 extracted, the design as in the results
-table). The bias mirrors draw nothing from vdd themselves, because their sinks are fed by the blocks
-they bias. The cascode bias that msense_amp has since taken draws 10 uA more in each amplifier by
-design, about 30 uA for the channel, and the channel bench has not been run since.
+The channel draws 1.630 mA at typical against the 2 mA limit (channel bench, the run of the results
+table). The split below is older. It comes from the operating point of a copy of the channel
+bench's typical deck with a zero-volt source in each block's vdd pin (plain ngspice, schematic with
+integrator1 extracted), before msense_amp took its cascode bias, which draws 10 uA more in each
+amplifier by design. The split was not measured again. The bias mirrors draw nothing from vdd
+themselves, because their sinks are fed by the blocks they bias.
 
 | block | current |
 |---|---|
