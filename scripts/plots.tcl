@@ -291,7 +291,9 @@ proc plots::run_gnuplot {commands png} {
     puts $file $commands
     close $file
 
-    set failed [catch {exec gnuplot $commandFile 2>@1} output]
+    # The command file is UTF-8 (the axis labels hold µ and √), and under the C locale gnuplot
+    # warns that it cannot convert them, so it runs under C.UTF-8.
+    set failed [catch {exec env LC_ALL=C.UTF-8 gnuplot $commandFile 2>@1} output]
     if {!$failed && [regexp -nocase -line {^(.*line [0-9]+: )?warning:.*$} $output warning]} {
         set failed 1
         set output $warning
