@@ -19,7 +19,7 @@ xlref loadbias ibias vdd vdd sg13_hv_pmos w=20u l=2u ng=4
 xnbias ndrain nbias vss vss sg13_hv_nmos w=40u l=4u ng=4
 * A copy of one CMFB input at the same current and gate, so the diode's drain sits on cmtail at
 * every corner. The 0.3 V that a fixed drop leaves between the two drains puts 3.7 mV on the
-* output common mode.
+* output common mode. The layout draws it as two 10 um fingers, as the CMFB inputs are drawn.
 xnmatch nbias vcm ndrain vss sg13_hv_nmos w=20u l=2u
 * four tenths of a first-stage load, with 2.5 times its degeneration
 xlbias loadbias loadbias lsource vss sg13_hv_nmos w=32u l=8u ng=8

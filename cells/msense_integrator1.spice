@@ -37,6 +37,7 @@ xilp1 ilp xn vc2p vcm msense_runit
 xilp2 ilp xn vc2p vcm msense_runit
 xiln1 iln xp vc2n vcm msense_runit
 xiln2 iln xp vc2n vcm msense_runit
+* two units' worth from the opposite lines, half their gate area
 xilcp xn vc2n xn vcm sg13_hv_nmos w=8u l=5u ng=2
 xilcn xp vc2p xp vcm sg13_hv_nmos w=8u l=5u ng=2
 

@@ -12,6 +12,7 @@ xv1cn xn vc1p xn vcm sg13_hv_nmos w=4u l=5u
 * V3 in, one unit crossed, gates on the V3 lines
 xv3p v3p xn vc3p vcm msense_runit
 xv3n v3n xp vc3n vcm msense_runit
+* one unit's worth from the opposite line, half its gate area
 xv3cp xn vc3n xn vcm sg13_hv_nmos w=4u l=5u
 xv3cn xp vc3p xp vcm sg13_hv_nmos w=4u l=5u
 

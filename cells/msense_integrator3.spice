@@ -14,6 +14,7 @@ xilcn xn vc2p xn vcm sg13_hv_nmos w=8u l=5u ng=2
 * load termination, one unit across the feedback, gates on the V3 lines
 xdampp outp xn vc3p vcm msense_runit
 xdampn outn xp vc3n vcm msense_runit
+* one unit's worth from the opposite line, half its gate area
 xdampcp xn vc3n xn vcm sg13_hv_nmos w=4u l=5u
 xdampcn xp vc3p xp vcm sg13_hv_nmos w=4u l=5u
 
