@@ -265,6 +265,37 @@ proc measure::noise_rms {freqs density f1 f2} {
     return [expr {sqrt($power)}]
 }
 
+# First frequency at which a response in dB, relative to its passband, falls through level.
+# Interpolated linearly in dB against log frequency.
+proc measure::edge_frequency {freqs response level} {
+    set count [llength $freqs]
+    if {$count != [llength $response]} {
+        error "edge: $count frequencies but [llength $response] response values"
+    }
+    if {$count < 2} {
+        error "edge: fewer than two points in the response"
+    }
+    check_numbers "edge frequencies" $freqs
+    check_numbers "edge response" $response
+    if {[lindex $response 0] <= $level} {
+        error "edge: the response starts at or below $level dB"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set fa [lindex $freqs [expr {$i - 1}]]
+        set fb [lindex $freqs $i]
+        if {$fa <= 0 || $fb <= $fa} {
+            error "edge: frequencies must be positive and increasing at point $i"
+        }
+        set ra [lindex $response [expr {$i - 1}]]
+        set rb [lindex $response $i]
+        if {$rb <= $level} {
+            set fraction [expr {($ra - $level) / ($ra - $rb)}]
+            return [expr {$fa * pow($fb / $fa, $fraction)}]
+        }
+    }
+    error "edge: the response never falls to $level dB"
+}
+
 # Trim code with the smallest worse-range edge error
 proc measure::trim_code {errors_1m errors_500k} {
     foreach name {errors_1m errors_500k} {

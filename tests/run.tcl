@@ -154,6 +154,27 @@ fails noise_negative_density {
     measure::noise_rms {1 100 1e4 1e7} {1e-8 -1e-8 1e-8 1e-8} 10 1e6
 } {negative}
 
+# -3 dB edge from a response in dB
+proc one_pole_db {fc} {
+    lassign [log_grid 1e4 1e7 50 [list f [list expr "-10 * log10(1 + pow(\$f / $fc, 2))"]]] freqs response
+    return [list $freqs $response]
+}
+check edge_one_pole {
+    lassign [one_pole_db 1e6] freqs response
+    near [measure::edge_frequency $freqs $response -3.0] [expr {1e6 * sqrt(pow(10, 0.3) - 1)}] 2e3
+}
+check edge_one_pole_other {
+    lassign [one_pole_db 4.5e5] freqs response
+    near [measure::edge_frequency $freqs $response -3.0] [expr {4.5e5 * sqrt(pow(10, 0.3) - 1)}] 1e3
+}
+check edge_first_crossing {
+    near [measure::edge_frequency {1e4 1e5 1e6 2e6 5e6} {0 0 -6 -2 -30} -3.0] [expr {1e5 * pow(10, 0.5)}] 1
+}
+fails edge_never_falls {measure::edge_frequency {1e4 1e5 1e6} {0 -1 -2} -3.0} {never falls}
+fails edge_starts_low {measure::edge_frequency {1e4 1e5 1e6} {-4 -5 -6} -3.0} {starts at or below}
+fails edge_garbled {measure::edge_frequency {1e4 1e5 1e6} {0 x -6} -3.0} {not a number}
+fails edge_lengths {measure::edge_frequency {1e4 1e5 1e6} {0 -6} -3.0} {3 frequencies but 2}
+
 # trim code choice
 set rising {}
 set shallow {}
@@ -368,8 +389,17 @@ lassign [waveform 5e-9 2e-5] times values
 write_wrdata [file join $scratch thd_1m.dat] {time vout} [list $times $values]
 lassign [waveform 5e-9 2e-5 {-50 -60}] times values
 write_wrdata [file join $scratch thd_500k.dat] {time vout} [list $times $values]
-lassign [log_grid 1 1e7 10 {f {expr {20e-9}}}] freqs density
-write_wrdata [file join $scratch noise.dat] {frequency onoise_spectrum} [list $freqs $density]
+# noise records: a one-pole response with its -3 dB point at 800 kHz, flat densities a drop
+set noiseEdge 8e5
+lassign [log_grid 1e4 1e7 50 [list f [list expr "-10 * log10(1 + pow(\$f / ($noiseEdge / sqrt(pow(10, 0.3) - 1)), 2))"]]] freqs response
+write_wrdata [file join $scratch response.dat] {frequency response_db} [list $freqs $response]
+proc noise_records {folder densities} {
+    foreach name {noise_0 noise_p62 noise_p125 noise_m62 noise_m125} density $densities {
+        lassign [log_grid 1 1e7 10 [list f [list expr $density]]] freqs values
+        write_wrdata [file join $folder $name.dat] {frequency onoise_spectrum} [list $freqs $values]
+    }
+}
+noise_records $scratch {10e-9 15e-9 25e-9 20e-9 30e-9}
 
 check thd_post_figures {
     lassign [run_post thd_post.tcl $scratch] failed output
@@ -380,8 +410,28 @@ check thd_post_figures {
 }
 check noise_post_figure {
     lassign [run_post noise_post.tcl $scratch] failed output
-    expr {!$failed && [regexp {^noise_uvrms = (\S+)$} $output -> rms]
-        && [near $rms [expr {20e-3 * sqrt(1e6 - 10)}] 1e-3]}
+    set band [expr {sqrt($::noiseEdge - 10)}]
+    expr {!$failed && [regexp {noise_uvrms = (\S+)\nnoise_no_drop_uvrms = (\S+)\nnoise_worst_drop_mv = (\S+)\nnoise_edge_khz = (\S+)} $output -> rms zero drop edge]
+        && [near $rms [expr {30e-3 * $band}] 0.05] && [near $zero [expr {10e-3 * $band}] 0.05]
+        && $drop == -125 && [near $edge 800 1]}
+}
+check noise_post_worst_other_polarity {
+    set folder [file join $scratch noise_swapped]
+    file mkdir $folder
+    file copy -force [file join $scratch response.dat] $folder
+    noise_records $folder {12e-9 20e-9 30e-9 15e-9 25e-9}
+    lassign [run_post noise_post.tcl $folder] failed output
+    expr {!$failed && [regexp {noise_uvrms = (\S+)\nnoise_no_drop_uvrms = (\S+)\nnoise_worst_drop_mv = (\S+)} $output -> rms zero drop]
+        && [near $rms [expr {30e-3 * sqrt($::noiseEdge - 10)}] 0.05] && $drop == 125}
+}
+check noise_post_missing_drop {
+    set folder [file join $scratch noise_missing]
+    file mkdir $folder
+    file copy -force [file join $scratch response.dat] $folder
+    noise_records $folder {10e-9 15e-9 25e-9 20e-9 30e-9}
+    file delete [file join $folder noise_m62.dat]
+    lassign [run_post noise_post.tcl $folder] failed output
+    expr {$failed && [string match "*not found*" $output] && [string first "=" $output] < 0}
 }
 check thd_post_missing_record {
     file delete [file join $scratch thd_500k.dat]
@@ -389,7 +439,7 @@ check thd_post_missing_record {
     expr {$failed && [string match "*not found*" $output] && [string first "=" $output] < 0}
 }
 check noise_post_garbled_record {
-    set channel [open [file join $scratch noise.dat] a]
+    set channel [open [file join $scratch noise_p125.dat] a]
     puts $channel " 2.0000000000e+07  bad"
     close $channel
     lassign [run_post noise_post.tcl $scratch] failed output
