@@ -104,6 +104,44 @@ proc blocks::noise_density {freqs inputNoise edge} {
     return [expr {$senseOhm * $rms / sqrt($edge - 10)}]
 }
 
+# Input density of the record at one drop, from a dict of drop to columns
+proc blocks::record_density {records drop} {
+    if {![dict exists $records $drop]} {
+        error "no noise record at a $drop V drop"
+    }
+    set columns [dict get $records $drop]
+    foreach name {frequency inoise_spectrum} {
+        if {![dict exists $columns $name]} {
+            error "noise record at a $drop V drop has no $name column"
+        }
+    }
+    return [noise_density [dict get $columns frequency] [dict get $columns inoise_spectrum] 1e6]
+}
+
+# Worst drop of the records and the relative gain noise in 1/rtHz that it carries over the
+# no-drop floor
+proc blocks::gain_noise {records} {
+    set floor [record_density $records 0]
+    set worst -1
+    foreach drop [dict keys $records] {
+        if {$drop == 0} {
+            continue
+        }
+        set density [record_density $records $drop]
+        if {$density > $worst} {
+            set worst $density
+            set worstDrop $drop
+        }
+    }
+    if {$worst < 0} {
+        error "no noise record at a drop other than 0"
+    }
+    if {$worst < $floor} {
+        error "noise at a $worstDrop V drop is below the no-drop noise"
+    }
+    return [list $worstDrop [expr {sqrt($worst * $worst - $floor * $floor) / abs($worstDrop)}]]
+}
+
 # Every model parameter from the block run's figures, the noise record and the channel's ac run
 proc blocks::parameters {figures noiseColumns channel} {
     set result [dict create]
@@ -126,13 +164,8 @@ proc blocks::parameters {figures noiseColumns channel} {
     dict set result VREF_NOM $blocks::vrefNominal
     dict set result IREF_NOM $blocks::irefNominal
 
-    foreach name {frequency inoise_spectrum} {
-        if {![dict exists $noiseColumns $name]} {
-            error "noise record has no $name column"
-        }
-    }
-    dict set result NOISE_DENSITY [noise_density [dict get $noiseColumns frequency] \
-        [dict get $noiseColumns inoise_spectrum] 1e6]
+    dict set result NOISE_DENSITY [record_density $noiseColumns 0]
+    dict set result GAIN_NOISE [lindex [gain_noise $noiseColumns] 1]
 
     dict set result UNIT_CUBIC [unit_cubic [measure::figure $figures pair_low] \
         [measure::figure $figures pair_high]]
@@ -165,11 +198,15 @@ proc blocks::main {root} {
         h1_re_500k h1_im_500k h2_re_500k h2_im_500k h3_re_500k h3_im_500k}
     set figures [trim::run_deck $folder model_blocks $deck $names]
 
-    # channel noise density from .noise
+    # channel noise density from .noise at each drop; the gain noise is fitted at the worst one
     set bench [trim::read_text [file join $root benches noise.sp]]
     set deck [trim::build_deck $bench $header $netlist $root 8 0]
     trim::run_deck $folder model_noise $deck {}
-    set noise [measure::read_wrdata [file join $folder noise.dat]]
+    set noise [dict create]
+    foreach {name drop} {noise_0 0 noise_p125 0.125 noise_m125 -0.125} {
+        dict set noise $drop [measure::read_wrdata [file join $folder $name.dat]]
+    }
+    set worstDrop [lindex [gain_noise $noise] 0]
 
     # transistors' edges at code 8, and the gate line's tracking of the input common mode, which
     # the channel's gate bootstrap cells load as the block runs cannot
@@ -187,7 +224,8 @@ proc blocks::main {root} {
     model::compile [dict merge [model::read_parameters $parameterFile] {STEP 1e-8}] $folder
     set edge1m [dict get [model::run $folder edge_1m {+edge +code=8 +sel=0}] edge_hz]
     set edge500k [dict get [model::run $folder edge_500k {+edge +code=8 +sel=1}] edge_hz]
-    set noiseRun [model::run $folder noise {+noise +code=8 +sel=0}]
+    set quietRun [model::run $folder noise {+noise +code=8 +sel=0}]
+    set noiseRun [model::run $folder noise_drop [list +noise +code=8 +sel=0 +drop=$worstDrop]]
 
     set transistor1m [expr {1e6 * (1 + [dict get $transistors edge_dev_1m_pct] / 100)}]
     set transistor500k [expr {5e5 * (1 + [dict get $transistors edge_dev_500k_pct] / 100)}]
@@ -197,7 +235,10 @@ proc blocks::main {root} {
     puts [format "transistor_edge_500k_hz = %.6g" $transistor500k]
     puts [format "edge_agree_1m_pct = %.4f" [expr {($edge1m / $transistor1m - 1) * 100}]]
     puts [format "edge_agree_500k_pct = %.4f" [expr {($edge500k / $transistor500k - 1) * 100}]]
+    puts [format "noise_model_no_drop_uvrms = %.4g" [expr {[dict get $quietRun noise_vrms] * 1e6}]]
+    puts [format "dr_no_drop_db = %.3f" [dict get $quietRun dr_db]]
     puts [format "noise_model_uvrms = %.4g" [expr {[dict get $noiseRun noise_vrms] * 1e6}]]
+    puts [format "noise_model_drop_mv = %.4g" [expr {$worstDrop * 1e3}]]
     puts [format "dr_db = %.3f" [dict get $noiseRun dr_db]]
 }
 

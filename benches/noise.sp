@@ -22,22 +22,22 @@ wrdata response.dat response_db
 * one run a drop; the spectra land in plots noise1, noise3, ...
 noise v(outp,outn) iload dec 20 10 3Meg
 setplot noise1
-wrdata noise_0.dat onoise_spectrum
+wrdata noise_0.dat onoise_spectrum inoise_spectrum
 alter iload dc=6.25
 noise v(outp,outn) iload dec 20 10 3Meg
 setplot noise3
-wrdata noise_p62.dat onoise_spectrum
+wrdata noise_p62.dat onoise_spectrum inoise_spectrum
 alter iload dc=12.5
 noise v(outp,outn) iload dec 20 10 3Meg
 setplot noise5
-wrdata noise_p125.dat onoise_spectrum
+wrdata noise_p125.dat onoise_spectrum inoise_spectrum
 alter iload dc=-6.25
 noise v(outp,outn) iload dec 20 10 3Meg
 setplot noise7
-wrdata noise_m62.dat onoise_spectrum
+wrdata noise_m62.dat onoise_spectrum inoise_spectrum
 alter iload dc=-12.5
 noise v(outp,outn) iload dec 20 10 3Meg
 setplot noise9
-wrdata noise_m125.dat onoise_spectrum
+wrdata noise_m125.dat onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -26,6 +26,7 @@ module msense_channel #(
     parameter real VREF_NOM = -1.0e99,
     parameter real IREF_NOM = -1.0e99,
     parameter real NOISE_DENSITY = -1.0e99,
+    parameter real GAIN_NOISE = -1.0e99,
     parameter real UNIT_CUBIC = -1.0e99,
     parameter real TRACK_HZ = -1.0e99,
     parameter real UNIT_OVERDRIVE = -1.0e99,
@@ -58,7 +59,7 @@ module msense_channel #(
 
     // working values of a step
     localparam int VICM = 0, VIN = 1, VLINE = 2, OFFSET = 3, MODULATION = 4, EXCESS1 = 5, EXCESS2 = 6, EXCESS3 = 7;
-    localparam int NOISE_SIGMA = 8, LINE_DECAY = 9, LINE_GAIN = 10;
+    localparam int NOISE_SIGMA = 8, LINE_DECAY = 9, LINE_GAIN = 10, GAIN_SIGMA = 11;
 
     real supply_current = 0.0;
 
@@ -70,7 +71,7 @@ module msense_channel #(
     real ladder [0:8];
     real next [0:5];
     real transition [0:5][0:8];
-    real node [0:10];
+    real node [0:11];
 
     // operating point
     real tau1, tau2, tau3, pole1, pole2, pole3;
@@ -112,6 +113,8 @@ module msense_channel #(
         problems = {problems, unset_or_not_positive("VREF_NOM", VREF_NOM)};
         problems = {problems, unset_or_not_positive("IREF_NOM", IREF_NOM)};
         problems = {problems, unset_or_not_positive("NOISE_DENSITY", NOISE_DENSITY)};
+        if (GAIN_NOISE == UNSET) problems = {problems, " GAIN_NOISE is not set;"};
+        else if (!(GAIN_NOISE >= 0.0)) problems = {problems, $sformatf(" GAIN_NOISE = %g must not be negative;", GAIN_NOISE)};
         if (UNIT_CUBIC == UNSET) problems = {problems, " UNIT_CUBIC is not set;"};
         problems = {problems, unset_or_not_positive("TRACK_HZ", TRACK_HZ)};
         problems = {problems, unset_or_not_positive("UNIT_OVERDRIVE", UNIT_OVERDRIVE)};
@@ -307,7 +310,9 @@ module msense_channel #(
 
         node[VICM] = 0.5 * (inp + inn);
         node[VIN] = inp - inn;
-        if (noise_on) node[VIN] += node[NOISE_SIGMA] * $dist_normal(seed, 0, 1000000);
+        // the gate lines' noise moves the gain, so a DC drop carries noise of its own
+        if (noise_on) node[VIN] += node[VIN] * node[GAIN_SIGMA] * $dist_normal(seed, 0, 1000000)
+                                   + node[NOISE_SIGMA] * $dist_normal(seed, 0, 1000000);
 
         // outputs show the state at the start of the step
         outp = node[VICM] + 0.5 * ladder[V3];
@@ -359,6 +364,7 @@ module msense_channel #(
 
         // $dist_normal gives whole numbers, so draw in millionths of a sigma
         node[NOISE_SIGMA] = 1.0e-6 * NOISE_DENSITY * $sqrt(1.0 / (2.0 * STEP));
+        node[GAIN_SIGMA] = 1.0e-6 * GAIN_NOISE * $sqrt(1.0 / (2.0 * STEP));
 
         // mean of the gate line's lag over one step, over the units' overdrive
         node[LINE_DECAY] = $exp(-2.0 * PI * TRACK_HZ * STEP);

@@ -22,6 +22,7 @@ module msense_channel_tb #(
     parameter real VREF_NOM = -1.0e99,
     parameter real IREF_NOM = -1.0e99,
     parameter real NOISE_DENSITY = -1.0e99,
+    parameter real GAIN_NOISE = -1.0e99,
     parameter real UNIT_CUBIC = -1.0e99,
     parameter real TRACK_HZ = -1.0e99,
     parameter real UNIT_OVERDRIVE = -1.0e99,
@@ -50,7 +51,8 @@ module msense_channel_tb #(
         .POLE1_1M(POLE1_1M), .POLE2_1M(POLE2_1M), .POLE3_1M(POLE3_1M),
         .POLE1_500K(POLE1_500K), .POLE2_500K(POLE2_500K), .POLE3_500K(POLE3_500K),
         .DAC_FIXED(DAC_FIXED), .DAC_BIT0(DAC_BIT0), .DAC_BIT1(DAC_BIT1), .DAC_BIT2(DAC_BIT2), .DAC_BIT3(DAC_BIT3),
-        .VREF_NOM(VREF_NOM), .IREF_NOM(IREF_NOM), .NOISE_DENSITY(NOISE_DENSITY), .UNIT_CUBIC(UNIT_CUBIC),
+        .VREF_NOM(VREF_NOM), .IREF_NOM(IREF_NOM), .NOISE_DENSITY(NOISE_DENSITY), .GAIN_NOISE(GAIN_NOISE),
+        .UNIT_CUBIC(UNIT_CUBIC),
         .TRACK_HZ(TRACK_HZ), .UNIT_OVERDRIVE(UNIT_OVERDRIVE), .SUPPLY_CURRENT(SUPPLY_CURRENT),
         .SEED(SEED), .STEP(STEP), .NOISE_ON(NOISE_ON)
     ) dut (
@@ -200,11 +202,11 @@ module msense_channel_tb #(
 
     // noise: output rms of the model's own input noise
 
-    task run_noise(real record_time);
+    task run_noise(real record_time, real drop);
         real mean, rms;
         longint count;
         dut.noise_on = 1;
-        drive(0.0);
+        drive(drop);
         repeat (int'(50.0e-6 * range_scale / STEP)) tick();
         count = longint'(record_time / STEP);
         accumulator[SUM] = 0.0;
@@ -220,6 +222,7 @@ module msense_channel_tb #(
         $display("noise_vrms = %.9e", rms);
         $display("dr_db = %.9e", 20.0 * $log10(0.5 / $sqrt(2.0) / rms));
         $display("noise_record_s = %.6e", count * STEP);
+        $display("noise_drop_v = %.6e", drop);
     endtask
 
     // harmonics: a sine drop, settled, then whole cycles in whole steps
@@ -384,7 +387,7 @@ module msense_channel_tb #(
     initial begin
         string mode_text, noise_text, thd_text, hold_pin;
         int modes, code, sel;
-        real noise_record;
+        real noise_record, noise_drop;
 
         modes = 0;
         if ($value$plusargs("edge%s", mode_text)) begin
@@ -422,6 +425,15 @@ module msense_channel_tb #(
         range_scale = sel ? 2.0 : 1.0;
         if (noise_text == "") noise_record = NOISE_RECORD_1M * range_scale;
 
+        // steady drop under the noise run
+        noise_drop = 0.0;
+        if ($value$plusargs("drop=%s", mode_text)) begin
+            if ($test$plusargs("noise") == 0) $fatal(1, "+drop=%s goes with +noise only", mode_text);
+            if (!is_real(mode_text) || mode_text.atoreal() > 0.2 || mode_text.atoreal() < -0.2)
+                $fatal(1, "+drop=%s is not a drop from -0.2 to 0.2 V", mode_text);
+            noise_drop = mode_text.atoreal();
+        end
+
         // the transistor bench's levels
         drive(0.0);
         iref = 10.0e-6;
@@ -433,7 +445,7 @@ module msense_channel_tb #(
         #(0.5 * STEP * 1.0e9);
 
         if ($test$plusargs("edge")) run_edge();
-        else if ($test$plusargs("noise")) run_noise(noise_record);
+        else if ($test$plusargs("noise")) run_noise(noise_record, noise_drop);
         else if ($test$plusargs("brownout")) run_brownout();
         else if ($test$plusargs("thd")) run_thd(thd_text);
         else run_hold(hold_pin, code, sel);

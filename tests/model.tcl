@@ -280,7 +280,7 @@ set ideal [model::read_parameters [case model_ideal.params]]
 
 # parameter files
 check parameters_ideal {
-    expr {[dict size $ideal] == 25 && [dict get $ideal TAU2_1M] == 4.0887185506152e-07
+    expr {[dict size $ideal] == 26 && [dict get $ideal TAU2_1M] == 4.0887185506152e-07
         && [dict get $ideal DAC_BIT3] == 0.144 && [dict get $ideal STEP] == 5e-9}
 }
 fails parameters_missing_name {model::read_parameters [case model_missing.params]} {lacks TRACK_HZ$}
@@ -410,6 +410,31 @@ set short1 [measure noise_seed1 noise_short {+noise=1e-3 +code=8 +sel=0}]
 set short2 [measure noise_double noise_short {+noise=1e-3 +code=8 +sel=0}]
 check noise_density_doubled {
     near [expr {[dict get $short2 noise_vrms] / [dict get $short1 noise_vrms]}] 2.0 1e-6
+}
+
+# gain noise: 40 nV/rtHz of input noise at a 100 mV drop, over a floor 40 times lower
+set gainNoisy [dict replace $noisy NOISE_DENSITY 1e-9 GAIN_NOISE 4e-7]
+build noise_gain $gainNoisy
+set loaded [measure noise_gain noise_gain_drop {+noise +code=8 +sel=0 +drop=0.1}]
+set unloaded [measure noise_gain noise_gain_quiet {+noise=1e-3 +code=8 +sel=0}]
+note "gain noise 4e-7/rtHz at a 100 mV drop: [dict get $loaded noise_vrms] V, analytic $expected V; no drop [dict get $unloaded noise_vrms] V"
+check noise_gain_at_drop {expr {[relative [dict get $loaded noise_vrms] $expected] < 0.05}}
+check noise_gain_no_drop {expr {[dict get $unloaded noise_vrms] < 0.05 * $expected}}
+set loadedShort [measure noise_gain noise_gain_negative {+noise=1e-3 +code=8 +sel=0 +drop=-0.1}]
+set halfShort [measure noise_gain noise_gain_half {+noise=1e-3 +code=8 +sel=0 +drop=0.05}]
+check noise_gain_either_polarity {
+    expr {[relative [dict get $loadedShort noise_vrms] $expected] < 0.15
+        && [relative [dict get $halfShort noise_vrms] [expr {$expected / 2}]] < 0.15}
+}
+fails plusarg_drop_garbled {judged_run [file join $scratch noise_gain] drop_garbled {+noise +code=8 +sel=0 +drop=0.1x}} \
+    {not a drop}
+fails plusarg_drop_without_noise {judged_run [file join $scratch noise_gain] drop_edge {+edge +code=8 +sel=0 +drop=0.1}} \
+    {goes with \+noise only}
+set negativeGain [dict replace $ideal GAIN_NOISE -1e-7]
+build negative_gain $negativeGain
+check model_gain_noise_negative {
+    lassign [model::run_log [file join $scratch negative_gain] fatal {+edge +code=8 +sel=0}] status text
+    expr {$status != 0 && [regexp {GAIN_NOISE = -1e-07 must not be negative} $text]}
 }
 
 # harmonics

@@ -549,6 +549,27 @@ check noise_density_flicker_raises {
     set expected [expr {1e-8 * sqrt(1 + 1e4 * log(1e5) / (1e6 - 10))}]
     expr {abs($density / $expected - 1) < 0.01}
 }
+# Gain noise: 1 uA/rtHz (10 nV/rtHz) without a drop; 5 uA/rtHz at the worst drop is 49 nV/rtHz of
+# gain noise, so 1e-8 * sqrt(24) / 0.125 a root hertz
+proc flat_record {current} {
+    lassign [log_grid 10 1e6 50 [list f [list expr $current]]] freqs values
+    return [dict create frequency $freqs inoise_spectrum $values]
+}
+check gain_noise_worst_negative {
+    lassign [blocks::gain_noise [dict create 0 [flat_record 1e-6] 0.125 [flat_record 3e-6] -0.125 [flat_record 5e-6]]] drop gain
+    expr {$drop == -0.125 && abs($gain / (1e-8 * sqrt(24) / 0.125) - 1) < 1e-3}
+}
+check gain_noise_worst_positive {
+    lassign [blocks::gain_noise [dict create 0 [flat_record 1e-6] 0.125 [flat_record 5e-6] -0.125 [flat_record 3e-6]]] drop gain
+    expr {$drop == 0.125 && abs($gain / (1e-8 * sqrt(24) / 0.125) - 1) < 1e-3}
+}
+fails gain_noise_below_floor {
+    blocks::gain_noise [dict create 0 [flat_record 2e-6] 0.125 [flat_record 1e-6]]
+} {below the no-drop noise}
+fails gain_noise_no_floor {blocks::gain_noise [dict create 0.125 [flat_record 1e-6]]} {no noise record at a 0 V drop}
+fails gain_noise_column_missing {
+    blocks::gain_noise [dict create 0 [flat_record 1e-6] 0.125 [dict create frequency {10 1e6}]]
+} {has no inoise_spectrum column}
 fails parameters_figure_missing {blocks::parameters [measure::figures "h1_re_1m = 1\n"] {} {}} {h1_im_1m is missing}
 
 # datasheet row table
