@@ -265,7 +265,14 @@ source [file join $projectRoot benches integrator1_loop.tcl]
 check open_cell_moves_pair_gates {
     set cell [loop::open_cell [split [trim::read_text [case extracted_pair.spice]] \n]]
     set lines [split $cell \n]
-    expr {[lindex $lines 0] eq ".subckt msense_integrator1_open inp inn outp outn vdd vss xp xn gatep gaten"
+    expr {[lindex $lines 0] eq ".subckt msense_integrator1_open inp inn outp outn vdd vss xp xn gatep gaten sensep sensen"
+        && [lsearch -exact $lines "X8 sensep sensetop1 vss rhigh l=73u w=5u"] > 0
+        && [lsearch -exact $lines "X10 sensetop2 sensen vss rhigh l=73u w=5u"] > 0
+        && [lsearch -exact $lines "X9 sensetop1 xamp_xcore_sense vss rhigh l=73u w=5u"] > 0
+        && [lsearch -exact $lines "X12 sensep xamp_xcore_sense cap_cmim l=12.9u w=12.9u"] > 0
+        && [lsearch -exact $lines "X13 sensen xamp_xcore_sense cap_cmim l=12.9u w=12.9u"] > 0
+        && [lsearch -exact $lines "X14 outp xamp_xcore_freep cap_cmim l=30u w=30u"] > 0
+        && [lsearch -exact $lines "Cw1 outp xamp_xcore_sense 2e-14"] > 0
         && [lsearch -all -exact $lines "X0 tail gatep midp tail sg13_hv_pmos w=10u l=1u"] ne ""
         && [lsearch -all -exact $lines "X2 tail gatep midp tail sg13_hv_pmos w=10u l=1u"] ne ""
         && [llength [lsearch -all -regexp $lines {^X[13] midn gaten tail}]] == 2
@@ -274,16 +281,20 @@ check open_cell_moves_pair_gates {
         && [lindex $lines end] eq ".ends msense_integrator1_open"}
 }
 fails open_cell_unequal_pair {loop::open_cell [split [trim::read_text [case extracted_pair_unequal.spice]] \n]} {2 gates on xp, 1 on xn}
+fails open_cell_sense_missing {
+    set lines [split [trim::read_text [case extracted_pair.spice]] \n]
+    loop::open_cell [lsearch -all -inline -not -regexp $lines {^X13 }]
+} {common-mode sense not found: 1 resistors on outp, 1 on outn, 1 and 0 bypass}
 fails open_cell_missing_subckt {loop::open_cell [split "* empty\n.subckt other a b\n.ends\n" \n]} {no .subckt msense_integrator1}
 check loop_deck_from_amp_loop {
     set bench [trim::read_text [file join $projectRoot benches amp_loop.sp]]
     set deck [loop::build_deck $bench ".subckt msense_integrator1_open\n.ends" /runs/header.spice $projectRoot]
     set lines [split $deck \n]
     expr {[lindex $lines 1] eq ".include /runs/header.spice"
-        && [llength [lsearch -all -regexp $lines {^xint1 .* x1p x1n in1p in1n msense_integrator1_open$}]] == 1
+        && [llength [lsearch -all -regexp $lines {^xint1 .* x1p x1n in1p in1n sense1p sense1n msense_integrator1_open$}]] == 1
         && [lsearch -regexp $lines {^x(network1|amp1) }] < 0
-        && [lsearch -exact $lines "  foreach k 1"] > 0 && [lsearch -exact $lines "    foreach mode 0"] > 0
-        && [string first pm_cm_deg $deck] < 0 && [string first {$ROOT} $deck] < 0
+        && [lsearch -exact $lines "  foreach k 1"] > 0 && [lsearch -exact $lines "    foreach mode 0 1"] > 0
+        && [string first pm_cm_deg $deck] > 0 && [string first {$ROOT} $deck] < 0
         && [llength [lsearch -all -regexp $lines {^\.subckt msense_gateboot }]] == 1}
 }
 fails loop_deck_without_network {loop::build_deck "title\n.include \$ROOT/cells/msense_integrator1.spice\n" "" h [case root]} {exactly one integrator1 network line, found 0}
