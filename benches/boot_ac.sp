@@ -52,41 +52,50 @@ let line_gain_2 = 10^(line2100k/20)
 let line_gain_3 = 10^(line3100k/20)
 print edge_1m_hz line_gain_in line_gain_1 line_gain_2 line_gain_3
 
-* Each line's transfer levels off where the units' gate capacitance couples the driving node in
-* directly, so a line may not fall by 3 dB before the sweep's end. It then reports the sweep's end,
-* 1 GHz, as a bound, and says so. The held run has no pole to find.
+* Each line's pole comes from its phase lag at 1 MHz against 10 kHz, as a one-pole fit
+* (fp = 1 MHz / tan(lag)). The level is no guide, because each transfer levels off where the
+* units' gate capacitance couples the driving node in directly. A lag under 1 mrad puts the pole
+* above 1 GHz, which is then reported as the bound. The held run has no pole to find.
 if heldrun = 0
-  let relin = linein - linein100k
-  let rel1 = line1 - line1100k
-  let rel2 = line2 - line2100k
-  let rel3 = line3 - line3100k
+  let phin = cph((v(xdut.vcip) - v(xdut.vcin))/(v(inp) - v(inn)))
+  let ph1 = cph((v(xdut.vc1p) - v(xdut.vc1n))/(v(xdut.v1p) - v(xdut.v1n)))
+  let ph2 = cph((v(xdut.vc2p) - v(xdut.vc2n))/(v(xdut.v2p) - v(xdut.v2n)))
+  let ph3 = cph((v(xdut.vc3p) - v(xdut.vc3n))/(v(outp) - v(outn)))
+  meas ac phin_low find phin at=10k
+  meas ac phin_edge find phin at=1Meg
+  meas ac ph1_low find ph1 at=10k
+  meas ac ph1_edge find ph1 at=1Meg
+  meas ac ph2_low find ph2 at=10k
+  meas ac ph2_edge find ph2 at=1Meg
+  meas ac ph3_low find ph3 at=10k
+  meas ac ph3_edge find ph3 at=1Meg
+  let lag_in = phin_low - phin_edge
+  let lag_1 = ph1_low - ph1_edge
+  let lag_2 = ph2_low - ph2_edge
+  let lag_3 = ph3_low - ph3_edge
   let line_pole_in_mhz = 1000
   let line_pole_1_mhz = 1000
   let line_pole_2_mhz = 1000
   let line_pole_3_mhz = 1000
-  if vecmin(relin) < -3
-    meas ac polein when relin=-3 fall=1
-    let line_pole_in_mhz = polein/1e6
+  if lag_in > 1e-3
+    let line_pole_in_mhz = 1/tan(lag_in)
   else
-    echo "line in: no -3 dB point below 1 GHz"
+    echo "line in: lag under 1 mrad at 1 MHz, pole above 1 GHz"
   end
-  if vecmin(rel1) < -3
-    meas ac pole1 when rel1=-3 fall=1
-    let line_pole_1_mhz = pole1/1e6
+  if lag_1 > 1e-3
+    let line_pole_1_mhz = 1/tan(lag_1)
   else
-    echo "line 1: no -3 dB point below 1 GHz"
+    echo "line 1: lag under 1 mrad at 1 MHz, pole above 1 GHz"
   end
-  if vecmin(rel2) < -3
-    meas ac pole2 when rel2=-3 fall=1
-    let line_pole_2_mhz = pole2/1e6
+  if lag_2 > 1e-3
+    let line_pole_2_mhz = 1/tan(lag_2)
   else
-    echo "line 2: no -3 dB point below 1 GHz"
+    echo "line 2: lag under 1 mrad at 1 MHz, pole above 1 GHz"
   end
-  if vecmin(rel3) < -3
-    meas ac pole3 when rel3=-3 fall=1
-    let line_pole_3_mhz = pole3/1e6
+  if lag_3 > 1e-3
+    let line_pole_3_mhz = 1/tan(lag_3)
   else
-    echo "line 3: no -3 dB point below 1 GHz"
+    echo "line 3: lag under 1 mrad at 1 MHz, pole above 1 GHz"
   end
   print line_pole_in_mhz line_pole_1_mhz line_pole_2_mhz line_pole_3_mhz
 end
