@@ -1,9 +1,10 @@
-* servo_loop: loop gains of the tuning servo, the gate-voltage buffer and the servo's own amplifiers
+* servo_loop: loop gains of the tuning servo, the gate-voltage buffer, the servo's own amplifiers and the gate bootstrap cells' common-mode loops
 .include $ROOT/cells/msense_runit.spice
 .include $ROOT/cells/msense_bias.spice
 .include $ROOT/cells/msense_trimdac.spice
 .include $ROOT/cells/msense_servo.spice
 .include $ROOT/cells/msense_vcbuf.spice
+.include $ROOT/cells/msense_gateboot.spice
 
 * supplies and sources
 vdd vdd 0 {vdd}
@@ -50,10 +51,19 @@ xampbias3 ibias3 ibias3 vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 * The units' ends and the cells' inputs sit on the integrators' low-impedance nodes, which a quiet
 * source at the input common mode stands for, so the channel charge loads the lines and not vcm.
 * Each line carries the units and Cgc/2 capacitors that it carries in the channel.
-xbootin unitends unitends vc vcip vcin ibias7 vdd vss msense_gateboot
-xboot1 unitends unitends vc vc1p vc1n ibias7 vdd vss msense_gateboot
-xboot2 unitends unitends vc vc2p vc2n ibias8 vdd vss msense_gateboot
-xboot3 unitends unitends vc vc3p vc3n ibias8 vdd vss msense_gateboot
+xbootin unitends unitends vc vcip vcin cmsbootin cmsbootinfb ibias7 vdd vss msense_gateboot_inner
+xboot1 unitends unitends vc vc1p vc1n cmsboot1 cmsboot1fb ibias7 vdd vss msense_gateboot_inner
+xboot2 unitends unitends vc vc2p vc2n cmsboot2 cmsboot2fb ibias8 vdd vss msense_gateboot_inner
+xboot3 unitends unitends vc vc3p vc3n cmsboot3 cmsboot3fb ibias8 vdd vss msense_gateboot_inner
+* loop breaks at the cells' sense nodes
+vbreakbootin cmsbootin cmsbootinfb dc 0 ac 0
+ibreakbootin vss cmsbootinfb dc 0 ac 0
+vbreakboot1 cmsboot1 cmsboot1fb dc 0 ac 0
+ibreakboot1 vss cmsboot1fb dc 0 ac 0
+vbreakboot2 cmsboot2 cmsboot2fb dc 0 ac 0
+ibreakboot2 vss cmsboot2fb dc 0 ac 0
+vbreakboot3 cmsboot3 cmsboot3fb dc 0 ac 0
+ibreakboot3 vss cmsboot3fb dc 0 ac 0
 xunit0 unitends unitends vcip vcm msense_runit
 xunit1 unitends unitends vcip vcm msense_runit
 xunit2 unitends unitends vcip vcm msense_runit
@@ -234,6 +244,164 @@ else
   set pm_replica = -999
 end
 
+* gate bootstrap common-mode loops, servo held, one cell at a time
+* Each loop is broken where its sense resistors meet the loop amplifier's gate. A loop whose gain
+* stays below 0 dB at every frequency cannot encircle -1, so it is stable without a crossover and
+* prints 180 with a note. boot_cm_gain_db is the lowest of the four loops' peak gains, because a
+* margin near a gain of 1 says little about how much the loop corrects.
+alter choldvg = 1
+alter @vbreakbootin[acmag] = 1
+ac dec 40 10 1e9
+let tv = -v(cmsbootin)/v(cmsbootinfb)
+alter @vbreakbootin[acmag] = 0
+alter @ibreakbootin[acmag] = 1
+ac dec 40 10 1e9
+alter @ibreakbootin[acmag] = 0
+let ti = -i(vbreakbootin)/(i(vbreakbootin) + 1)
+let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let above = tdb gt 0
+let points = length(above)
+let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
+let peak_bootin_db = vecmax(tdb)
+set peak_bootin = $&peak_bootin_db
+if crossings = 1
+  meas ac f_bootin when tdb=0
+  meas ac ph_bootin find tph at=f_bootin
+  let pm_bootin = 180 + ph_bootin
+  let fc_bootin_mhz = f_bootin/1e6
+  print pm_bootin fc_bootin_mhz peak_bootin_db
+  set pm_bootin = $&pm_bootin
+else
+  if crossings = 0
+    if peak_bootin_db lt 0
+      echo "note: bootin common-mode loop gain stays below 0 dB (peak $&peak_bootin_db dB), no crossover"
+      set pm_bootin = 180
+    else
+      echo "error: bootin common-mode loop gain stays above 0 dB up to 1 GHz, no phase margin"
+      set pm_bootin = -999
+    end
+  else
+    echo "error: bootin common-mode loop gain crosses 1 $&crossings times, no phase margin"
+    set pm_bootin = -999
+  end
+end
+
+alter @vbreakboot1[acmag] = 1
+ac dec 40 10 1e9
+let tv = -v(cmsboot1)/v(cmsboot1fb)
+alter @vbreakboot1[acmag] = 0
+alter @ibreakboot1[acmag] = 1
+ac dec 40 10 1e9
+alter @ibreakboot1[acmag] = 0
+let ti = -i(vbreakboot1)/(i(vbreakboot1) + 1)
+let t = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let above = tdb gt 0
+let points = length(above)
+let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
+let peak_boot1_db = vecmax(tdb)
+set peak_boot1 = $&peak_boot1_db
+if crossings = 1
+  meas ac f_boot1 when tdb=0
+  meas ac ph_boot1 find tph at=f_boot1
+  let pm_boot1 = 180 + ph_boot1
+  let fc_boot1_mhz = f_boot1/1e6
+  print pm_boot1 fc_boot1_mhz peak_boot1_db
+  set pm_boot1 = $&pm_boot1
+else
+  if crossings = 0
+    if peak_boot1_db lt 0
+      echo "note: boot1 common-mode loop gain stays below 0 dB (peak $&peak_boot1_db dB), no crossover"
+      set pm_boot1 = 180
+    else
+      echo "error: boot1 common-mode loop gain stays above 0 dB up to 1 GHz, no phase margin"
+      set pm_boot1 = -999
+    end
+  else
+    echo "error: boot1 common-mode loop gain crosses 1 $&crossings times, no phase margin"
+    set pm_boot1 = -999
+  end
+end
+
+alter @vbreakboot2[acmag] = 1
+ac dec 40 10 1e9
+let tv = -v(cmsboot2)/v(cmsboot2fb)
+alter @vbreakboot2[acmag] = 0
+alter @ibreakboot2[acmag] = 1
+ac dec 40 10 1e9
+alter @ibreakboot2[acmag] = 0
+let ti = -i(vbreakboot2)/(i(vbreakboot2) + 1)
+let t = (ac13.tv*ti - 1)/(ac13.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let above = tdb gt 0
+let points = length(above)
+let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
+let peak_boot2_db = vecmax(tdb)
+set peak_boot2 = $&peak_boot2_db
+if crossings = 1
+  meas ac f_boot2 when tdb=0
+  meas ac ph_boot2 find tph at=f_boot2
+  let pm_boot2 = 180 + ph_boot2
+  let fc_boot2_mhz = f_boot2/1e6
+  print pm_boot2 fc_boot2_mhz peak_boot2_db
+  set pm_boot2 = $&pm_boot2
+else
+  if crossings = 0
+    if peak_boot2_db lt 0
+      echo "note: boot2 common-mode loop gain stays below 0 dB (peak $&peak_boot2_db dB), no crossover"
+      set pm_boot2 = 180
+    else
+      echo "error: boot2 common-mode loop gain stays above 0 dB up to 1 GHz, no phase margin"
+      set pm_boot2 = -999
+    end
+  else
+    echo "error: boot2 common-mode loop gain crosses 1 $&crossings times, no phase margin"
+    set pm_boot2 = -999
+  end
+end
+
+alter @vbreakboot3[acmag] = 1
+ac dec 40 10 1e9
+let tv = -v(cmsboot3)/v(cmsboot3fb)
+alter @vbreakboot3[acmag] = 0
+alter @ibreakboot3[acmag] = 1
+ac dec 40 10 1e9
+alter @ibreakboot3[acmag] = 0
+let ti = -i(vbreakboot3)/(i(vbreakboot3) + 1)
+let t = (ac15.tv*ti - 1)/(ac15.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let above = tdb gt 0
+let points = length(above)
+let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
+let peak_boot3_db = vecmax(tdb)
+set peak_boot3 = $&peak_boot3_db
+if crossings = 1
+  meas ac f_boot3 when tdb=0
+  meas ac ph_boot3 find tph at=f_boot3
+  let pm_boot3 = 180 + ph_boot3
+  let fc_boot3_mhz = f_boot3/1e6
+  print pm_boot3 fc_boot3_mhz peak_boot3_db
+  set pm_boot3 = $&pm_boot3
+else
+  if crossings = 0
+    if peak_boot3_db lt 0
+      echo "note: boot3 common-mode loop gain stays below 0 dB (peak $&peak_boot3_db dB), no crossover"
+      set pm_boot3 = 180
+    else
+      echo "error: boot3 common-mode loop gain stays above 0 dB up to 1 GHz, no phase margin"
+      set pm_boot3 = -999
+    end
+  else
+    echo "error: boot3 common-mode loop gain crosses 1 $&crossings times, no phase margin"
+    set pm_boot3 = -999
+  end
+end
+
 alter choldvg = 1e-18
 
 * figures
@@ -244,5 +412,11 @@ echo "pm_buffer_deg = $pm_buffer"
 echo "pm_ladder_deg = $pm_ladder"
 echo "pm_replica_deg = $pm_replica"
 echo "pm_local_deg = $&pm_local"
+compose bootmargins values $pm_bootin $pm_boot1 $pm_boot2 $pm_boot3
+let pm_boot_cm = vecmin(bootmargins)
+compose bootpeaks values $peak_bootin $peak_boot1 $peak_boot2 $peak_boot3
+let boot_cm_peak = vecmin(bootpeaks)
+echo "pm_boot_cm_deg = $&pm_boot_cm"
+echo "boot_cm_gain_db = $&boot_cm_peak"
 .endc
 .end

@@ -496,6 +496,21 @@ Attempts
       resized). This attempt is not in the design: it was finished too late to be run over every
       corner in a whole run together with the other changes of this revision, so the cell stays as
       it was and the row stays open at 11.2 mV.
+   5. The cell of "Gate line noise with a DC drop" (degenerated NMOS sinks, a loop tail of one
+      tail finger and a loop diode of one source finger, three times the area each). The loop
+      breaks in place in servo_loop (``signoff sim signoff/msense.toml servo_loop --corner CORNER
+      --samples 0``) give a peak loop gain of only 0.5 to 2.0 dB, not 7, with the crossover at 30
+      to 60 kHz, so the loop removes about half of the common-mode part. We split the lines at
+      the operating point of the thd deck for the eight typical samples at code 8 (plain ngspice,
+      the seeds and mismatch models of signoff's samples 1 to 8, operating point only, which
+      reproduces the 11.18 mV of sample 8 for the cell before the change). The worst line moved
+      from 3.5 to 11.2 mV (mean 7.0 mV) to 3.4 to 8.4 mV (mean 5.0 mV). The common-mode part now
+      reaches 5.6 mV (V2 lines, sample 2) and the differential part 4.6 mV (V1 lines, sample 7,
+      where V1 carries -1.2 mV of DC differential offset). A cell-alone deck (two cells on a 5 uA
+      sink, vp = vn = 1.2 V, vc = 2.4 V, 30 seeds) gives a sigma of 1.86 mV common mode and
+      1.83 mV differential, against 2.65 and 1.77 mV for the cell before. The row stays open. A
+      loop with a gain of a hundred would leave about 1.9 mV of sigma per line from the
+      differential part alone, which still puts the worst of 64 lines near 5 mV.
 
 Still open
    In attempt 4's worst sample the V1 lines sat +1.1 mV off vc in common mode and 2.7 mV apart, of
@@ -1008,3 +1023,101 @@ Fix
    trim and thd row, but the model bench's block deck, built the same way, then failed its
    operating point at slow_cold, where it had converged without the shunts. The model bench builds
    its decks without them.
+
+Gate line noise with a DC drop
+------------------------------
+
+What failed
+   The noise row at a DC drop. ``signoff sim signoff/msense.toml noise --corner CORNER --samples 0
+   --at idrop=12.5`` gave 236, 189 and 238 uVrms at typical, slow and fast against 150 uVrms, and
+   82.5, 96.4 and 77.0 uVrms with no drop (integrator1 extracted, as for every figure below).
+
+Cause
+   We ran the typical 125 mV deck in plain ngspice with the noise contributions kept (``noise
+   ... dec 10 10 1Meg 1``, then the ``onoise_*`` spectra of ``noise1`` integrated from 10 Hz to
+   1 MHz). ngspice's own per-device totals in ``noise2`` are not usable, because each exceeds the
+   whole. The kit's rppd and rhigh do make thermal noise there. The table gives each source's share
+   of the 234 uVrms of that run.
+
+   ====================================================== ===========
+   source                                                 share
+   ====================================================== ===========
+   all four cells                                         206 uVrms
+   bias chains of boot3 and bootin (three devices each)   154 uVrms
+   bias chains of boot2 and boot1                         93 uVrms
+   msense_bias's two 5 uA sinks                           32 uVrms
+   loop filter resistors (500 kohm on pg), boot3, bootin  63 uVrms
+   loop tails and loop diodes, boot3, bootin              50 uVrms
+   integrator3's amplifier                                60 uVrms
+   ====================================================== ===========
+
+   The bias chain's share rises with frequency, from 4 nV/rtHz at 1 kHz to 108 nV/rtHz at 1 MHz
+   at the output for boot3's nbias. Its noise reaches the tails directly and the sources through
+   the loop tail, the loop diode and the 160 kHz loop filter, so the two cancel at low frequency
+   and not above the filter. The loop tail (3.2 by 2 um) and loop diode (4 by 2 um) are small, so
+   their flicker lands on the lines with a corner near 30 kHz.
+
+Attempts
+   Each was a plain ngspice run of the typical 125 mV deck with the cell replaced, figures being the
+   whole output noise.
+
+   1. An RC filter between nbias and the tails, loop tail and shunt copy (360 kohm, 5 pF cap_cmim):
+      153 uVrms. The loop filter and the loop's flicker then led.
+   2. The loop filter rescaled to 125 kohm and 8 pF, the same pole: 141 uVrms. Its noise
+      integrates to about kT/C on pg, so only the capacitor helps.
+   3. The loop filter at 500 kohm and 8 pF (40 kHz): 147 uVrms, worse, because pg then no
+      longer follows the filtered bias and the bias filter's own noise shows.
+   4. Attempt 2 with 1.37 Mohm in the bias filter and the loop tail and diode four times wider at
+      the same density (8 uA of loop current): 132 uVrms.
+   5. 24 pF on pg with 42 kohm, 15 pF on the bias filter, and every NMOS sink (nbias, tails, loop
+      tail, shunt copy) degenerated by 0.2 V of rhigh in ratio: 119 uVrms.
+   6. As attempt 5 with MOS capacitors (3.7 to 4 fF/um2 against 1.5 for cap_cmim), 16 pF on pg
+      with 62 kohm, the loop diode one finger of a source (12 by 2 um, 3 uA) and the loop tail one
+      finger of a tail (9.6 by 2 um, 6 uA): 121.3 uVrms. 24 pF gave 119.5 uVrms.
+   7. Attempt 6 in signoff (``noise --corner CORNER --samples 0 --at idrop=-12.5,0,12.5``):
+      121.8 / 118.7 / 125.1 / 121.5 uVrms at 125 mV and 122.1 / 122.8 / 126.1 / 121.7 uVrms at
+      -125 mV (typical / slow / slow_cold / fast), 82.5 / 96.4 / 77.6 / 77.0 uVrms with no drop.
+      But ``channel --corner typical`` then left every gate line 3.2 mV off its operating point at
+      38.9 us. The bias filter's 10 pF charges from nbias' 1 uA through a degenerated diode, and
+      while it ramps the loop filter lags, so the lines sit tens of millivolts below vc and
+      approach it with a time constant near 14 us. A cell-alone transient (two cells on a
+      5 uA sink, vc at 2.4 V) gave the same tail.
+   8. Attempt 6 with 1.25 pF on the bias filter: 124.2 uVrms in plain ngspice, and the cell-alone
+      transient within 1 mV of its end value 18 us after vdd at typical and slow_cold. Kept (see
+      Fix). 2.5 pF gave 122.2 uVrms but was still 2.3 mV off at that time.
+
+Fix
+   Attempt 8. In msense_gateboot the tails, the loop tail and the shunt copy take nbias through
+   1.37 Mohm of rhigh and a 1.25 pF NMOS capacitor. Every NMOS sink (nbias, the tails, the loop
+   tail and the shunt copy) drops 0.2 V on rhigh, with lengths that hold the current ratios with
+   the resistors' ends counted (147.6 um of rhigh has twelve times the resistance of 12.2 um in the
+   kit's model). The loop tail is one finger of a tail (9.6 by 2 um, 6 uA) and the loop diode one
+   finger of a source (12 by 2 um, 3 uA). pg has 62 kohm and a 16 pF PMOS capacitor (220 by 20 um),
+   so the loop's pole stays near 160 kHz. The cell draws 4 uA more, 16 uA for the channel.
+   ``signoff sim signoff/msense.toml noise --corner CORNER --samples 0 --at idrop=DROP`` gives
+   (uVrms):
+
+   =========  ===========  ========  ==========  ==========
+   corner     -125 mV      0         +62.5 mV    +125 mV
+   =========  ===========  ========  ==========  ==========
+   typical    125.0        82.5      95.1        124.7
+   slow       124.4        96.4      103.1       120.4
+   slow_cold  128.5        77.6      93.0        127.6
+   fast       125.8        77.0      92.0        125.6
+   =========  ===========  ========  ==========  ==========
+
+   The same run before the change gave 236 / 189 / 238 uVrms at +125 mV (typical / slow / fast).
+   ``channel`` gives a settling time of 10.5 to 15.3 us (slow_cold) against 9.2 to 10.1 us before,
+   and 1.646 mA of supply current at typical (1.657 mA at fast). ``boot_ac`` gives edge splits of
+   -0.013 to -0.020% and the same line poles as before (input lines 4.28 MHz at slow_cold).
+
+Still open
+   The goal of 120 uVrms is missed by up to 8.5 uVrms. In the slow_cold 125 mV deck with attempt 6
+   (plain ngspice, contributions as above) the three integrators give 106 uVrms together and the
+   four cells 67 uVrms, of which the loop filter resistors, the loop diodes, the sources and the
+   sense resistors of boot3 and bootin are the largest (21, 18, 15 and 11 uVrms each). Integrator3's
+   amplifier grows from 14 uVrms with no drop to 60 uVrms at 125 mV at typical, 36 uVrms of it
+   from its CMFB diode (xcmdiode), most likely because the output's 0.5 V of DC turns that
+   common-mode noise into a differential one. A larger pg capacitor (24 pF) gains about 2 uVrms.
+   Note that a MOS capacitor makes some noise of its own in .noise (xcmcomp gives 10 uVrms at
+   slow_cold).
