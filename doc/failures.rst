@@ -1110,6 +1110,22 @@ Fix
    ``channel`` gives a settling time of 10.5 to 15.3 us (slow_cold) against 9.2 to 10.1 us before,
    and 1.646 mA of supply current at typical (1.657 mA at fast). ``boot_ac`` gives edge splits of
    -0.013 to -0.020% and the same line poles as before (input lines 4.28 MHz at slow_cold).
+   ``ac`` gives the same edges as before and 0.155% of vc tracking at slow_cold, and ``servo_loop``
+   gives 70.4 degrees or more for the servo's loops and 140 to 159 degrees for the cells'
+   common-mode loops (pm_gateboot_cm, worst at slow_cold).
+
+   The thd deck at each corner's code from the last search (typical 9, fast 3, slow and slow_cold
+   14), plain ngspice on copies of signoff's decks, gives the table below. The edge does not move,
+   so the search should pick the same codes.
+
+   =========  =====  ===================  ===================  ===========  ===========
+   corner     code   THD 1 MHz, dBc       THD 500 kHz, dBc     line offset  line margin
+   =========  =====  ===================  ===================  ===========  ===========
+   typical    9      -63.36               -58.89               0.37 mV      0.68 V
+   fast       3      -58.61               -54.08               0.70 mV      1.13 V
+   slow       14     -51.89 (was -52.2)   -50.47 (was -50.7)   0.54 mV      0.127 V
+   slow_cold  14     -63.64               -59.73               0.38 mV      0.30 V
+   =========  =====  ===================  ===================  ===========  ===========
 
 Still open
    The goal of 120 uVrms is missed by up to 8.5 uVrms. In the slow_cold 125 mV deck with attempt 6
