@@ -1112,7 +1112,8 @@ Fix
    -0.013 to -0.020% and the same line poles as before (input lines 4.28 MHz at slow_cold).
    ``ac`` gives the same edges as before and 0.155% of vc tracking at slow_cold, and ``servo_loop``
    gives 70.4 degrees or more for the servo's loops and 140 to 159 degrees for the cells'
-   common-mode loops (pm_gateboot_cm, worst at slow_cold).
+   common-mode loops (pm_gateboot_cm, worst at slow_cold). ``ringing`` gives -32.2, -36.6, -32.3
+   and -30.4 dB (typical, slow, slow_cold, fast), against -28.9 dB at fast before.
 
    The thd deck at each corner's code from the last search (typical 9, fast 3, slow and slow_cold
    14), plain ngspice on copies of signoff's decks, gives the table below. The edge does not move,
