@@ -1115,18 +1115,19 @@ Fix
    common-mode loops (pm_gateboot_cm, worst at slow_cold). ``ringing`` gives -32.2, -36.6, -32.3
    and -30.4 dB (typical, slow, slow_cold, fast), against -28.9 dB at fast before.
 
-   The thd deck at each corner's code from the last search (typical 9, fast 3, slow and slow_cold
-   14), plain ngspice on copies of signoff's decks, gives the table below. The edge does not move,
-   so the search should pick the same codes.
+   ``signoff sim signoff/msense.toml thd --corner CORNER --samples 0`` picks the codes below (the
+   last run picked 9 at typical) and gives:
 
    =========  =====  ===================  ===================  ===========  ===========
    corner     code   THD 1 MHz, dBc       THD 500 kHz, dBc     line offset  line margin
    =========  =====  ===================  ===================  ===========  ===========
-   typical    9      -63.36               -58.89               0.37 mV      0.68 V
+   typical    8      -62.90               -58.37               0.36 mV      0.69 V
    fast       3      -58.61               -54.08               0.70 mV      1.13 V
    slow       14     -51.89 (was -52.2)   -50.47 (was -50.7)   0.54 mV      0.127 V
    slow_cold  14     -63.64               -59.73               0.38 mV      0.30 V
    =========  =====  ===================  ===================  ===========  ===========
+
+   Mismatch sample 1 at code 8 gives -62.5 / -57.7 dBc. The other seven THD samples were not run.
 
 Still open
    The goal of 120 uVrms is missed by up to 8.5 uVrms. In the slow_cold 125 mV deck with attempt 6
