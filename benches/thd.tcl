@@ -1,4 +1,4 @@
-# THD at the corner's trimmed code, or at code 8 for a mismatch sample
+# THD at the part's trimmed code, or at code 8 for a mismatch sample at the typical corner
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim.tcl]
@@ -9,8 +9,10 @@ proc main {root} {
     set netlist [file normalize [trim::environment SIGNOFF_NETLIST]]
 
     # A trimmed part runs at the code its own search picks, and the cold and fast corners pick
-    # the codes where linearity is worst. Mismatch samples (SIGNOFF_SEED set) stay at code 8.
-    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+    # the codes where linearity is worst. Mismatch samples at the typical corner stay at code 8,
+    # and samples at any other corner are trimmed like a corner run.
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    if {$seed ne "" && [trim::environment SIGNOFF_CORNER] eq "typical"} {
         set code 8
     } else {
         set code [trim::search $folder $header $netlist $root]

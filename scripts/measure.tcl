@@ -1,7 +1,7 @@
 # Waveform and spectrum measurements for the msense benches
 
 namespace eval measure {
-    namespace export read_wrdata thd_dbc noise_rms trim_code figures figure is_number
+    namespace export read_wrdata thd_dbc noise_rms trim_code best_code figures figure is_number
 }
 
 # Plain decimal or exponent form only, so NaN and Inf are refused
@@ -275,10 +275,33 @@ proc measure::trim_code {errors_1m errors_500k} {
         check_numbers "trim $name" $list
     }
 
+    set errors [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set errors $code [list [lindex $errors_1m $code] [lindex $errors_500k $code]]
+    }
+    return [best_code $errors]
+}
+
+# The code of least worst range error among those measured, a dict of code to {1 MHz, 500 kHz}
+proc measure::best_code {errors} {
+    if {[dict size $errors] == 0} {
+        error "trim: no code measured"
+    }
+    foreach code [dict keys $errors] {
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            error "trim: code \"$code\" is not one of 0 to 15"
+        }
+    }
     set best -1
     set bestError 0.0
-    for {set code 0} {$code < 16} {incr code} {
-        set worst [expr {max(abs([lindex $errors_1m $code]), abs([lindex $errors_500k $code]))}]
+    foreach code [lsort -integer [dict keys $errors]] {
+        set pair [dict get $errors $code]
+        if {[llength $pair] != 2} {
+            error "trim: code $code has [llength $pair] errors, 2 expected"
+        }
+        check_numbers "trim code $code" $pair
+        lassign $pair error1m error500k
+        set worst [expr {max(abs($error1m), abs($error500k))}]
         if {$best < 0 || $worst < $bestError} {
             set best $code
             set bestError $worst

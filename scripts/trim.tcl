@@ -158,19 +158,118 @@ proc trim::run_deck {folder name deck names} {
     return [log_figures [read_text $logPath] $names $logPath]
 }
 
-# Code search at 27 C and 3.3 V, the process and any mismatch of the header kept
-proc trim::search {folder header netlist root} {
-    set bench [read_text [file join $root benches ac.sp]]
+# msense_trimdac's nominal servo current, fixed part plus code times the LSB, in units of iin. The
+# search only predicts from it, so a part whose steps differ costs more runs but picks the same code.
+namespace eval trim {
+    variable dacFixed 0.856
+    variable dacStep 0.018
+}
+
+# Edge errors at every code, scaled from the errors measured at one code by the servo current
+proc trim::predict {code pair} {
+    variable dacFixed
+    variable dacStep
+    set result [dict create]
+    set base [expr {$dacFixed + $dacStep * $code}]
+    for {set other 0} {$other < 16} {incr other} {
+        set scale [expr {($dacFixed + $dacStep * $other) / $base}]
+        dict set result $other [lmap error $pair {expr {((1 + $error / 100.0) * $scale - 1) * 100}}]
+    }
+    return $result
+}
+
+# The next code to measure, or -1 once the best code is bracketed. measured maps code to
+# {1 MHz error, 500 kHz error}, both in %. Every range's edge rises with the code, so only the
+# neighbour that shrinks the larger error can do better than the best code measured so far.
+proc trim::next_code {measured} {
+    if {[dict size $measured] == 0} {
+        return 8
+    }
+    set best [measure::best_code $measured]
+    lassign [dict get $measured $best] error1m error500k
+    set worst [expr {max(abs($error1m), abs($error500k))}]
+    set up [expr {($error1m < 0 && -$error1m == $worst) || ($error500k < 0 && -$error500k == $worst)}]
+    set down [expr {($error1m > 0 && $error1m == $worst) || ($error500k > 0 && $error500k == $worst)}]
+    if {$up == $down} {
+        return -1
+    }
+    set step [expr {$up ? 1 : -1}]
+    set next [expr {$best + $step}]
+    if {$next < 0 || $next > 15 || [dict exists $measured $next]} {
+        return -1
+    }
+
+    # jump towards the predicted code, short of any code already measured
+    set target [measure::best_code [predict $best [dict get $measured $best]]]
+    while {($target - $next) * $step > 0 && ![dict exists $measured [expr {$next + $step}]]} {
+        incr next $step
+    }
+    return $next
+}
+
+# Both ranges' errors must rise with the code across the codes measured
+proc trim::monotonic {measured} {
+    set previous {}
+    foreach code [lsort -integer [dict keys $measured]] {
+        set pair [dict get $measured $code]
+        if {$previous ne ""} {
+            foreach before $previous after $pair {
+                if {$after <= $before} {
+                    return 0
+                }
+            }
+        }
+        set previous $pair
+    }
+    return 1
+}
+
+# Search with a command that measures one code and returns its {1 MHz, 500 kHz} errors. Returns
+# the best code and the errors of every code measured. A part whose edges do not rise with the
+# code is measured at every code, as the bracket would not hold there.
+proc trim::search_codes {measure} {
+    set measured [dict create]
+    for {set count 0} {$count < 16} {incr count} {
+        set code [next_code $measured]
+        if {$code < 0} {
+            break
+        }
+        dict set measured $code [{*}$measure $code]
+    }
+    if {![monotonic $measured]} {
+        for {set code 0} {$code < 16} {incr code} {
+            if {![dict exists $measured $code]} {
+                dict set measured $code [{*}$measure $code]
+            }
+        }
+    }
+    return [list [measure::best_code $measured] $measured]
+}
+
+# One code of the search deck, its figures kept in the caller's dict
+proc trim::measure_code {folder bench header netlist root figuresVar code} {
+    upvar #0 $figuresVar all
+    set deck [build_deck $bench $header $netlist $root $code]
+    set names {edge_dev_1m_pct edge_dev_500k_pct stopband_1m_db stopband_500k_db}
+    set figures [run_deck $folder trim_search_$code $deck $names]
+    dict set all $code $figures
+    return [list [dict get $figures edge_dev_1m_pct] [dict get $figures edge_dev_500k_pct]]
+}
+
+# Code search at 27 C and 3.3 V, the process and any mismatch of the header kept. The deck is
+# ac.sp's edge and stopband part alone. figuresVar, when given, receives every measured code's
+# figures.
+proc trim::search {folder header netlist root {figuresVar ""}} {
+    set bench [read_text [file join $root benches edge.sp]]
     set searchHeader [file join $folder trim_search_header.spice]
     write_text $searchHeader [rewrite_header [read_text $header] 27 3.3]
 
-    set errors1m {}
-    set errors500k {}
-    for {set code 0} {$code < 16} {incr code} {
-        set deck [build_deck $bench $searchHeader $netlist $root $code]
-        set figures [run_deck $folder trim_search_$code $deck {edge_dev_1m_pct edge_dev_500k_pct}]
-        lappend errors1m [dict get $figures edge_dev_1m_pct]
-        lappend errors500k [dict get $figures edge_dev_500k_pct]
+    set ::trim::searchFigures [dict create]
+    lassign [search_codes [list trim::measure_code $folder $bench $searchHeader $netlist $root \
+        ::trim::searchFigures]] best measured
+    if {$figuresVar ne ""} {
+        upvar 1 $figuresVar figures
+        set figures $::trim::searchFigures
     }
-    return [measure::trim_code $errors1m $errors500k]
+    return $best
 }

@@ -176,6 +176,120 @@ check trim_tie_lower_code {
 fails trim_wrong_length {measure::trim_code [lrange $rising 0 14] $shallow} {errors_1m has 15 entries}
 fails trim_not_a_number {measure::trim_code $rising [lreplace $shallow 3 3 abc]} {not a number}
 
+# best code among those measured
+check best_code_subset {expr {[measure::best_code {8 {-3.0 -2.5} 10 {0.4 0.9} 11 {2.2 2.6}}] == 10}}
+check best_code_1m_worse {expr {[measure::best_code {4 {-0.5 0.2} 5 {1.2 0.3}}] == 4}}
+check best_code_500k_worse {expr {[measure::best_code {4 {0.2 -0.5} 5 {0.3 1.2}}] == 4}}
+check best_code_tie_nearest_mid_scale {expr {[measure::best_code {6 {-0.5 0.5} 9 {0.5 0.1}}] == 9}}
+check best_code_tie_lower_code {expr {[measure::best_code {9 {0.5 0.1} 7 {-0.5 0.0}}] == 7}}
+fails best_code_none {measure::best_code {}} {no code measured}
+fails best_code_code_out_of_range {measure::best_code {16 {0.1 0.2}}} {"16" is not one of 0 to 15}
+fails best_code_code_garbled {measure::best_code {8 {0.1 0.2} x {0.1 0.2}}} {"x" is not one of}
+fails best_code_one_error {measure::best_code {8 {0.1}}} {code 8 has 1 errors}
+fails best_code_error_garbled {measure::best_code {8 {0.1 nan}}} {not a number}
+
+# trim search on known parts: each range's error at every code, from a servo current of
+# fixed + step * code, an offset and a split between the ranges
+proc part {fixed step offset split} {
+    set errors1m {}
+    set errors500k {}
+    for {set code 0} {$code < 16} {incr code} {
+        set edge [expr {(1 + $offset / 100.0) * ($fixed + $step * $code) / ($fixed + 8 * $step)}]
+        lappend errors1m [expr {($edge - 1) * 100 + $split / 2.0}]
+        lappend errors500k [expr {($edge - 1) * 100 - $split / 2.0}]
+    }
+    return [list $errors1m $errors500k]
+}
+proc oracle {lists code} {
+    incr ::oracleCount
+    if {[info exists ::oracleSeen($code)]} {
+        error "code $code measured twice"
+    }
+    set ::oracleSeen($code) 1
+    return [list [lindex $lists 0 $code] [lindex $lists 1 $code]]
+}
+# The search's code, the exhaustive code and the number of codes measured
+proc search_part {lists} {
+    set ::oracleCount 0
+    array unset ::oracleSeen
+    lassign [trim::search_codes [list oracle $lists]] best measured
+    if {[dict size $measured] != $::oracleCount} {
+        error "measured [dict size $measured] codes in $::oracleCount runs"
+    }
+    return [list $best [measure::trim_code {*}$lists] $::oracleCount]
+}
+check trim_predict_known {
+    set predicted [trim::predict 8 {0.0 -1.0}]
+    lassign [dict get $predicted 9] error1m error500k
+    expr {[near $error1m 1.8 1e-9] && [near $error500k [expr {(0.99 * 1.018 - 1) * 100}] 1e-9]
+        && [near [lindex [dict get $predicted 8] 1] -1.0 1e-9] && [dict size $predicted] == 16}
+}
+check trim_next_starts_mid_scale {expr {[trim::next_code {}] == 8}}
+check trim_next_jumps_to_prediction {expr {[trim::next_code {8 {-9.0 -9.4}}] == 14}}
+check trim_next_stops_short_of_measured {expr {[trim::next_code {8 {-3.0 -3.0} 10 {3.5 3.5}}] == 9}}
+check trim_next_bracketed {expr {[trim::next_code {8 {0.5 -0.3} 7 {-1.3 -2.1}}] == -1}}
+check trim_next_1m_high {expr {[trim::next_code {8 {0.5 -0.3}}] == 7}}
+check trim_next_500k_high {expr {[trim::next_code {8 {-0.3 0.5}}] == 7}}
+check trim_next_500k_low {expr {[trim::next_code {8 {0.3 -0.5}}] == 9}}
+check trim_next_1m_low {expr {[trim::next_code {8 {-0.5 0.3}}] == 9}}
+check trim_next_balanced {expr {[trim::next_code {8 {0.4 -0.4}}] == -1}}
+check trim_next_end_of_scale {expr {[trim::next_code {15 {-3.0 -2.8}}] == -1}}
+check trim_monotonic {expr {[trim::monotonic {3 {-1 -2} 8 {0 -1} 9 {1 0}}] && ![trim::monotonic {3 {-1 -2} 8 {0 -1} 9 {1 -1}}]}}
+check trim_search_known_part {
+    lassign [search_part [part 0.856 0.018 -9.5 0.2]] best exhaustive count
+    expr {$best == 14 && $exhaustive == 14 && $count == 3}
+}
+check trim_search_at_mid_scale {
+    lassign [search_part [part 0.856 0.018 0.3 -0.1]] best exhaustive count
+    expr {$best == 8 && $exhaustive == 8 && $count == 2}
+}
+# Every offset from -16% to +16%, either range high, and parts whose step differs from the
+# prediction's by up to 30%, pick the exhaustive code in at most five runs
+check trim_search_equals_exhaustive {
+    set worst 0
+    set wrong {}
+    foreach step {0.0126 0.018 0.0234} {
+        foreach split {-0.6 -0.1 0.0 0.1 0.6} {
+            for {set offset -160} {$offset <= 160} {incr offset 3} {
+                lassign [search_part [part 0.856 $step [expr {$offset / 10.0}] $split]] best exhaustive count
+                if {$best != $exhaustive} {
+                    lappend wrong "$step $split $offset: $best against $exhaustive"
+                }
+                set worst [expr {max($worst, $count)}]
+            }
+        }
+    }
+    if {$wrong ne ""} {
+        error [join $wrong "; "]
+    }
+    expr {$worst <= 5}
+}
+check trim_search_tie_between_neighbours {
+    set errors1m {-5 -4 -3 -2 -1 -0.5 0.5 1.5 2.5 3 3.5 4 4.5 5 5.5 6}
+    lassign [search_part [list $errors1m $errors1m]] best exhaustive count
+    expr {$best == 6 && $exhaustive == 6}
+}
+# A part whose edge falls at one code is measured at every code
+check trim_search_not_monotonic {
+    lassign [part 0.856 0.018 -1.0 0.0] errors1m errors500k
+    set errors1m [lreplace $errors1m 9 9 -3.0]
+    lassign [search_part [list $errors1m $errors500k]] best exhaustive count
+    expr {$best == $exhaustive && $count == 16}
+}
+fails trim_search_garbled_figure {
+    lassign [part 0.856 0.018 -1.0 0.0] errors1m errors500k
+    search_part [list [lreplace $errors1m 8 8 garbled] $errors500k]
+} {not a number}
+fails trim_search_measure_fails {trim::search_codes {error "ngspice failed"}} {ngspice failed}
+# The search deck is ac.sp's edge and stopband part, word for word
+check edge_deck_is_ac_part {
+    set ac [split [trim::read_text [file join $projectRoot benches ac.sp]] \n]
+    set edge [split [string trimright [trim::read_text [file join $projectRoot benches edge.sp]] \n] \n]
+    set body [lrange $edge 1 end-2]
+    expr {[lrange $ac 1 [llength $body]] eq $body && [lrange $edge end-1 end] eq {.endc .end}
+        && [string match {print edge_dev_500k_pct*} [lindex $body end]]}
+}
+
 # figures
 check figures_parse {
     set figures [measure::figures "edge_dev_1m_pct = 9.7100000000e-02\nnoise note\nstopband_1m_db = 4.3e+01\n"]
