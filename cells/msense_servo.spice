@@ -26,43 +26,49 @@ xavgswp avgp vdd vcm vss sg13_hv_nmos w=40u l=0.45u ng=8
 xavgswn avgn vdd vcm vss sg13_hv_nmos w=40u l=0.45u ng=8
 
 * ladder V-to-I, vref/Ra = 5 uA
+* Any offset of this amplifier, the replica follower or the error amplifier lands on the replica's
+* 0.3 V drop and moves the edge by its share of 0.3 V. So this amplifier and the follower have a
+* 320 um2 input pair and long NMOS loads, whose gm is small against the pair's, with compensation
+* sized for the poles of those loads. Each gives about 0.2% sigma of edge.
 xvitail vitail ibias vdd vdd sg13_hv_pmos w=5u l=2u
-xviin1 vidiode vref vitail vdd sg13_hv_pmos w=10u l=2u
-xviin2 viout ladderfb vitail vdd sg13_hv_pmos w=10u l=2u
-xviload1 vidiode vidiode vss vss sg13_hv_nmos w=2u l=4u
-xviload2 viout vidiode vss vss sg13_hv_nmos w=2u l=4u
-xvicomp viout vss cap_cmim w=10u l=10u
+xviin1 vidiode vref vitail vdd sg13_hv_pmos w=80u l=4u ng=8
+xviin2 viout ladderfb vitail vdd sg13_hv_pmos w=80u l=4u ng=8
+xviload1 vidiode vidiode vss vss sg13_hv_nmos w=2u l=16u
+xviload2 viout vidiode vss vss sg13_hv_nmos w=2u l=16u
+xvicomp viout vss cap_cmim w=30u l=30u
 xvifollow ladderpin viout ladder vss sg13_hv_nmos w=20u l=2u
-* Ra is four 15 kohm segments, the same segment as the ladder halves, so the drop tracks vref
-xra1 ladder ra1 vss rppd w=1u l=58u
-xra2 ra1 ra2 vss rppd w=1u l=58u
-xra3 ra2 ra3 vss rppd w=1u l=58u
-xra4 ra3 vss vss rppd w=1u l=58u
+* Ra is four 15 kohm segments, the same segment as the ladder halves, so the drop tracks vref.
+* 2 um wide for matching against the halves.
+xra1 ladder ra1 vss rppd w=2u l=116u
+xra2 ra1 ra2 vss rppd w=2u l=116u
+xra3 ra2 ra3 vss rppd w=2u l=116u
+xra4 ra3 vss vss rppd w=2u l=116u
 
 * ladder mirrors
 * Each mirror takes its cascode gate 0.25 V past the diode gate, so every copy runs at the
-* reference's drain voltage. W/L 0.5 at 5 uA and 32 um2 for 0.1% matching.
+* reference's drain voltage. W/L 0.5 at 5 uA and 512 um2, because each copy's mismatch moves half
+* of the ladder's drop.
 xlpres lpgate ladderpin vss rhigh w=1u l=34u
-xlpref lpcas lpgate vdd vdd sg13_hv_pmos w=4u l=8u
+xlpref lpcas lpgate vdd vdd sg13_hv_pmos w=16u l=32u ng=2
 xlprefcas lpgate ladderpin lpcas vdd sg13_hv_pmos w=8u l=1u
-xltop ltcas lpgate vdd vdd sg13_hv_pmos w=4u l=8u
+xltop ltcas lpgate vdd vdd sg13_hv_pmos w=16u l=32u ng=2
 xltopcas top ladderpin ltcas vdd sg13_hv_pmos w=8u l=1u
-xlcopy lccas lpgate vdd vdd sg13_hv_pmos w=4u l=8u
+xlcopy lccas lpgate vdd vdd sg13_hv_pmos w=16u l=32u ng=2
 xlcopycas lnpin ladderpin lccas vdd sg13_hv_pmos w=8u l=1u
 xlnres lnpin lngate vss rhigh w=1u l=34u
-xlnref lncas lngate vss vss sg13_hv_nmos w=4u l=8u
+xlnref lncas lngate vss vss sg13_hv_nmos w=16u l=32u ng=2
 xlnrefcas lngate lnpin lncas vss sg13_hv_nmos w=8u l=1u
-xlbot lbcas lngate vss vss sg13_hv_nmos w=4u l=8u
+xlbot lbcas lngate vss vss sg13_hv_nmos w=16u l=32u ng=2
 xlbotcas bottom lnpin lbcas vss sg13_hv_nmos w=8u l=1u
 
 * ladder halves, vcm +- vref/2
 * 1% longer than Ra's segments, so the replica drops 1% more than vref and every unit sits 1%
 * high. That puts the typical edge 1% low, in the middle of the untrimmed corner spread
 * (-10.3% at slow_cold to +12.4% at fast before the shift).
-xrl1 top rl1 vss rppd w=1u l=58.6u
-xrl2 rl1 vcm vss rppd w=1u l=58.6u
-xrl3 vcm rl3 vss rppd w=1u l=58.6u
-xrl4 rl3 bottom vss rppd w=1u l=58.6u
+xrl1 top rl1 vss rppd w=2u l=117.2u
+xrl2 rl1 vcm vss rppd w=2u l=117.2u
+xrl3 vcm rl3 vss rppd w=2u l=117.2u
+xrl4 rl3 bottom vss rppd w=2u l=117.2u
 
 * replica
 xreplica rephigh iservo vc vcm msense_runit
@@ -74,32 +80,38 @@ xrepbox vcm vdd vss isolbox w=12u l=16u
 * on vc (the replica drops 0.3 V at 0.6 V of overdrive). So rtgate hangs from vcm, its drivers are
 * cascoded, and the follower sits in its own well on its source.
 xrttail rttail ibias vdd vdd sg13_hv_pmos w=5u l=2u
-xrtin1 rtd1 top rttail vdd sg13_hv_pmos w=10u l=2u
-xrtin2 rtd2 rephighfb rttail vdd sg13_hv_pmos w=10u l=2u
-xrtload1 rtd1 rtd1 vss vss sg13_hv_nmos w=2u l=2u
-xrtload2 rtd2 rtd2 vss vss sg13_hv_nmos w=2u l=2u
+* The pair's well sits on its tail. On vdd, its gate-to-well capacitance loaded top and put vc
+* 0.5% off the input common mode at 100 kHz.
+xrtin1 rtd1 top rttail rttail sg13_hv_pmos w=80u l=4u ng=8
+xrtin2 rtd2 rephighfb rttail rttail sg13_hv_pmos w=80u l=4u ng=8
+xrtload1 rtd1 rtd1 vss vss sg13_hv_nmos w=2u l=12u
+xrtload2 rtd2 rtd2 vss vss sg13_hv_nmos w=2u l=12u
 * Both mirror paths are cascoded alike from the ladder mirrors' bias, so that every copy runs at
 * its reference's Vds and the follower keeps its offset under 0.1 mV.
-xrtdown rtdowncas rtd1 vss vss sg13_hv_nmos w=2u l=2u
+xrtdown rtdowncas rtd1 vss vss sg13_hv_nmos w=2u l=12u
 xrtdowncas rtgate lnpin rtdowncas vss sg13_hv_nmos w=4u l=1u
-xrtcopy rtcopycas rtd2 vss vss sg13_hv_nmos w=2u l=2u
+xrtcopy rtcopycas rtd2 vss vss sg13_hv_nmos w=2u l=12u
 xrtcopycas rtp lnpin rtcopycas vss sg13_hv_nmos w=4u l=1u
-xrtpdiode rtpdiodecas rtp vdd vdd sg13_hv_pmos w=4u l=2u
+xrtpdiode rtpdiodecas rtp vdd vdd sg13_hv_pmos w=4u l=8u
 xrtpdiodecas rtp ladderpin rtpdiodecas vdd sg13_hv_pmos w=8u l=1u
-xrtup rtupcas rtp vdd vdd sg13_hv_pmos w=4u l=2u
+xrtup rtupcas rtp vdd vdd sg13_hv_pmos w=4u l=8u
 xrtupcas rtgate ladderpin rtupcas vdd sg13_hv_pmos w=8u l=1u
-* dominant pole of the follower loop, about 15 MHz
-xrtcomp rtgate vcm cap_cmim w=18u l=18u
+* dominant pole of the follower loop, which crosses over at 0.8 to 1.5 MHz, below the poles of
+* the long mirror loads
+xrtcomp rtgate vcm cap_cmim w=56u l=56u
 xrtfollow vdd rtgate rephigh rephigh sg13_hv_nmos w=20u l=1u
 * just around the 20u follower, its p-well on rephigh
 xrtbox rephigh vdd vss isolbox w=24u l=6u
 
 * error amplifier
-* compares the replica low end with the ladder bottom and integrates onto vg; gm near 40 uS into 4 pF puts the
-* servo crossover near 1 MHz. The output devices reach vdd - 0.1 V at 2 uA.
+* compares the replica low end with the ladder bottom and integrates onto vg; the servo crosses over
+* at 0.15 to 0.4 MHz, below the follower loop. The output devices reach vdd - 0.1 V at 2 uA.
 xeatail eatail ibias vdd vdd sg13_hv_pmos w=4u l=2u
-xeain1 ead1 bottom eatail vdd sg13_hv_pmos w=10u l=2u
-xeain2 ead2 iservo eatail vdd sg13_hv_pmos w=10u l=2u
+* Longer loads or a larger integrating capacitor would cut this amplifier's offset (about 1% of
+* edge, sigma), but the servo then answers less of vcm's motion at 100 kHz and vc_tracking_100k
+* fails. The pair's well sits on its tail, as in the follower.
+xeain1 ead1 bottom eatail eatail sg13_hv_pmos w=20u l=4u ng=2
+xeain2 ead2 iservo eatail eatail sg13_hv_pmos w=20u l=4u ng=2
 xeaload1 ead1 ead1 vss vss sg13_hv_nmos w=2u l=4u
 xeaload2 ead2 ead2 vss vss sg13_hv_nmos w=2u l=4u
 xeadown vg ead1 vss vss sg13_hv_nmos w=2u l=4u

@@ -218,14 +218,23 @@ proc search_part {lists} {
     }
     return [list $best [measure::trim_code {*}$lists] $::oracleCount]
 }
+# Known answers for a DAC of 0.856 + 0.018 code, whatever msense_trimdac holds today
+proc with_dac {fixed step script} {
+    set saved [list $::trim::dacFixed $::trim::dacStep]
+    set ::trim::dacFixed $fixed
+    set ::trim::dacStep $step
+    set failed [catch {uplevel 1 $script} result options]
+    lassign $saved ::trim::dacFixed ::trim::dacStep
+    return -options $options $result
+}
 check trim_predict_known {
-    set predicted [trim::predict 8 {0.0 -1.0}]
+    set predicted [with_dac 0.856 0.018 {trim::predict 8 {0.0 -1.0}}]
     lassign [dict get $predicted 9] error1m error500k
     expr {[near $error1m 1.8 1e-9] && [near $error500k [expr {(0.99 * 1.018 - 1) * 100}] 1e-9]
         && [near [lindex [dict get $predicted 8] 1] -1.0 1e-9] && [dict size $predicted] == 16}
 }
 check trim_next_starts_mid_scale {expr {[trim::next_code {}] == 8}}
-check trim_next_jumps_to_prediction {expr {[trim::next_code {8 {-9.0 -9.4}}] == 14}}
+check trim_next_jumps_to_prediction {expr {[with_dac 0.856 0.018 {trim::next_code {8 {-9.0 -9.4}}}] == 14}}
 check trim_next_stops_short_of_measured {expr {[trim::next_code {8 {-3.0 -3.0} 10 {3.5 3.5}}] == 9}}
 check trim_next_bracketed {expr {[trim::next_code {8 {0.5 -0.3} 7 {-1.3 -2.1}}] == -1}}
 check trim_next_1m_high {expr {[trim::next_code {8 {0.5 -0.3}}] == 7}}
