@@ -29,7 +29,7 @@ xavgswn avgn vdd vcm vss sg13_hv_nmos w=40u l=0.45u ng=8
 * Any offset of this amplifier, the replica follower or the error amplifier lands on the replica's
 * 0.3 V drop and moves the edge by its share of 0.3 V. So this amplifier and the follower have a
 * 320 um2 input pair and long NMOS loads, whose gm is small against the pair's, with compensation
-* sized for the poles of those loads. Each gives about 0.2% sigma of edge.
+* sized for the poles of those loads. They give about 0.2% and 0.3% sigma of edge.
 xvitail vitail ibias vdd vdd sg13_hv_pmos w=5u l=2u
 xviin1 vidiode vref vitail vdd sg13_hv_pmos w=80u l=4u ng=8
 xviin2 viout ladderfb vitail vdd sg13_hv_pmos w=80u l=4u ng=8

@@ -1008,3 +1008,71 @@ Fix
    trim and thd row, but the model bench's block deck, built the same way, then failed its
    operating point at slow_cold, where it had converged without the shunts. The model bench builds
    its decks without them.
+
+Edge spread in mismatch and the trim span
+-----------------------------------------
+
+What failed
+   The untrimmed edge had about 2% sigma over the sixteen typical mismatch samples (-4.3% to
+   +3.4%), and the trim DAC reached only +12.6% of the servo current, while the slow corner sat at
+   -10.5% untrimmed and took code 14 of 15. A slow part more than about 2.5% low could not be
+   trimmed into 2%.
+
+Cause
+   Every offset of the servo's three amplifiers lands on the replica's 0.3 V drop. A stand-in deck
+   (plain ngspice, outside signoff: msense_bias, msense_trimdac, msense_servo and msense_vcbuf at
+   code 8, with an unmismatched probe unit on vc and vcm whose conductance stands for the edge)
+   gave 2.31% sigma of probe conductance over 64 typical mismatch samples. The replica follower's
+   offset was 6.1 mV sigma (2.0% of the drop), the error amplifier's 3.5 mV (1.2%), the V-to-I's
+   2.6 mV (0.9%), and the servo current from msense_bias and msense_trimdac was 0.73% sigma. The
+   pairs were 10u/2u PMOS and the loads 2u/2u and 2u/4u NMOS in moderate inversion, so the loads'
+   mismatch reached the input at more than half its size.
+
+Attempts
+   1. 320 um2 PMOS pairs and NMOS loads of L 16 um in all three amplifiers, ladder mirrors of
+      8u/16u and the DAC's PMOS of 16u/16u. The stand-in gave 0.86% sigma (follower 0.31%, error
+      amplifier 0.31%, ladder drop 0.38%, servo current 0.73%). servo_loop then gave pm_local of
+      0 to 14 degrees and a replica loop margin of -10 to -21 degrees (typical, fast, slow), because
+      the long loads' mirror poles sat near the loops' crossovers.
+   2. Compensation for those poles: rtcomp 56u, vicomp 30u, cint 70u, the follower's loads 2u/12u
+      and its PMOS mirror 4u/8u. servo_loop gave pm_servo 73.9 to 82.9, pm_ladder 61.3 to 68.8 and
+      pm_replica 63.2 to 71.1 degrees (typical, fast, slow), and the follower loop crosses over at
+      0.83 to 1.46 MHz.
+   3. Ladder mirrors of 16u/32u, Ra and the ladder halves 2 um wide, error amplifier loads 2u/24u,
+      and the DAC's mirrors at L 32 um (PMOS) and 16 um (NMOS). The stand-in gave 0.72% sigma, with
+      the servo current at 0.63%, of which about 0.6% comes from msense_bias's copy into the DAC.
+      The ac bench then gave cm_vc_err_100k_pct of 0.517% at typical, 1.416% at slow, 0.487% at
+      slow_cold and 0.302% at fast against the 0.2% of vc_tracking_100k (schematic, integrator1
+      extracted), from 0.120% before.
+   4. The stand-in, driven at 100 kHz on the rail, traced that to two changes. The large pairs'
+      gate-to-well capacitance, with their wells on vdd, loaded top and bottom. With the wells on
+      the pairs' tails the follower's pair no longer mattered. The error amplifier's longer loads
+      and the larger cint cut the servo's answer to vcm's motion at 100 kHz: the stand-in's vc error
+      went from 0.045% to 0.26% with loads of 2u/24u alone and to 0.22% with cint alone, and loads
+      of 2u/8u, 1u/8u, 1u/6u and 1.5u/6u gave 0.155, 0.180, 0.125 and 0.109% at typical. A 12 uA
+      tail with a 40u/4u pair gave 2.5% at slow, where the output devices run out of headroom.
+
+Fix
+   The V-to-I and the follower keep attempt 2 and 3's devices, with both followers' pairs in wells
+   on their tails. The error amplifier keeps its loads, its output mirror and cint, with a 20u/4u
+   pair whose well sits on its tail, because every longer load failed the vc tracking row. The
+   stand-in then gives 1.46% sigma (40 samples), in which the error amplifier's 1.03% is the largest
+   share, and its vc error at 100 kHz is 0.042, 0.124 and 0.097% at typical, slow and fast against
+   0.045, 0.146 and 0.096% before.
+
+   The trim DAC gives 0.852 of iin plus 0.019 a code (1.004 at code 8), which the DAC alone
+   reproduces within 0.1% at tt, ss and ff. Code 8 moves the untrimmed corner spread by +0.4%
+   into the middle of +-12%, and code 15 reaches 1.137, against the 1.112 that the slow corner
+   needs at 27 C and 3.3 V, so about 2.3% of mismatch is covered there. Half an LSB is 0.85% at the
+   slow corner's codes and 1.05% at the fast corner's.
+
+   Runs of the result (schematic, integrator1 extracted). ac at code 8 gives -0.52 / -0.61%
+   (1 MHz / 500 kHz range) at typical, -10.44 / -10.51% at slow, -10.01 / -9.98% at slow_cold and
+   +11.24 / +11.09% at fast, and cm_vc_err_100k_pct of 0.135, 0.079, 0.167 and 0.150%. The sixteen
+   typical samples give -3.58% to +2.89% (mean -0.43%, sigma 1.50%) in the 1 MHz range and sigma
+   1.49% in the 500 kHz range, so the 0.7% goal is not met: the error amplifier, msense_bias's copy
+   into the DAC and the gate lines remain. trim picks codes 8, 14, 14 and 3 and gives -0.52 / -0.61%,
+   -0.48 / -0.67%, +0.16 / +0.12% and +0.73 / +0.66%. Eight samples at slow take codes 12 to 14
+   and land between -1.36% and -0.36%, and eight at fast take codes 1 to 3 and land between -0.69%
+   and +1.04%. servo_loop gives pm_servo 83.8 to 87.7, pm_buffer 83.7 to 90.6 and pm_local 60.9 to
+   68.4 degrees over the four corners, and the channel's lines settle within 9.4 to 12.8 us.
