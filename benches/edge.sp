@@ -28,8 +28,10 @@ meas ac worst1 max rel from=2e6 to=5e6
 let edge_dev_1m_pct = (f3a/fedge1 - 1)*100
 let stopband_1m_db = -worst1
 let gain_1m_100k = 10^(g100a/20)
-set gainref = "$&gain_1m_100k"
-print edge_dev_1m_pct stopband_1m_db gain_1m_100k
+let gain_error_1m_pct = (gain_1m_100k/4 - 1)*100
+set gainref1 = "$&gain_1m_100k"
+set edge1 = "$&f3a"
+print edge_dev_1m_pct stopband_1m_db gain_1m_100k gain_error_1m_pct
 
 * 500 kHz range
 alterparam sel=1
@@ -45,6 +47,9 @@ meas ac f3b when rel=-3 fall=1
 meas ac worst5 max rel from=1e6 to=2.5e6
 let edge_dev_500k_pct = (f3b/fedge5 - 1)*100
 let stopband_500k_db = -worst5
-print edge_dev_500k_pct stopband_500k_db
+let gain_500k_100k = 10^(g100b/20)
+let gain_error_500k_pct = (gain_500k_100k/4 - 1)*100
+set gainref5 = "$&gain_500k_100k"
+print edge_dev_500k_pct stopband_500k_db gain_500k_100k gain_error_500k_pct
 .endc
 .end

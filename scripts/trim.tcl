@@ -37,9 +37,12 @@ proc trim::replace_line {text pattern replacement what} {
     return [join [lreplace $lines $hits $hits $replacement] \n]
 }
 
-# Header at the search conditions, process kept
-proc trim::rewrite_header {text temp vdd} {
+# Header at the search conditions, process kept. The part is trimmed once in production, at the
+# nominal rail, and then used on whatever rail it senses, so the search holds the rail at 1.2 V
+# whatever the run's rail is (a row's at = {vrail = ...}); the corner run then uses the run's rail.
+proc trim::rewrite_header {text temp vdd {vrail 1.2}} {
     set text [replace_line $text {^\s*\.temp\s} ".temp $temp" ".temp"]
+    set text [replace_line $text {^\s*\.param\s+vrail\s*=} ".param vrail=$vrail" ".param vrail="]
     return [replace_line $text {^\s*\.param\s+vdd\s*=} ".param vdd=$vdd" ".param vdd="]
 }
 
@@ -256,13 +259,13 @@ proc trim::measure_code {folder bench header netlist root figuresVar code} {
     return [list [dict get $figures edge_dev_1m_pct] [dict get $figures edge_dev_500k_pct]]
 }
 
-# Code search at 27 C and 3.3 V, the process and any mismatch of the header kept. The deck is
+# Code search at 27 C, 3.3 V and the nominal 1.2 V rail, the process and any mismatch of the header kept. The deck is
 # ac.sp's edge and stopband part alone. figuresVar, when given, receives every measured code's
 # figures.
 proc trim::search {folder header netlist root {figuresVar ""}} {
     set bench [read_text [file join $root benches edge.sp]]
     set searchHeader [file join $folder trim_search_header.spice]
-    write_text $searchHeader [rewrite_header [read_text $header] 27 3.3]
+    write_text $searchHeader [rewrite_header [read_text $header] 27 3.3 1.2]
 
     set ::trim::searchFigures [dict create]
     lassign [search_codes [list trim::measure_code $folder $bench $searchHeader $netlist $root \

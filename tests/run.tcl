@@ -337,6 +337,14 @@ check header_rewrite {
         && [lsearch -exact $lines "* tt"] == 0}
 }
 fails header_without_temp {trim::rewrite_header [trim::read_text [case header_no_temp.spice]] 27 3.3} {exactly one .temp line, found 0}
+# the search trims at the nominal rail, whatever rail the run itself is at
+check header_rewrite_rail_end {
+    set text [trim::rewrite_header [trim::read_text [case header_rail_end.spice]] 27 3.3 1.2]
+    set lines [split $text \n]
+    expr {[lsearch -exact $lines ".param vrail=1.2"] >= 0 && [lsearch -glob $lines ".param vrail=1.26"] < 0
+        && [lsearch -exact $lines ".temp 27"] >= 0 && [lsearch -exact $lines ".param vdd=3.3"] >= 0}
+}
+fails header_without_rail {trim::rewrite_header [trim::read_text [case header_no_rail.spice]] 27 3.3 1.2} {exactly one .param vrail= line, found 0}
 check code_line_replaced {
     set text [trim::set_code "title\n.param code=8\n.param acload=1\n" 13]
     expr {$text eq "title\n.param code=13\n.param acload=1\n"}
