@@ -1207,3 +1207,92 @@ Fix
    and land between -1.36% and -0.36%, and eight at fast take codes 1 to 3 and land between -0.69%
    and +1.04%. servo_loop gives pm_servo 83.8 to 87.7, pm_buffer 83.7 to 90.6 and pm_local 60.9 to
    68.4 degrees over the four corners, and the channel's lines settle within 9.4 to 12.8 us.
+
+Gate headroom over the rail's range, and HD2 at slow
+----------------------------------------------------
+
+What failed
+   THD at slow with the rail at its top end. With units of W/L 0.4 (4u/10u), ``HR_CODE=14 signoff
+   sim signoff/msense.toml thd --corner slow --samples 0 --at vrail=1.2,1.26`` (the thd bench with
+   its trim search replaced by code 14, a local change that is not committed) gave -52.2 / -50.7 dBc
+   (1 MHz / 500 kHz range) at 1.2 V with HD2 -54.8 / -54.2 dBc, and -51.2 / -46.7 dBc at 1.26 V with
+   HD2 -54.4 / -49.4 and HD3 -54.4 / -50.3 dBc; the lines kept 0.127 and 0.107 V under vdd
+   (schematic, integrator1 extracted). Nothing is mismatched in these runs.
+
+Cause
+   Headroom at the top of the supply, in three places, all of them because vc sits near 2.73 V
+   (1.2 V rail) or 2.78 V (1.26 V rail) at ss, 110 C, code 14 against a 3.0 V supply. A copy of the
+   thd deck that writes vcm, vc, vg and every gate line (1 MHz range, same run folders, two
+   periods from 20 us) shows them:
+
+   - vc does not follow vcm at the signal frequency. The drop moves the input common mode by 75 mV
+     peak (the sense resistor's 125 mV plus the rail's own 12.5 mV), and vc - vcm keeps 2.2 mV at
+     100 kHz and 0.78 mV at 200 kHz at 1.2 V, 10.4 mV and 3.2 mV at 1.26 V. vg carries the same
+     error, so it is the servo's error amplifier (its PMOS output within 0.2 V of vdd, as found in
+     "Gate line off the input common mode at 100 kHz"), not the gate buffer. An error e at the
+     signal frequency modulates every unit's overdrive (about 0.84 V here) and gives HD2 of about
+     e/(2 Vov) in the units' currents.
+   - The lines' mean leaves vc on the crests. The V1 and V3 lines' mean sits 5.3 mV (1.2 V) and
+     15 mV (1.26 V) off vcm at 100 kHz, with 3.9 and 8 mV at 200 kHz, because the line that rises
+     reaches 2.87 to 2.89 V, where its PMOS source leaves saturation and the headroom shunt
+     turns on. That is the same overdrive modulation on top of vc's own.
+   - The shunt's conductance follows vc, which moves with the common mode, so k moves at the
+     signal frequency: the V1 and V3 lines' differential carries 2f at -19.6 dB (1.2 V) and
+     -17.7 dB (1.26 V) of their fundamental, and k falls to about 0.85 (209 mV of line swing for
+     493 mV of V1). That mainly gives HD3.
+
+   The one-sided drop makes it worse: the common mode is highest on the crest where inn and the
+   lines driven from it rise, so one line of each pair meets vdd first.
+
+Attempts
+   1. Units of W/L 0.5 (5u/10u), so the servo asks about 20% less overdrive at the same 30 kohm and
+      vc falls about 0.17 V, with the bootstrap's gain raised against the larger HD3 at fast
+      (msense_gateboot's degeneration 126u instead of 155u, k near 1.35), after the pointer in
+      the architecture plan, Revision 2. The units' Cgc/6 cap_cmim follows the gate area (5.03 um square,
+      38.8 fF), and so do the gate-oxide cross capacitors (W 5 um for each unit's worth, L 5 um) in
+      all three integrators and in integrator1's layout, whose units are drawn 5 um wide.
+      integrator1's layout: ``signoff run signoff/msense_integrator1.toml --only drc,lvs`` passes
+      DRC and LVS (152,190 um2). ``HR_CODE=14 ... thd --corner slow --at vrail=1.14,1.26`` gives
+      -66.3 / -63.3 dBc at 1.14 V (0.295 V of margin) and -62.1 / -61.1 dBc at 1.26 V (HD2 -64.6 /
+      -66.4, HD3 -67.3 / -63.7 dBc, 0.194 V of margin). ``HR_CODE=2 ... --corner fast`` gives
+      -58.4 / -55.4 dBc at 1.14 V and -58.7 / -55.8 dBc at 1.26 V, HD3 -55.6 and -55.9 dBc in the
+      500 kHz range, 0.2 to 0.6 dB short of the -56 dBc goal (schematic, integrator1 extracted).
+   2. As attempt 1, with the degeneration at 115u (k near 1.45). ``HR_CODE=2 ... thd --corner fast
+      --at vrail=1.14`` and ``--at vrail=1.26`` give -59.6 / -57.8 dBc (HD3 -59.8 / -58.3) and
+      -59.9 / -58.2 dBc (HD3 -60.0 / -58.5). At slow and 1.26 V (code 14) it gives -60.9 / -60.7 dBc
+      with 0.188 V of margin, at typical (code 9, 1.2 V) -64.1 / -62.9 dBc, at slow_cold and 1.14 V
+      (code 14) -63.1 / -61.5 dBc. Attempt 1 had given -62.7 / -60.2 dBc at typical and, at
+      slow_cold, -64.3 / -63.4 (1.2 V), -62.0 / -60.6 (1.14 V) and -64.9 / -64.3 dBc (1.26 V), so
+      the higher k costs slow about 1 dB and gains fast 2.4 dB (schematic, integrator1 extracted,
+      no mismatch).
+
+Result
+   Attempt 2 is kept on the branch headroom and is not in the design. It was made beside the gate
+   line noise work in msense_gateboot and the servo's matching, and the three were never run
+   together: amp_loop at fast, the trim rows and the noise under a drop were not measured on it,
+   and vc tracking missed at slow. With attempt 2, the same probe deck at slow, 1.26 V, code 14 now puts vc at 2.593 V
+   (2.782 V before, 2.461 V at 1.2 V from an operating point), vc - vcm at 0.07 mV at 100 kHz
+   (10.4 mV before) and the V1 lines' mean at 0.57 mV (15 mV before); the output's HD2 is
+   -63.3 dBc (schematic, integrator1 extracted, the branch's cells). The cause of the HD2 at slow was therefore headroom (servo output, line sources,
+   shunt), not the CMFB or the amplifiers' swing (the output common mode stayed within 0.19 mV of
+   vcm at 100 kHz in the failing run).
+
+   Other benches on attempt 1 or 2 (schematic, integrator1 extracted, no mismatch):
+   ``signoff sim signoff/msense.toml ac --corner typical,slow,slow_cold,fast --samples 0`` (115u)
+   gives edges before trim of -10.27 / -10.37% (slow) to +11.22 / +11.02% (fast), stopband
+   28.8 dB or more, vcm tracking 0.150% and 6.6%, and vc_tracking_100k 0.250% at slow, missed
+   (0.159% typical, 0.190% slow_cold, 0.154% fast). At slow vg now sits 0.54 V under vdd, where the
+   error amplifier's PMOS output no longer loses output resistance, so the lead that used to
+   cancel the gate buffer's lag near 100 kHz (see "Gate line off the input common mode at
+   100 kHz") is smaller there. No fix was tried. boot_ac (115u) at fast and slow_cold: edge split
+   -0.031 / -0.032% and -0.027 / -0.028%, line poles 3.9 and 3.3 MHz (input lines), 12.2 MHz or
+   more (V1, V3). amp_loop (115u): 68.7 / 64.2, 70.1 / 63.9 and 73.8 / 71.8 degrees (differential /
+   common mode) at typical, slow and slow_cold; at fast the operating point fell back to a
+   transient one and the run did not finish in 30 minutes on a machine loaded about 30 deep, so it
+   is unmeasured. channel (115u) at slow and slow_cold, 1.14 and 1.26 V: settling 10.6 us at worst
+   (slow_cold, 1.26 V), gain error -0.71% at worst (slow, 1.14 V), supply current 1.63 mA.
+   noise (115u), idrop 0: 96.5 uVrms at slow and 77.1 at fast. noise at idrop 12.5 with the
+   degeneration at 126u: 228.4 uVrms at slow and 283.0 at fast, against 188.5 and 237.9 on the
+   design before these changes (34d18cc), so the lower overdrive and the higher k raise the noise
+   under a drop by about 20%; 115u was not run there. trim at slow (1.14 and 1.26 V) and at fast
+   timed out at 30 minutes on the loaded machine and gave no figure.
