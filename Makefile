@@ -3,11 +3,12 @@
 CONFIG := signoff/msense.toml
 BENCHES := ac trim thd noise amp_loop servo_loop channel ringing boot_ac model
 
-.PHONY: sim test unit signoff crossings lock clean layout layout-png plots plots-test model-records datasheet-table plots plots-test
+.PHONY: sim test unit signoff crossings lock clean layout layout-png plots plots-test model-records datasheet-table
 
 # Every bench runs even after a miss, so the whole channel's figures are printed; the target
-# still fails at the end and names the benches with a missed or unmeasured row.
-sim:
+# still fails at the end and names the benches with a missed or unmeasured row. The benches
+# simulate integrator1's extracted layout, so it is drawn first.
+sim: layout
 	@missed=""; \
 	for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner typical --samples 0 || missed="$$missed $$bench"; \
