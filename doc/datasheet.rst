@@ -35,10 +35,12 @@ Pins
      - description
    * - inp, inn
      - analog in
-     - sense resistor ends, inp on the rail side; common mode at the rail (1.2 V)
+     - sense resistor ends, inp on the rail side; common mode at the rail (1.14 to 1.26 V); drop
+       inp - inn from -125 to +125 mV
    * - outp, outn
      - analog out
-     - differential output, 4 times the drop; common mode follows the input's; up to 2 pF a side
+     - differential output, 4 times the drop; common mode equal to the input's (the rail less
+       half the drop); up to 2 pF a side, no resistive load
    * - iref
      - current in
      - 10 uA reference current into the pin, which sits near 1.05 V
@@ -47,10 +49,10 @@ Pins
      - 0.3 V reference of the servo; a MOS gate, so a source impedance of 10 kohm is fine
    * - trim3 .. trim0
      - static logic
-     - trim code, binary, trim3 the MSB; code 8 is nominal
+     - trim code, binary, trim3 the MSB; code 8 is nominal; CMOS levels of vdd
    * - sel_500k
      - static logic
-     - low for the 1 MHz edge, high for 500 kHz
+     - low for the 1 MHz edge, high for 500 kHz; CMOS levels of vdd
    * - vdd, vss
      - supply
      - 3.0 to 3.6 V
@@ -68,25 +70,40 @@ Operating conditions
    * - temperature
      - 0 to 110 C
    * - rail (input common mode)
-     - 1.2 V
-   * - differential input
+     - 1.14 to 1.26 V (1.2 V nominal)
+   * - DC drop inp - inn
+     - -125 to +125 mV, either polarity (a 0.5 V differential output at full scale)
+   * - differential input signal
      - 250 mVpp for a 1 Vpp differential output (THD row)
    * - iref, vref
      - 10 uA, 0.3 V
    * - load
      - 2 pF a side
 
+The static pins trim3..trim0 and sel_500k drive switch gates and inverters on vdd, so they need
+CMOS levels of vdd (the benches drive 0 V and vdd). A 1.2 V high lies below those inverters'
+threshold and reads as low, which would leave the 500 kHz range off, so a core at 1.2 V drives the
+pins through the kit's level shifter sg13g2_LevelUp (ports vdd, iovdd, vss, i, o). No bench has
+run the pins at levels other than 0 V and vdd.
+
 Using the channel
 -----------------
 
 Choosing the trim code
-   The code sets the servo current to iref (0.856 + 0.018 code), so one step moves the edge by
-   1.8% of the nominal, and the edge rises with the code. The code is chosen once, at 27 C and
+   The code sets the servo current to iref (0.852 + 0.019 code), so one step moves the edge by
+   about 1.9% of the nominal, and the edge rises with the code. Codes 0 to 15 span -15% to
+   +13.3% of code 8. The code is chosen once, at 27 C and
    3.3 V, and held over supply and temperature. Measure the edge at code 8 in both ranges, and take
    the code that brings the larger of the two errors closest to zero. For example, an edge 5.3% low
    at code 8 in both ranges needs three steps up, so code 11 leaves it 0.2% low. Both ranges share
    the code, because their capacitors are switched halves of the same arrays and move together.
    The table under Model records shows how far the edge moves from 27 C with the code held.
+
+Edge against iref and vref
+   The servo holds each unit at vref / iservo (with a fixed ratio of 1.01 from its ladder), so the
+   edge is proportional to iref / vref. An iref 1% high raises the edge by 1%, and a vref 1% high
+   lowers it by 1%. Both references must therefore be as stable as the edge is meant to be, and
+   the trim code absorbs their error at the time of trimming.
 
 Input impedance and source impedance
    The differential input impedance is 1.71 kohm at 100 kHz at the typical corner (an AC run in

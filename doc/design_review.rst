@@ -6,7 +6,9 @@ second reading of the plan. Each finding below is a failing case that they worke
 with small numeric models. The table gives the fix that the design carries and the bench or run that
 covers it. Rows 13 to 22 come from a reading of the first whole-channel netlists, benches and run
 records, and from a review of the revised design (passive vcm and gate bootstrap) by reading and
-arithmetic. The figures that these benches print are in the README's results table.
+arithmetic. The figures that these benches print are in the README's results table. Rows 23 to 31 come from runs of the channel at the edges of
+its use (a DC drop, the rail's ends, mismatch at slow) and a reading of the cells, benches and
+documents, and rows 32 to 36 from a reading of the eight-lane plan by arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -74,9 +76,13 @@ arithmetic. The figures that these benches print are in the README's results tab
    * - 8
      - With the one-sided swing on a 1.26 V rail, vc at slow would need 3.0 V or more.
      - no gate drive left at slow
-     - The rail is 1.2 V at every corner, as the specification states. Other rail levels are
-       crossing runs outside CI.
-     - corners of the limits file
+     - The corners hold the rail at 1.2 V, and the rail-end rows run thd, the gate line margin,
+       trim and channel at 1.14 and 1.26 V at the corners where each is tightest (slow, and
+       slow_cold for settling and gain). Units of W/L 0.5 gave 0.19 V of margin and -60.9 dBc at
+       slow and 1.26 V, but are kept off the design until every bench has run on them (Design
+       failures, Gate headroom over the rail's range).
+     - thd_1m_rail, thd_500k_rail, gate_line_margin_rail, edge_trimmed_1m_rail,
+       edge_trimmed_500k_rail, servo_settling_rail, gain_rail
    * - 9
      - The CI estimate left out the second range of thd and the trim searches.
      - cosmetic
@@ -97,16 +103,18 @@ arithmetic. The figures that these benches print are in the README's results tab
      - passband error from load-step ringing
      - The project's own row ringing_dc_shift holds the DC shift from a full-scale one-sided
        5 MHz tone below -28 dB. vcm is now the passive average of inp and inn, within 8% of the
-       input common mode at 5 MHz, and the row reads -30.5 dB at slow_cold, its worst corner. vc
-       still follows through the gate buffer's 6 to 10 MHz.
+       input common mode at 5 MHz. With the gate bootstrap the row's worst corner moved to fast
+       (-29.3 dB in the results run of the README). vc still follows through the gate buffer's 6
+       to 10 MHz.
      - ringing (dc_shift_db), ac (cm_vcm_err_5m_pct)
    * - 12
      - The THD rows ran at code 8, while the corners are trimmed to codes near 2 (fast, least gate
        drive) and 14 (slow, vc nearest the supply), where linearity is worst.
      - THD could pass in the bench and fail in every trimmed part
      - The thd bench runs its own trim search and takes the corner rows at the code it picks,
-       while the mismatch samples stay at code 8. The case held: before the gate bootstrap the
-       search picked code 2 at fast, where THD was -45.1 dBc (1 MHz range) and -43.6 dBc
+       while the typical mismatch samples stay at code 8 and the slow samples take their own code.
+       Fast now takes code 3. The case held: before the gate bootstrap the search picked code 2 at
+       fast, where THD was -45.1 dBc (1 MHz range) and -43.6 dBc
        (500 kHz range), about 2 dB worse than at code 8.
      - thd (code printed beside THD, HD2 and HD3)
    * - 13
@@ -124,8 +132,9 @@ arithmetic. The figures that these benches print are in the README's results tab
        their 5 uA references made. The channel bench holds its supplies for the reference
        operating point and withholds every figure if vdd is not at its level there. A DC iteration
        limit of 1000 (the [spice] options of both configurations) lets the first operating point of
-       integrator1_loop converge by gmin stepping with the extracted integrator1. No run log of a
-       whole `make test` run holds ngspice's "Transient op" note.
+       integrator1_loop converge by gmin stepping with the extracted integrator1. One whole run did
+       note the fallback: in the fault run of input_pair_tenth_area the model's block deck at
+       slow_cold used the transient operating point. No product run's log holds it.
      - every bench; signoff's notes on the run
    * - 15
      - HD2 near -53.6 dBc with no mismatch, because vcm followed the input common mode through a
@@ -159,13 +168,12 @@ arithmetic. The figures that these benches print are in the README's results tab
      - A moving gate injects current through Cgc/2 into its unit's virtual ground and moves the
        edge by up to 0.45%.
      - could split the ranges' trimmed edges
-     - Each bootstrapped unit has 81 fF of cap_cmim from the opposite line to the same virtual
-       ground, the unit's gate-to-end capacitance at typical. The boot_ac bench compares the edge
-       with the bootstrap working and with its inputs held. Without the cross capacitors the
-       edge moves by -1.0% at typical in the 1 MHz range, more than the review's estimate. With
-       them the split is under 0.01% at typical
-       but reaches -0.18% at fast and +0.20% at slow_cold, because cap_cmim and the gate oxide
-       move apart over the corners, so the rows stay open.
+     - Each bootstrapped unit has a MOS cross capacitor from the opposite line to the same
+       virtual ground, which tracks the units' gate capacitance over the corners where cap_cmim did
+       not, and the amplifiers hold their output common mode near vcm. The boot_ac bench compares
+       the edge with the bootstrap working and with its inputs held. Without the cross capacitors
+       the edge moves by -1.0% at typical in the 1 MHz range. With them the split is -0.014 to
+       -0.021% over the corners, within the rows' 0.05%.
      - boot_ac (boot_edge_split_1m, boot_edge_split_500k, line_pole)
    * - 20
      - With the rail up and vdd off, the passive average forward-biases every isolation box's
@@ -186,3 +194,101 @@ arithmetic. The figures that these benches print are in the README's results tab
      - the README's first command failed
      - amp_loop exists, and `make sim` runs every bench and names the missed ones at the end.
      - make sim
+   * - 23
+     - A DC drop turns the gate lines' noise into output noise, because each line moves its units'
+       resistance and the units carry the drop's current. The noise bench held the drop at zero,
+       and at 125 mV the output carried 236 to 238 uVrms at typical and fast. Four fifths came from
+       the four msense_gateboot cells, most of it from their bias chain mirrored into the tails.
+     - failed the noise row over half the input range
+     - The cells' bias reaches the tails through an RC filter, every current sink is degenerated,
+       the loop devices are larger and the loop filter sits on a quiet node. The noise bench takes
+       the worst of 0, +-62.5 and +-125 mV to the part's own edge, and the model carries a gain
+       noise term fitted from two drops, with dr_db at the worst drop.
+     - noise (noise_uvrms, noise_no_drop_uvrms), model (dr_db)
+   * - 24
+     - The untrimmed edge had about 2% sigma in mismatch. A slow part takes code 14 of 15, so a
+       slow sample more than about 2.5% low could not be trimmed into 2%. The servo's small
+       follower and error amplifier mirrors and the gate line offsets set the spread.
+     - fails the trimmed edge in a share of slow parts
+     - Larger follower, V-to-I and ladder devices, and a DAC of 0.852 of iref plus 0.019 a code,
+       which spans -15% to +13.3% of code 8. The error amplifier still leaves 1.5% sigma (Design
+       failures, Edge spread in mismatch and the trim span).
+     - trim at slow and fast with eight samples each (edge_trimmed rows with slow and fast
+       mismatch), ac with sixteen typical samples
+   * - 25
+     - The common-mode phase margin was taken on integrator1's schematic only.
+     - a specification row not shown extracted
+     - integrator1_loop opens the extracted cell at its CMFB sense resistors and bypass capacitors
+       as well as at its input pair.
+     - integrator1_loop (pm_common_mode_extracted)
+   * - 26
+     - The rail was simulated at 1.2 V only. At slow, code 14, THD fell from -56.4 / -55.7 dBc at
+       1.14 V to -51.2 / -46.7 dBc at 1.26 V, with the lines 0.107 V under vdd.
+     - fails THD at slow with the rail 5% high
+     - Rail-end rows at the tightest corners (row 8). The cause is headroom at the top of the supply
+       (servo output, line sources, the shunt). Units of W/L 0.5 remove it on a branch that has not
+       yet run with the rest of the design.
+     - the rail-end rows of row 8
+   * - 27
+     - vc tracking was taken at 100 kHz, where its error has a null. Over the band it reaches
+       0.40 to 0.50% at 25 and 150 kHz.
+     - an own row passed by its frequency
+     - vcm and vc tracking are the worst from 10 kHz to the 1 MHz range's edge.
+     - ac (vcm_tracking, vc_tracking)
+   * - 28
+     - Gain and supply rejection were taken in the 1 MHz range only and rejection at no drop only.
+       Noise was integrated to a fixed 1 MHz while the fast part's edge sits at 1.11 MHz.
+     - rows that missed a range or a band
+     - ac prints the gain and the rejection in both ranges and the rejection at no drop and at the
+       full drop. The 500 kHz gain has its own row. Noise is integrated to the part's own edge.
+     - ac (gain_500k, psrr_stretch), noise
+   * - 29
+     - The lines' pole read 1 GHz where a transfer levelled off above -3 dB, the bootstrap's
+       common-mode loop was never broken, and no bench switched the range while running.
+     - a wrong figure, a loop and a mode change unshown
+     - boot_ac takes each pole from its phase lag at 1 MHz as a one-pole fit. servo_loop breaks each
+       msense_gateboot loop in place. The range switch in the channel bench is not written yet.
+     - boot_ac (line_pole), servo_loop (pm_gateboot_cm); range switch open in the pending list
+   * - 30
+     - The datasheet gave no level for the static pins, no drop or rail range, no output common
+       mode, no sensitivity to iref and vref, one corner's current and only the model's THD curve.
+     - the part could not be used from the datasheet
+     - The datasheet's operating conditions give these (Datasheet, Pins and Operating conditions).
+     - the datasheet
+   * - 31
+     - `make sim` gave no figure for ac, trim, thd or noise on a fresh clone, because it did not
+       draw integrator1 first.
+     - the README's first command failed
+     - `make sim` depends on `make layout`.
+     - make sim on a fresh clone
+   * - 32
+     - In the eight-lane plan each lane's gate buffer sat outside every loop, so its offset went
+       straight onto the lane's gate line.
+     - uses a lane's whole share of the edge spread
+     - The lane translator compares vc_k - vcm_k, taken after the lane's buffer, with the servo's
+       own vcs - vcms.
+     - msense8, not built yet
+   * - 33
+     - The translator's two input pairs both carry the lanes' common-mode difference, up to 0.21 V,
+       and a 2% transconductance mismatch leaves 4.3 mV that no shared code removes.
+     - fails the lanes' trimmed edge at mixed common modes
+     - Pairs of one type, degenerated with matched rppd, the vcm pair level-shifted by matched
+       followers, mismatch under 0.4%.
+     - msense8, not built yet
+   * - 34
+     - Half a 4-bit LSB, 0.2% between ranges and 0.7% of drift leave nothing for eight lanes that
+       share one code.
+     - fails msense8's trimmed edge
+     - A fifth trim bit in msense8, and a lane's own share of the spread under 0.25% sigma.
+     - msense8, not built yet
+   * - 35
+     - A translator that corrects DC only needs about 1 ms to settle from power-on.
+     - fails msense8's settling
+     - A crossover near 100 kHz and at least 0.3 V/us of slew.
+     - msense8, not built yet
+   * - 36
+     - Eight lanes cost eight single runs at every step, so four eight-lane transients at four
+       corners would take CI far past its time.
+     - CI time
+     - In CI msense8 runs only an eight-lane AC trim search and one power-up transient a corner.
+     - msense8, not built yet
