@@ -22,6 +22,7 @@ channel runs from 3.0 to 3.6 V and from 0 to 110 C.
  iref -> bias --> trimdac --iservo--> servo (replica at 0.3 V) --vg--> vcbuf --> vc
  vref ---------------------------------^      ^
  inp, inn --> passive average ----------> vcm (wideband): CMFB references, unit wells, gate line
+ inp/inn, V1, V2, V3 --> four msense_gateboot cells --> a bootstrapped gate line pair for every unit
 ```
 
 ## Results
@@ -74,7 +75,7 @@ of its GDS, and the PNG) are Python, because KLayout scripts in Python or Ruby; 
 
 | command | what it does |
 |---|---|
-| `make sim` | runs every bench of the whole channel at the typical corner, without mismatch samples, and prints its figures; it fails at the end and names the benches with a missed row |
+| `make sim` | draws integrator1 (`make layout`), then runs every bench of the whole channel at the typical corner, without mismatch samples, and prints its figures; it fails at the end and names the benches with a missed row. One after another the benches take about half an hour at typical on one core, the model bench about 9 minutes of it (single runs while working) |
 | `make layout` | draws integrator1 with Magic from `layout/msense_integrator1.tcl` into `build/layout/msense_integrator1.gds` |
 | `make layout-png` | draws the layout again and renders `doc/msense_integrator1.png` with KLayout |
 | `make unit` | runs the Tcl tests of the measurement and bench scripts (`tests/run.tcl`), the model (`tests/model.tcl`) and the plot script (`tests/plots.tcl`) |
@@ -101,7 +102,7 @@ The filter is a doubly terminated third-order elliptic ladder (C1 = C3 = 1.0933,
 
 In the 1 MHz range the second half of every capacitor is cut off at the virtual-ground end by an NMOS series switch, and a small tie switch joins its free plate to its other plate, so the parked half holds no charge and loads nothing. The series switches are sized for under 130 ohm at the slow corner, so their zeros sit far above the band. The Miller capacitor of every amplifier doubles with `sel_500k` too, so the amplifiers' bandwidth scales with the edge and both ranges droop alike.
 
-The units' resistance is held by a servo. One replica unit in the servo sits between vcm + vref/2 and vcm - vref/2, and an error amplifier integrates the difference between its current and iservo onto vg. The integrating capacitor hangs from vcm, so vg = vcm + control, and msense_vcbuf copies vg onto vc, the gate line of every unit. Each unit's overdrive then follows neither the rail's level nor the drop. iservo comes from the trim DAC, so the code moves every unit's resistance at once; one code step is 1.8% of iref.
+The units' resistance is held by a servo. One replica unit in the servo sits between vcm + vref/2 and vcm - vref/2, and an error amplifier integrates the difference between its current and iservo onto vg. The integrating capacitor hangs from vcm, so vg = vcm + control, and msense_vcbuf copies vg onto vc, the gate line of every unit. Each unit's overdrive then follows neither the rail's level nor the drop. iservo comes from the trim DAC, so the code moves every unit's resistance at once; one code step is 1.9% of iref.
 
 | cell | function |
 |---|---|
@@ -111,7 +112,7 @@ The units' resistance is held by a servo. One replica unit in the servo sits bet
 | msense_servo | passive common-mode average with its supply switches, 0.3 V ladder on vcm, replica unit and error amplifier |
 | msense_vcbuf | gate-line buffer from vg to vc |
 | msense_gateboot | bootstrapped gate lines vc +- k (vp - vn)/4 for the units driven from one node pair |
-| msense_trimdac | iservo = iref (1 + (code - 8) 0.018), sunk from the servo |
+| msense_trimdac | iservo = iref (0.852 + 0.019 code), sunk from the servo |
 | msense_bias | six 10 uA sinks and two 5 uA sinks from iref, each 5 uA sink shared by two msense_gateboot cells |
 | msense_channel | top level |
 
@@ -216,17 +217,17 @@ also sources the 26 uA that the cells' 360 kohm loads draw from vc. The servo, b
 
 | bench | what it runs |
 |---|---|
-| ac | AC at code 8 in both ranges, edge and stopband against the 100 kHz gain, supply rejection, tracking of the input common mode by vcm and vc |
-| trim | Tcl command: the code search at 27 C and 3.3 V, then AC at the corner |
+| ac | AC at code 8 in both ranges: edge and stopband against the 100 kHz gain, the 100 kHz gain, supply rejection at no drop and at the full 125 mV drop, and the worst tracking of the input common mode by vcm and vc from 10 kHz to the edge |
+| trim | Tcl command: the code search at 27 C, 3.3 V and a 1.2 V rail on as few codes as it needs (code 8, then the code that the DAC's step predicts and its neighbours), then the edge deck at the corner's own supply, temperature and rail |
 | thd | Tcl command: the trim search at 27 C and 3.3 V, then a transient with a 250 mVpp one-sided drop at 100 kHz at the chosen code, both ranges; mismatch samples run at code 8. THD, HD2 and HD3 in Tcl (`benches/thd_post.tcl`), the gate lines' offset from vc and their least margin to vdd |
-| noise | .noise, 10 Hz to 1 MHz, integrated in Tcl (`benches/noise_post.tcl`) |
-| amp_loop | loop gain of each integrator's amplifier in place in the whole channel, differential (broken at its inputs) and common mode (broken at its CMFB sense inputs), both ranges |
-| servo_loop | loop gain in place of the servo, the gate buffer and the servo's local amplifiers |
+| noise | .noise at DC drops of 0, +-62.5 and +-125 mV, each integrated in Tcl from 10 Hz to the part's own -3 dB edge (`benches/noise_post.tcl`); noise_uvrms is the worst drop, noise_no_drop_uvrms the no-drop figure |
+| amp_loop | loop gain of each integrator's amplifier in place in the whole channel, differential (broken at its inputs) and common mode (broken at its CMFB sense inputs), both ranges. It simulates integrator1's schematic with estimated wiring, because the drawn cell cannot be broken at the schematic's ports; integrator1_loop takes the extracted one |
+| servo_loop | loop gain in place of the servo, the gate buffer, the servo's local amplifiers and each msense_gateboot cell's common-mode loop |
 | channel | power-on in both supply orders, settling of vc and the eight gate lines to their own powered operating points, sense pin current with the rail up and vdd off, idle current, 100 kHz gain, vc |
 | ringing | DC shift from a full-scale one-sided 5 MHz tone (the project's own row) |
-| boot_ac | Tcl command: AC at code 8 in both ranges with the gate bootstrap working and with the four cells' inputs held, edge split and the gate lines' pole (the project's own rows) |
+| boot_ac | Tcl command: AC at code 8 in both ranges with the gate bootstrap working and with the four cells' inputs held, edge split and each gate line's pole from its phase lag at 1 MHz (the project's own rows) |
 | model | Tcl command: block runs at the corner (the trim DAC's servo current at codes 0, 1, 2, 4 and 8, each integrator alone with its amplifier and next stage's load in both ranges, a bootstrapped pair of units, two probe units), the channel's .noise and ac at code 8, then the real-number model in Icarus: its -3 dB edge in both ranges against the transistors', and its dynamic range from its own noise |
-| integrator1_loop | Tcl command of `signoff/msense_integrator1.toml`: amp_loop's deck with integrator1's extracted netlist opened at its input pair's gates (every PMOS gate on a virtual ground moves to a port of its own), differential loop of integrator1's amplifier in place, both ranges |
+| integrator1_loop | Tcl command of `signoff/msense_integrator1.toml`: amp_loop's deck with integrator1's extracted netlist opened at its input pair's gates (every PMOS gate on a virtual ground moves to a port of its own) and at its CMFB sense resistors and bypass capacitors, differential and common-mode loops of integrator1's amplifier in place, both ranges |
 
 Every deck of the whole channel includes `benches/sources.sp` (through `benches/fixture.sp`, except amp_loop and integrator1_loop, which wire the blocks themselves so that they can break each amplifier's loops). It drives the channel as it is used: the rail through 1 mohm, a 10 mohm sense resistor with inp on the rail side, iref through 100 Mohm, vref through 10 kohm, and 2 pF on each output. Zero-volt sources in series with inp and inn measure the channel's own pin currents.
 
