@@ -153,6 +153,15 @@ swing by several millivolts at 2f. A bootstrapped gate mixes that swing with the
 With only the V1 and V3 units bootstrapped, HD3 was 5 dB worse than with no bootstrap at all
 (Design failures, HD3 from the virtual grounds' common mode).
 
+A line's noise moves its units' resistance, and under a DC drop the units carry current, so the
+lines' noise reaches the output in proportion to the drop. Noise that every line carries alike
+moves every unit together and leaves the gain, a ratio of units, nearly unchanged, so what matters
+is the noise that each cell makes on its own. Most of it came from the cells' bias chain mirrored
+into the tails. The tails now take their bias through a 1.4 Mohm and 1.25 pF filter, every NMOS
+sink drops 0.2 V on rhigh, and the common-mode loop's pole sits on pg behind 62 kohm and 16 pF.
+At a 125 mV drop the output noise fell from 236 to about 125 uVrms at typical (noise bench,
+integrator1 extracted, runs while working; the results table has the run of record).
+
 Two cells share each 5 uA sink, so each runs with 12 uA in each tail. Each cell also carries a
 360 kohm rhigh from vc to vss, which keeps the gate buffer sourcing while gmin stepping starves the
 cells' tails. Without it the four cells push more current into vc than the buffer can sink and the
