@@ -1296,3 +1296,25 @@ Result
    design before these changes (34d18cc), so the lower overdrive and the higher k raise the noise
    under a drop by about 20%; 115u was not run there. trim at slow (1.14 and 1.26 V) and at fast
    timed out at 30 minutes on the loaded machine and gave no figure.
+
+Common-mode tracking over the band
+----------------------------------
+
+What failed
+   Once the ac bench took vcm and vc tracking as the worst from 10 kHz to the 1 MHz range's edge,
+   rather than at 100 kHz alone, both of the project's rows missed at every corner. In the
+   clean-clone CI run of de7418e (ac, integrator1 extracted) vcm's error reaches 1.04 to 1.31%
+   against 0.3% and vc's 11.6 to 17.0% against 0.2%, both at the top of the band (0.89 to 1 MHz).
+   At 100 kHz the same runs give 0.11 to 0.15% for vcm and 0.08 to 0.17% for vc.
+
+Cause
+   vcm is the passive average of inp and inn, and its 1.1 kohm halves against about 3.3 pF on vcm
+   leave a lag that grows with frequency, about 1% at 1 MHz. vc follows vcm through the servo's
+   integrating capacitor and the gate buffer, whose 6 to 10 MHz leave about a tenth of the
+   common mode behind at 1 MHz. At 100 kHz the error amplifier's lead nearly cancels the
+   buffer's lag, which is why the single-frequency row passed.
+
+Attempts
+   None yet. The rows stay on the pending list with the figures above. A common-mode tone near
+   the edge is the one-sided drop's own common mode, so the lag adds HD2 only for tones near the
+   edge, where the thd bench does not run.
