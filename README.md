@@ -27,6 +27,33 @@ channel runs from 3.0 to 3.6 V and from 0 to 110 C.
 
 ## Results
 
+The last whole `.ci/run`, on a clean clone of de7418e on 2026-12-23 (15:18 to about 16:25), ended
+msense in SIGNOFF FAIL before this list was written from it, because thd_500k_rail was not yet on
+the pending list. The failing rows of that run are exactly those under `msense:spec:` in
+`signoff/pending`, so the same design now ends SIGNOFF OPEN. Its main figures (schematic with
+integrator1 extracted) are below. The longer table after them comes from the earlier run of
+0b58c21 and predates the gate-line noise, servo and trim DAC changes.
+
+| row | limit | worst figure, run of de7418e | where |
+|---|---|---|---|
+| output noise, worst of 0, +-62.5 and +-125 mV, to the part's own edge | 150 uVrms or less | 132.3 uVrms (no drop: 92.6 at slow) | fast |
+| dynamic range at the worst drop, from the model | 67 dB or more (70 dB stretch) | 68.4 dB | fast |
+| edge after trim, 1 MHz / 500 kHz | within 2% | +0.78% / -0.75% | fast / slow |
+| edge after trim, 8 samples at slow / at fast | within 2% | -1.88% / +1.28% | slow / fast |
+| edge before trim, mismatch, sigma over 16 samples | 0.7% goal | 1.56% / 1.65% | typical |
+| THD at the trimmed code, 1 MHz / 500 kHz | -50 dBc or less | -51.77 / -50.21 dBc | slow |
+| THD, 8 samples at slow, each at its own code | -50 dBc or less | -51.38 / -50.04 dBc | slow |
+| THD at 1.14 / 1.26 V, 500 kHz range | -50 dBc or less | -55.23 / -45.92 dBc, missed at 1.26 V | slow |
+| gate line margin at 1.26 V | 0.1 V or more | 0.105 V | slow |
+| integrator1's common-mode phase margin, extracted | 50 degrees or more | to be read from the same run's msense_integrator1 verdict | fast |
+| gate bootstrap common-mode loops | 50 degrees or more | 139.7 degrees | slow_cold |
+| gain at 100 kHz, 500 kHz range | within 3% | -1.52% | slow |
+| supply current | 2 mA or less | 1.647 mA | typical |
+| servo settling, both rail ends included | 20 us or less | 15.3 us | slow_cold |
+| vcm / vc tracking, 10 kHz to the edge | 0.3% / 0.2% or less | 1.31% / 16.99%, missed | slow |
+| gate line pole, phase fit | 10 MHz or more | 6.51 MHz, missed | slow_cold |
+
+
 Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold at 3.0 V and 0 C; fast at 3.6 V and 0 C) or over the typical corner's mismatch samples. They come from one whole `make test` run of commit 0b58c21 on 2026-12-23 (05:25 to 06:00), the design as committed. Every channel bench, the command benches (trim, thd, boot_ac, model) among them, simulates integrator1's extracted netlist (Magic, capacitance only) with every other block from its schematic, which the source column calls "channel, integrator1 extracted". doc/datasheet.rst has every row at every corner. `signoff/pending` lists every row that is not met.
 
 | row | limit | worst figure | where | bench | source |
