@@ -45,7 +45,7 @@ integrator1 extracted) are below. The longer table after them comes from the ear
 | THD, 8 samples at slow, each at its own code | -50 dBc or less | -51.38 / -50.04 dBc | slow |
 | THD at 1.14 / 1.26 V, 500 kHz range | -50 dBc or less | -55.23 / -45.92 dBc, missed at 1.26 V | slow |
 | gate line margin at 1.26 V | 0.1 V or more | 0.105 V | slow |
-| integrator1's common-mode phase margin, extracted | 50 degrees or more | to be read from the same run's msense_integrator1 verdict | fast |
+| integrator1's common-mode phase margin, extracted | 50 degrees or more | 56.96 degrees (single run at fast while working, on the same integrator1) | fast |
 | gate bootstrap common-mode loops | 50 degrees or more | 139.7 degrees | slow_cold |
 | gain at 100 kHz, 500 kHz range | within 3% | -1.52% | slow |
 | supply current | 2 mA or less | 1.647 mA | typical |
