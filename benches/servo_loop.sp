@@ -137,12 +137,13 @@ print vc_op
 alter @vbreakservo[acmag] = 1
 ac dec 40 10 1e9
 let tv = -v(vgservo)/v(vgbuffer)
+set vplot = $curplot
 alter @vbreakservo[acmag] = 0
 alter @ibreakservo[acmag] = 1
 ac dec 40 10 1e9
 alter @ibreakservo[acmag] = 0
 let ti = -i(vbreakservo)/(i(vbreakservo) + 1)
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let above = tdb gt 0
@@ -165,12 +166,13 @@ alter choldvg = 1
 alter @vbreakbuffer[acmag] = 1
 ac dec 40 10 1e9
 let tv = -v(vc)/v(vcfb)
+set vplot = $curplot
 alter @vbreakbuffer[acmag] = 0
 alter @ibreakbuffer[acmag] = 1
 ac dec 40 10 1e9
 alter @ibreakbuffer[acmag] = 0
 let ti = -i(vbreakbuffer)/(i(vbreakbuffer) + 1)
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let above = tdb gt 0
@@ -193,12 +195,13 @@ alter choldvg = 1
 alter @vbreakladder[acmag] = 1
 ac dec 40 10 1e9
 let tv = -v(ladder)/v(ladderfb)
+set vplot = $curplot
 alter @vbreakladder[acmag] = 0
 alter @ibreakladder[acmag] = 1
 ac dec 40 10 1e9
 alter @ibreakladder[acmag] = 0
 let ti = -i(vbreakladder)/(i(vbreakladder) + 1)
-let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let above = tdb gt 0
@@ -221,12 +224,13 @@ alter choldvg = 1
 alter @vbreakreplica[acmag] = 1
 ac dec 40 10 1e9
 let tv = -v(rephigh)/v(rephighfb)
+set vplot = $curplot
 alter @vbreakreplica[acmag] = 0
 alter @ibreakreplica[acmag] = 1
 ac dec 40 10 1e9
 alter @ibreakreplica[acmag] = 0
 let ti = -i(vbreakreplica)/(i(vbreakreplica) + 1)
-let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let above = tdb gt 0
@@ -246,19 +250,20 @@ end
 
 * gate bootstrap common-mode loops, servo held, one cell at a time
 * Each loop is broken where its sense resistors meet the loop amplifier's gate. A loop whose gain
-* stays below 0 dB at every frequency cannot encircle -1, so it is stable without a crossover and
-* prints 180 with a note. boot_cm_gain_db is the lowest of the four loops' peak gains, because a
+* stays below 0 dB at every frequency has no crossover and prints -999, because a dead loop must not
+* pass as a stable one. boot_cm_gain_db is the lowest of the four loops' peak gains, because a
 * margin near a gain of 1 says little about how much the loop corrects.
 alter choldvg = 1
 alter @vbreakbootin[acmag] = 1
 ac dec 40 10 1e9
 let tv = -v(cmsbootin)/v(cmsbootinfb)
+set vplot = $curplot
 alter @vbreakbootin[acmag] = 0
 alter @ibreakbootin[acmag] = 1
 ac dec 40 10 1e9
 alter @ibreakbootin[acmag] = 0
 let ti = -i(vbreakbootin)/(i(vbreakbootin) + 1)
-let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let above = tdb gt 0
@@ -276,8 +281,8 @@ if crossings = 1
 else
   if crossings = 0
     if peak_bootin_db lt 0
-      echo "note: bootin common-mode loop gain stays below 0 dB (peak $&peak_bootin_db dB), no crossover"
-      set pm_bootin = 180
+      echo "error: bootin common-mode loop gain stays below 0 dB (peak $&peak_bootin_db dB), no crossover"
+      set pm_bootin = -999
     else
       echo "error: bootin common-mode loop gain stays above 0 dB up to 1 GHz, no phase margin"
       set pm_bootin = -999
@@ -291,12 +296,13 @@ end
 alter @vbreakboot1[acmag] = 1
 ac dec 40 10 1e9
 let tv = -v(cmsboot1)/v(cmsboot1fb)
+set vplot = $curplot
 alter @vbreakboot1[acmag] = 0
 alter @ibreakboot1[acmag] = 1
 ac dec 40 10 1e9
 alter @ibreakboot1[acmag] = 0
 let ti = -i(vbreakboot1)/(i(vbreakboot1) + 1)
-let t = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let above = tdb gt 0
@@ -314,8 +320,8 @@ if crossings = 1
 else
   if crossings = 0
     if peak_boot1_db lt 0
-      echo "note: boot1 common-mode loop gain stays below 0 dB (peak $&peak_boot1_db dB), no crossover"
-      set pm_boot1 = 180
+      echo "error: boot1 common-mode loop gain stays below 0 dB (peak $&peak_boot1_db dB), no crossover"
+      set pm_boot1 = -999
     else
       echo "error: boot1 common-mode loop gain stays above 0 dB up to 1 GHz, no phase margin"
       set pm_boot1 = -999
@@ -329,12 +335,13 @@ end
 alter @vbreakboot2[acmag] = 1
 ac dec 40 10 1e9
 let tv = -v(cmsboot2)/v(cmsboot2fb)
+set vplot = $curplot
 alter @vbreakboot2[acmag] = 0
 alter @ibreakboot2[acmag] = 1
 ac dec 40 10 1e9
 alter @ibreakboot2[acmag] = 0
 let ti = -i(vbreakboot2)/(i(vbreakboot2) + 1)
-let t = (ac13.tv*ti - 1)/(ac13.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let above = tdb gt 0
@@ -352,8 +359,8 @@ if crossings = 1
 else
   if crossings = 0
     if peak_boot2_db lt 0
-      echo "note: boot2 common-mode loop gain stays below 0 dB (peak $&peak_boot2_db dB), no crossover"
-      set pm_boot2 = 180
+      echo "error: boot2 common-mode loop gain stays below 0 dB (peak $&peak_boot2_db dB), no crossover"
+      set pm_boot2 = -999
     else
       echo "error: boot2 common-mode loop gain stays above 0 dB up to 1 GHz, no phase margin"
       set pm_boot2 = -999
@@ -367,12 +374,13 @@ end
 alter @vbreakboot3[acmag] = 1
 ac dec 40 10 1e9
 let tv = -v(cmsboot3)/v(cmsboot3fb)
+set vplot = $curplot
 alter @vbreakboot3[acmag] = 0
 alter @ibreakboot3[acmag] = 1
 ac dec 40 10 1e9
 alter @ibreakboot3[acmag] = 0
 let ti = -i(vbreakboot3)/(i(vbreakboot3) + 1)
-let t = (ac15.tv*ti - 1)/(ac15.tv + ti + 2)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let above = tdb gt 0
@@ -390,8 +398,8 @@ if crossings = 1
 else
   if crossings = 0
     if peak_boot3_db lt 0
-      echo "note: boot3 common-mode loop gain stays below 0 dB (peak $&peak_boot3_db dB), no crossover"
-      set pm_boot3 = 180
+      echo "error: boot3 common-mode loop gain stays below 0 dB (peak $&peak_boot3_db dB), no crossover"
+      set pm_boot3 = -999
     else
       echo "error: boot3 common-mode loop gain stays above 0 dB up to 1 GHz, no phase margin"
       set pm_boot3 = -999

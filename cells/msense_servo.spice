@@ -108,8 +108,8 @@ xrtbox rephigh vdd vss isolbox w=24u l=6u
 * at 0.15 to 0.4 MHz, below the follower loop. The output devices reach vdd - 0.1 V at 2 uA.
 xeatail eatail ibias vdd vdd sg13_hv_pmos w=4u l=2u
 * Longer loads or a larger integrating capacitor would cut this amplifier's offset (about 1% of
-* edge, sigma), but the servo then answers less of vcm's motion at 100 kHz and vc_tracking_100k
-* fails. The pair's well sits on its tail, as in the follower.
+* edge, sigma), but the servo then answers less of vcm's motion at 100 kHz and vc tracks the
+* input common mode worse there. The pair's well sits on its tail, as in the follower.
 xeain1 ead1 bottom eatail eatail sg13_hv_pmos w=20u l=4u ng=2
 xeain2 ead2 iservo eatail eatail sg13_hv_pmos w=20u l=4u ng=2
 xeaload1 ead1 ead1 vss vss sg13_hv_nmos w=2u l=4u

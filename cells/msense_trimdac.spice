@@ -21,7 +21,8 @@ xnrefcas ngate ncasgate nref vss sg13_hv_nmos w=50u l=1u ng=10
 * Fixed part and LSB. Code 8 gives 1.004 of iin, which puts the untrimmed corner spread in the
 * middle of the untrimmed rows' +-12% (slow -10.1%, fast +11.2%). At 27 C and 3.3 V the slow
 * corner needs 1.112 of the code-8 current and the fast corner 0.90, so the top code must reach
-* 1.112 plus three sigma of mismatch (0.7% a sigma). An LSB of 0.019 of iin gives 0.852 to 1.137
+* 1.112 plus three sigma of mismatch. It covers about 2.3%, three sigma only at the 0.7% sigma
+* that the servo is meant to reach, not at today's 1.56%. An LSB of 0.019 of iin gives 0.852 to 1.137
 * (-15% to +13.3% of code 8), with half an LSB of 0.85% at the slow corner's codes and 1.05% at
 * the fast corner's.
 * fixed part, 0.852 of iin (42.6 um)
