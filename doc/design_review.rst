@@ -133,8 +133,9 @@ documents, and rows 32 to 36 from a reading of the eight-lane plan by arithmetic
        operating point and withholds every figure if vdd is not at its level there. A DC iteration
        limit of 1000 (the [spice] options of both configurations) lets the first operating point of
        integrator1_loop converge by gmin stepping with the extracted integrator1. One whole run did
-       note the fallback: in the fault run of input_pair_tenth_area the model's block deck at
-       slow_cold used the transient operating point. No product run's log holds it.
+       note the fallback: in the fault run of input_pair_tenth_area, when it was judged on the
+       model's dynamic range, the model's block deck at slow_cold used the transient operating
+       point. No product run's log holds it.
      - every bench; signoff's notes on the run
    * - 15
      - HD2 near -53.6 dBc with no mismatch, because vcm followed the input common mode through a
