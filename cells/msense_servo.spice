@@ -13,17 +13,19 @@ xbiasdiode ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 
 * common-mode average
 * vcm is the plain midpoint of inp and inn, which sit on a milliohm node of the rail. Near 3.3 pF
-* of wells, wire and gates hang on vcm, so the path is held to 1.1 kohm a side (1.3 kohm at slow)
-* to keep the 5 MHz tracking error under 10%. Each half is 144 um2 for matching, because a mismatch
-* between them puts a quarter of it times the input drop onto vcm.
-xavgp inp avgp vss rppd w=6u l=24u
-xavgn inn avgn vss rppd w=6u l=24u
+* of wells, wire and gates hang on vcm, so each half is held near 200 ohm with its switch (about
+* 0.6 square of rppd) to keep vcm within 0.3% of the input common mode up to 1 MHz. That draws
+* about 0.3 mA through the halves at a 125 mV drop, which bypasses the 10 mohm sense resistor by
+* about 25 ppm. A mismatch between the halves puts a quarter of it times the drop onto vcm, so each
+* is 960 um2.
+xavgp inp avgp vss rppd w=40u l=24u
+xavgn inn avgn vss rppd w=40u l=24u
 * The switches open with vdd off. Otherwise, with the rail up first, the resistors would
 * forward-bias every isolation box's p-well into its deep n-well (vdd) and draw up to 0.7 mA from
-* the sense pins. They sit on the vcm side so that both run at the same Vgs. W/L 89 is 110 ohm
-* at slow, a tenth of the path.
-xavgswp avgp vdd vcm vss sg13_hv_nmos w=40u l=0.45u ng=8
-xavgswn avgn vdd vcm vss sg13_hv_nmos w=40u l=0.45u ng=8
+* the sense pins. They sit on the vcm side so that both run at the same Vgs. W/L 444 is about
+* 22 ohm at slow, a tenth of the path.
+xavgswp avgp vdd vcm vss sg13_hv_nmos w=200u l=0.45u ng=40
+xavgswn avgn vdd vcm vss sg13_hv_nmos w=200u l=0.45u ng=40
 
 * ladder V-to-I, vref/Ra = 5 uA
 * Any offset of this amplifier, the replica follower or the error amplifier lands on the replica's

@@ -106,13 +106,15 @@ Edge against iref and vref
    the trim code absorbs their error at the time of trimming.
 
 Input impedance and source impedance
-   The differential input impedance is 1.71 kohm at 100 kHz at the typical corner (an AC run in
-   plain ngspice of the ac bench's typical deck from the run of the table below, schematic with
-   integrator1 extracted). It is the input units
-   (3.75 kohm a side to integrator1's virtual ground) in parallel with the two 1.1 kohm halves of
-   the passive common-mode average. A source impedance Rs in series with the pins lowers the gain
-   by about Rs / Zin, so 1.7 ohm costs 0.1% and 17 ohm 1%. The sense resistor and the rail are
-   milliohms, so the channel is meant to sit directly on them.
+   The differential input impedance is 324 ohm at 100 kHz at the typical corner (an AC run in
+   plain ngspice of the typical deck that ``signoff sim signoff/msense.toml ac --corner typical``
+   wrote for the commit that brought these halves, schematic with integrator1 extracted;
+   1.71 kohm with the earlier 1.1 kohm halves). It is the input units (3.75 kohm a side to integrator1's virtual
+   ground) in parallel with the two halves of the passive common-mode average, about 200 ohm each
+   with their switches. A source impedance Rs in series with the pins lowers the gain by about
+   Rs / Zin, so 0.32 ohm costs 0.1% and 3.2 ohm 1%. The sense resistor and the rail are
+   milliohms, so the channel is meant to sit directly on them, with short wide wires to the
+   sense resistor's own terminals.
 
 Range switching
    sel_500k doubles every integrating capacitor and every amplifier's Miller capacitor through

@@ -187,7 +187,8 @@ documents, and rows 32 to 36 from a reading of the eight-lane plan by arithmetic
      - vcm carries more than the 2.4 pF first estimated, so 1.5 kohm averaging resistors miss
        the 10% tracking at 5 MHz.
      - missed the ringing row's tracking
-     - vcm carries about 3.3 pF, and the halves are 1.1 kohm, within 8% at 5 MHz at every corner.
+     - vcm carries about 3.3 pF. The halves were 1.1 kohm, within 8% at 5 MHz at every corner,
+       and are now about 200 ohm with their switches, within 0.3% up to 1 MHz and 1.7% at 5 MHz.
      - ac (vcm_tracking_5m), ringing
    * - 22
      - `make sim` named an amp_loop bench that did not exist and stopped at the failing trim bench.

@@ -1315,6 +1315,23 @@ Cause
    buffer's lag, which is why the single-frequency row passed.
 
 Attempts
-   None yet. The rows stay on the pending list with the figures above. A common-mode tone near
-   the edge is the one-sided drop's own common mode, so the lag adds HD2 only for tones near the
-   edge, where the thd bench does not run.
+   1. vcm: the halves 40 um wide and 24 um long (about 165 ohm) and the switches five times wider
+      (W/L 444), about 200 ohm a side. ``signoff sim signoff/msense.toml ac --corner slow`` gives
+      0.251% at slow (0.316% with halves 30 um wide and switches of 160 um), and
+      ``ac ringing --corner typical,slow_cold,fast`` gives 0.203 to 0.229% for vcm, 1.06 to 1.24%
+      at 5 MHz and a ringing DC shift of -30.8 dB at worst (fast, -30.4 dB before). ``channel
+      noise --corner typical,fast`` gives the same noise (132.4 uVrms at fast), settling, gain and
+      supply current as before, and 1.8 nA of sense pin current with vdd off (schematic,
+      integrator1 extracted). The differential input impedance falls from 1.71 kohm to 324 ohm
+      at typical, so a series source impedance of 0.32 ohm costs 0.1% of gain.
+
+Fix
+   vcm tracking: attempt 1 is kept.
+
+Still open
+   vc tracking is bounded by the gate buffer. vc follows vg through a unity follower whose
+   closed-loop bandwidth of 6 to 10 MHz alone leaves about a tenth of a 1 MHz common-mode tone
+   behind, so 0.2% at the edge would need a buffer near 500 MHz, or a vc made from vcm by a
+   wideband level shift with the servo setting only its DC. The vcm fix leaves vc at 10.8 to
+   16.0% (the runs above). A common-mode tone near the edge is the one-sided drop's own common
+   mode, so the lag adds HD2 only for tones near the edge, where the thd bench does not run.

@@ -143,7 +143,7 @@ The units' resistance is held by a servo. One replica unit in the servo sits bet
 | msense_bias | six 10 uA sinks and two 5 uA sinks from iref, each 5 uA sink shared by two msense_gateboot cells |
 | msense_channel | top level |
 
-vcm is the midpoint of inp and inn through two 1.1 kohm rppd halves, with no buffer after it. The sense pins are a milliohm node of the rail, so the halves can be small, and against the 3.3 pF on vcm they give 0.1% of tracking error at 100 kHz and 5 to 8% at 5 MHz. Each half has an NMOS switch in series, gated from vdd. With the rail up and vdd at 0 V the halves would otherwise forward-bias every isolation box's p-well into its deep n-well and draw about 0.7 mA from the sense pins. The switches hold it to 3 nA or less, the most at 110 C.
+vcm is the midpoint of inp and inn through two rppd halves of about 200 ohm with their switches, with no buffer after it. The sense pins are a milliohm node of the rail, so the halves can be small, and against the 3.3 pF on vcm they keep vcm within 0.3% of the input common mode up to 1 MHz and within 1.7% at 5 MHz. They set most of the channel's 324 ohm differential input impedance. Each half has an NMOS switch in series, gated from vdd. With the rail up and vdd at 0 V the halves would otherwise forward-bias every isolation box's p-well into its deep n-well and draw about 0.7 mA from the sense pins. The switches hold it to 3 nA or less, the most at 110 C.
 
 Three splits let a loop bench break a loop in place with every real load. Each integrator file holds `msense_integratorN_network` (its units, capacitors, switches and isolation box) beside `msense_integratorN`, which adds the amplifier. Integrator1 is drawn, so its file splits once more: `msense_integrator1_units` holds what the layout draws apart from the amplifier, `msense_integrator1` is the drawn cell (units and amplifier), and `msense_integrator1_network` adds the isolation box and estimated wiring for amp_loop. In the channel, integrator1 is the netlist that Magic extracts from the layout, and its isolation box, whose junctions Magic does not extract, stands beside it in msense_channel with the estimated wiring to the other blocks. The amplifier, the servo and the gate buffer are each a thin wrapper around a `_core` subcircuit whose feedback inputs are ports of their own. The trim DAC sinks iservo from the servo's iservo pin.
 
