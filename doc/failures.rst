@@ -1333,5 +1333,5 @@ Still open
    closed-loop bandwidth of 6 to 10 MHz alone leaves about a tenth of a 1 MHz common-mode tone
    behind, so 0.2% at the edge would need a buffer near 500 MHz, or a vc made from vcm by a
    wideband level shift with the servo setting only its DC. The vcm fix leaves vc at 10.8 to
-   16.0% (the runs above). A common-mode tone near the edge is the one-sided drop's own common
+   15.9% (the runs above). A common-mode tone near the edge is the one-sided drop's own common
    mode, so the lag adds HD2 only for tones near the edge, where the thd bench does not run.
