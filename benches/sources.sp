@@ -1,4 +1,4 @@
-* msense_channel's surroundings: the rail, the sense resistor, the references and the static pins.
+* msense_channel's surroundings: the rail, the sense resistor, the references and the pins.
 * The deck adds vdd, the rail ("vrail" into node rail) and the load current ("iload" from inn to 0).
 
 .param sel=0 code=8
@@ -21,4 +21,12 @@ btrim3 trim3 0 v={bit3}*v(vdd)
 btrim2 trim2 0 v={bit2}*v(vdd)
 btrim1 trim1 0 v={bit1}*v(vdd)
 btrim0 trim0 0 v={bit0}*v(vdd)
-bsel sel_500k 0 v={sel}*v(vdd)
+
+* range pin from a driver on the vdd net
+* 2 kohm is about the pull-up of the kit's sg13g2_LevelUp (4.5 ns from 10 to 90% into 1 pF at
+* typical). sel_500k is inverted from tselon to tseloff, which lie beyond every run unless a deck
+* moves them.
+.param tselon=1 tseloff=2
+vseltoggle seltoggle 0 pwl(0 0 {tselon} 0 {tselon+1n} 1 {tseloff} 1 {tseloff+1n} 0)
+bsel seldrive 0 v=abs({sel}-v(seltoggle))*v(vdd)
+rsel seldrive sel_500k 2k
