@@ -51,8 +51,9 @@ Pins
      - static logic
      - trim code, binary, trim3 the MSB; code 8 is nominal; CMOS levels of vdd
    * - sel_500k
-     - static logic
-     - low for the 1 MHz edge, high for 500 kHz; CMOS levels of vdd
+     - logic
+     - low for the 1 MHz edge, high for 500 kHz; CMOS levels of vdd; can change while the channel
+       runs (see Range switching)
    * - vdd, vss
      - supply
      - 3.0 to 3.6 V
@@ -117,9 +118,39 @@ Input impedance and source impedance
 Range switching
    sel_500k doubles every integrating capacitor and every amplifier's Miller capacitor through
    switches, so both ranges have the same gain, the same shape and the same trim code. Parked
-   capacitor halves are tied across themselves, so they hold no charge. sel_500k is a static pin.
-   No bench switches it during a run, so the transient after a change is not characterised, and
-   the output should not be used until the filter has settled.
+   capacitor halves are tied across themselves, so they hold no charge, and the pin can be changed
+   while the channel runs. A change to the 500 kHz range connects the empty halves across the
+   charged ones, so the output first falls toward half its level and then comes back with the
+   filter's own settling. A change back to the 1 MHz range only cuts the halves off, and the
+   output is disturbed for well under a microsecond. The output should not be used until the time
+   below has passed.
+
+   The table gives the time from the pin's edge until the output stays within 1% of its settled
+   level. We take it at a full-scale DC drop (125 mV, a 0.5 V output), where the halves switched in
+   take the most charge, with the pin driven through 2 kohm with edges of about 5 ns and the
+   servo settled. The figures come from the schematic with integrator1 extracted, in
+   ``signoff sim signoff/msense.toml channel --corner CORNER --samples 0`` of commit be916cc (at
+   slow with ``--at vrail=1.2,1.14`` and ``--at vrail=1.26`` added). These runs also cover the
+   rail's ends, 1.14 and 1.26 V, which move the times by 0.03 us or less.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - 1 MHz to 500 kHz
+        - 500 kHz to 1 MHz
+      * - typical
+        - 4.02 us
+        - 0.01 us
+      * - slow
+        - 4.53 us
+        - 0.005 us
+      * - slow_cold
+        - 4.43 us
+        - 0.27 us
+      * - fast
+        - 3.58 us
+        - 0.01 us
 
 Power-up
    The servo starts by itself when vdd comes up, in either order against the rail. vc and the

@@ -247,8 +247,9 @@ documents, and rows 32 to 36 from a reading of the eight-lane plan by arithmetic
        common-mode loop was never broken, and no bench switched the range while running.
      - a wrong figure, a loop and a mode change unshown
      - boot_ac takes each pole from its phase lag at 1 MHz as a one-pole fit. servo_loop breaks each
-       msense_gateboot loop in place. The range switch in the channel bench is not written yet.
-     - boot_ac (line_pole), servo_loop (pm_gateboot_cm); range switch open in the pending list
+       msense_gateboot loop in place. The channel bench switches sel_500k to the 500 kHz range
+       and back at a full-scale DC drop and prints the time until the output is within 1% again.
+     - boot_ac (line_pole), servo_loop (pm_gateboot_cm), channel (range_switch)
    * - 30
      - The datasheet gave no level for the static pins, no drop or rail range, no output common
        mode, no sensitivity to iref and vref, one corner's current and only the model's THD curve.
