@@ -155,9 +155,36 @@ Range switching
         - 0.01 us
 
 Power-up
-   The servo starts by itself when vdd comes up, in either order against the rail. vc and the
-   eight gate lines settle within 10.1 us of vdd reaching 90% at every corner (the worst, at slow_cold). With the
-   rail up and vdd at 0 V the sense pins draw at most 3.2 nA (at slow).
+   The servo starts by itself when vdd comes up, in either order against the rail, and needs no
+   reset or enable pin. The figures below hold for supplies that ramp in 1 us, with iref (10 uA)
+   and vref (0.3 V) present from the start, the trim and range pins static at their levels and the load
+   current's tone off until 40 us. Settling is the time from vdd crossing 90% of its level until
+   vc and all eight gate lines stay within 2 mV of their powered operating point, the worse of
+   the two supply orders.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - settling
+      * - typical
+        - 12.28 us
+      * - slow
+        - 12.77 us
+      * - slow_cold
+        - 15.26 us
+      * - fast
+        - 10.34 us
+
+   The figures come from ``signoff sim signoff/msense.toml channel --corner CORNER --samples 0``
+   (schematic with integrator1 extracted) of commit be916cc, at slow with ``--at vrail=1.2,1.14``
+   and ``--at vrail=1.26``. The rail's ends move them by 0.04 us or less. The output is valid once the lines have settled and the filter has followed, so we
+   give 20 us from vdd crossing 90% (the servo settling row's limit) as the time after which the
+   output may be used. The filter's own settling to 1% after a step is under 5 us (Range
+   switching).
+
+   With the rail up and vdd at 0 V the sense pins draw at most 3.4 nA (at slow, channel bench of
+   be916cc).
 
 Characteristics
 ---------------
