@@ -5,7 +5,8 @@ msense thd: 250 mVpp one-sided drop at 100 kHz, both ranges, at the code that be
 vvdd vdd 0 dc {vdd}
 vrail rail 0 dc {vrail}
 * 12.5 A peak through 10 mohm is 125 mV peak, symmetric about zero current
-iload inn 0 dc 0 sin(0 12.5 100k)
+.param itone=12.5
+iload inn 0 dc 0 sin(0 {itone} 100k)
 
 .control
 set num_threads=1

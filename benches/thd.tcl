@@ -20,6 +20,12 @@ proc main {root} {
 
     set bench [trim::read_text [file join $root benches thd.sp]]
     set deck [trim::build_deck $bench $header $netlist $root $code]
+
+    # A level sweep (--at itone=A) puts its value in the header, where the deck's own default
+    # would override it, so the default line takes the header's value.
+    if {[regexp -line {^\s*\.param\s+itone\s*=\s*(\S+)\s*$} [trim::read_text $header] -> tone]} {
+        set deck [trim::replace_line $deck {^\.param itone=12\.5\s*$} ".param itone=$tone" ".param itone=12.5"]
+    }
     set names {line_offset_mv line_margin_1m_v line_margin_500k_v line_margin_v}
     set figures [trim::run_deck $folder thd $deck $names]
     set post [exec tclsh [file join $root benches thd_post.tcl] 2>@1]
