@@ -42,8 +42,9 @@ xtaildegn taildegn vss vss rhigh w=1u l=12.2u
 * crossed, so that gp rises with vp
 xpairp gn fp sp vss sg13_hv_nmos w=10u l=1u
 xpairn gp fn sn vss sg13_hv_nmos w=10u l=1u
-* about 40 kohm with the pair's 2/gm sets k near 1.15 at half bias against the lines' 20 kohm
-xdegen sp sn vss rppd w=1u l=155u
+* about 30 kohm with the pair's 2/gm sets k near 1.45 at half bias against the lines' 20 kohm. The
+* units' lower overdrive at W/L 0.5 needs this much correction for HD3 at fast.
+xdegen sp sn vss rppd w=1u l=115u
 
 * line loads
 * 20 kohm of rppd, the same material as the degeneration, so k holds over temperature. A line with

@@ -22,15 +22,15 @@ xinn8 inn xn vcin vcm msense_runit
 * Gate-oxide capacitors on the opposite lines, half a unit's gate area for each unit, so that they
 * follow the units' gate-to-end capacitance over the corners, which cap_cmim does not. Source and
 * drain sit on the virtual ground and the body on vcm, like the units' own channels.
-xincp xp vcin xp vcm sg13_hv_nmos w=32u l=5u ng=8
-xincn xn vcip xn vcm sg13_hv_nmos w=32u l=5u ng=8
+xincp xp vcin xp vcm sg13_hv_nmos w=40u l=5u ng=8
+xincn xn vcip xn vcm sg13_hv_nmos w=40u l=5u ng=8
 
 * source termination, one unit across the feedback, gates on the V1 lines
 xdampp outp xn vc1p vcm msense_runit
 xdampn outn xp vc1n vcm msense_runit
 * one unit's worth from the opposite line, so the gates' injected current is common mode at xp and xn
-xdampcp xn vc1n xn vcm sg13_hv_nmos w=4u l=5u
-xdampcn xp vc1p xp vcm sg13_hv_nmos w=4u l=5u
+xdampcp xn vc1n xn vcm sg13_hv_nmos w=5u l=5u
+xdampcn xp vc1p xp vcm sg13_hv_nmos w=5u l=5u
 
 * IL/2 from integrator2, two units crossed, gates on the V2 lines
 xilp1 ilp xn vc2p vcm msense_runit
@@ -38,8 +38,8 @@ xilp2 ilp xn vc2p vcm msense_runit
 xiln1 iln xp vc2n vcm msense_runit
 xiln2 iln xp vc2n vcm msense_runit
 * two units' worth from the opposite lines, half their gate area
-xilcp xn vc2n xn vcm sg13_hv_nmos w=8u l=5u ng=2
-xilcn xp vc2p xp vcm sg13_hv_nmos w=8u l=5u ng=2
+xilcp xn vc2n xn vcm sg13_hv_nmos w=10u l=5u ng=2
+xilcn xp vc2p xp vcm sg13_hv_nmos w=10u l=5u ng=2
 
 * C1 + C2 feedback, fixed half: 73.885 um square is 8.20 pF
 xcfp xp outn cap_cmim w=73.885u l=73.885u

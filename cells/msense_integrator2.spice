@@ -6,15 +6,15 @@
 xv1p v1p xp vc1p vcm msense_runit
 xv1n v1n xn vc1n vcm msense_runit
 * gate-oxide capacitor from the opposite line, half a unit's gate area
-xv1cp xp vc1n xp vcm sg13_hv_nmos w=4u l=5u
-xv1cn xn vc1p xn vcm sg13_hv_nmos w=4u l=5u
+xv1cp xp vc1n xp vcm sg13_hv_nmos w=5u l=5u
+xv1cn xn vc1p xn vcm sg13_hv_nmos w=5u l=5u
 
 * V3 in, one unit crossed, gates on the V3 lines
 xv3p v3p xn vc3p vcm msense_runit
 xv3n v3n xp vc3n vcm msense_runit
 * one unit's worth from the opposite line, half its gate area
-xv3cp xn vc3n xn vcm sg13_hv_nmos w=4u l=5u
-xv3cn xp vc3p xp vcm sg13_hv_nmos w=4u l=5u
+xv3cp xn vc3n xn vcm sg13_hv_nmos w=5u l=5u
+xv3cn xp vc3p xp vcm sg13_hv_nmos w=5u l=5u
 
 * 2L feedback, fixed half: 95.235 um square is 13.62 pF
 xcfp xp outn cap_cmim w=95.235u l=95.235u

@@ -8,15 +8,15 @@ xilp2 ilp xp vc2p vcm msense_runit
 xiln1 iln xn vc2n vcm msense_runit
 xiln2 iln xn vc2n vcm msense_runit
 * gate-oxide capacitors from the opposite lines, half a unit's gate area for each unit
-xilcp xp vc2n xp vcm sg13_hv_nmos w=8u l=5u ng=2
-xilcn xn vc2p xn vcm sg13_hv_nmos w=8u l=5u ng=2
+xilcp xp vc2n xp vcm sg13_hv_nmos w=10u l=5u ng=2
+xilcn xn vc2p xn vcm sg13_hv_nmos w=10u l=5u ng=2
 
 * load termination, one unit across the feedback, gates on the V3 lines
 xdampp outp xn vc3p vcm msense_runit
 xdampn outn xp vc3n vcm msense_runit
 * one unit's worth from the opposite line, half its gate area
-xdampcp xn vc3n xn vcm sg13_hv_nmos w=4u l=5u
-xdampcn xp vc3p xp vcm sg13_hv_nmos w=4u l=5u
+xdampcp xn vc3n xn vcm sg13_hv_nmos w=5u l=5u
+xdampcn xp vc3p xp vcm sg13_hv_nmos w=5u l=5u
 
 * C3 + C2 feedback, fixed half: 73.885 um square is 8.20 pF
 xcfp xp outn cap_cmim w=73.885u l=73.885u

@@ -249,7 +249,7 @@ row millerp millern halfp halfn senseccp senseccn
 # each unit's gate is the bootstrapped line of the node at its far end
 proc unit {name a b} {
 	set gate [dict get {vcm vcm inp vcip inn vcin outp vc1p outn vc1n ilp vc2p iln vc2n} $a]
-	mos $name sg13_hv_nmos 1 4 10 $a $gate $b vcm
+	mos $name sg13_hv_nmos 1 5 10 $a $gate $b vcm
 }
 set isolated {}
 foreach {name a b} {
@@ -271,12 +271,12 @@ mos ser2n sg13_hv_nmos 2 5 0.45 free2n sel_500k xn vcm
 mos tie2n sg13_hv_nmos 1 1 0.45 free2n range v3n vcm
 
 # gate-oxide cross capacitors from the opposite line, body on vcm like the units
-mos incp sg13_hv_nmos 8 4 5 xp vcin xp vcm
-mos dampcp sg13_hv_nmos 1 4 5 xn vc1n xn vcm
-mos ilcp sg13_hv_nmos 2 4 5 xn vc2n xn vcm
-mos incn sg13_hv_nmos 8 4 5 xn vcip xn vcm
-mos dampcn sg13_hv_nmos 1 4 5 xp vc1p xp vcm
-mos ilcn sg13_hv_nmos 2 4 5 xp vc2p xp vcm
+mos incp sg13_hv_nmos 8 5 5 xp vcin xp vcm
+mos dampcp sg13_hv_nmos 1 5 5 xn vc1n xn vcm
+mos ilcp sg13_hv_nmos 2 5 5 xn vc2n xn vcm
+mos incn sg13_hv_nmos 8 5 5 xn vcip xn vcm
+mos dampcn sg13_hv_nmos 1 5 5 xp vc1p xp vcm
+mos ilcn sg13_hv_nmos 2 5 5 xp vc2p xp vcm
 row {*}[lrange $isolated 0 12] serp tiep ser2p tie2p incp dampcp ilcp
 row {*}[lrange $isolated 13 end] sern 2 tien ser2n tie2n incn dampcn ilcn
 
@@ -285,7 +285,7 @@ set compensation {}
 foreach name $isolated {
 	if {[string match udummy* $name]} continue
 	lassign [dict get $device $name terminals] a gate b
-	cap c$name 4.5 $a $b
+	cap c$name 5.03 $a $b
 	lappend compensation c$name
 }
 row {*}$compensation
