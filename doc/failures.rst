@@ -1266,36 +1266,128 @@ Attempts
       the higher k costs slow about 1 dB and gains fast 2.4 dB (schematic, integrator1 extracted,
       no mismatch).
 
-Result
-   Attempt 2 is kept on the branch headroom and is not in the design. It was made beside the gate
-   line noise work in msense_gateboot and the servo's matching, and the three were never run
-   together: amp_loop at fast, the trim rows and the noise under a drop were not measured on it,
-   and vc tracking missed at slow. With attempt 2, the same probe deck at slow, 1.26 V, code 14 now puts vc at 2.593 V
-   (2.782 V before, 2.461 V at 1.2 V from an operating point), vc - vcm at 0.07 mV at 100 kHz
-   (10.4 mV before) and the V1 lines' mean at 0.57 mV (15 mV before); the output's HD2 is
-   -63.3 dBc (schematic, integrator1 extracted, the branch's cells). The cause of the HD2 at slow was therefore headroom (servo output, line sources,
-   shunt), not the CMFB or the amplifiers' swing (the output common mode stayed within 0.19 mV of
-   vcm at 100 kHz in the failing run).
+      Attempts 1 and 2 were made beside the gate line noise work in msense_gateboot and the
+      servo's matching and were never run with them, and their branch was lost. With attempt 2 a
+      probe deck at slow, 1.26 V, code 14 put vc at 2.593 V (2.782 V before), vc - vcm at 0.07 mV
+      at 100 kHz (10.4 mV before) and the V1 lines' mean at 0.57 mV (15 mV before), with an output
+      HD2 of -63.3 dBc, so the HD2 at slow came from headroom (servo output, line sources, shunt)
+      and not from the CMFB or the amplifiers' swing. Its other runs (schematic, integrator1
+      extracted, no mismatch): edges before trim of -10.27 / -10.37% (slow) to +11.22 / +11.02%
+      (fast), vc_tracking_100k 0.250% at slow, which missed, because vg then sat 0.54 V under vdd
+      and the error amplifier's lead near 100 kHz was smaller (see "Gate line off the input common
+      mode at 100 kHz"). boot_ac at fast and slow_cold gave edge splits of -0.031 / -0.032% and
+      -0.027 / -0.028%, amp_loop 68.7 / 64.2, 70.1 / 63.9 and 73.8 / 71.8 degrees (differential /
+      common mode) at typical, slow and slow_cold, and at fast the operating point fell back to a
+      transient one and the run did not finish. channel at slow and slow_cold at both rail ends
+      gave 10.6 us of settling at worst and -0.71% of gain error at worst. The noise at a 125 mV
+      drop with 126u rose by about 20% over the design of that time (228.4 against 188.5 uVrms at
+      slow, 283.0 against 237.9 at fast).
 
-   Other benches on attempt 1 or 2 (schematic, integrator1 extracted, no mismatch):
-   ``signoff sim signoff/msense.toml ac --corner typical,slow,slow_cold,fast --samples 0`` (115u)
-   gives edges before trim of -10.27 / -10.37% (slow) to +11.22 / +11.02% (fast), stopband
-   28.8 dB or more, vcm tracking 0.150% and 6.6%, and vc_tracking_100k 0.250% at slow, missed
-   (0.159% typical, 0.190% slow_cold, 0.154% fast). At slow vg now sits 0.54 V under vdd, where the
-   error amplifier's PMOS output no longer loses output resistance, so the lead that used to
-   cancel the gate buffer's lag near 100 kHz (see "Gate line off the input common mode at
-   100 kHz") is smaller there. No fix was tried. boot_ac (115u) at fast and slow_cold: edge split
-   -0.031 / -0.032% and -0.027 / -0.028%, line poles 3.9 and 3.3 MHz (input lines), 12.2 MHz or
-   more (V1, V3). amp_loop (115u): 68.7 / 64.2, 70.1 / 63.9 and 73.8 / 71.8 degrees (differential /
-   common mode) at typical, slow and slow_cold; at fast the operating point fell back to a
-   transient one and the run did not finish in 30 minutes on a machine loaded about 30 deep, so it
-   is unmeasured. channel (115u) at slow and slow_cold, 1.14 and 1.26 V: settling 10.6 us at worst
-   (slow_cold, 1.26 V), gain error -0.71% at worst (slow, 1.14 V), supply current 1.63 mA.
-   noise (115u), idrop 0: 96.5 uVrms at slow and 77.1 at fast. noise at idrop 12.5 with the
-   degeneration at 126u: 228.4 uVrms at slow and 283.0 at fast, against 188.5 and 237.9 on the
-   design before these changes (34d18cc), so the lower overdrive and the higher k raise the noise
-   under a drop by about 20%; 115u was not run there. trim at slow (1.14 and 1.26 V) and at fast
-   timed out at 30 minutes on the loaded machine and gave no figure.
+   Attempts 3 to 8 start from main at 2f8d18c, which carries the gate line noise fix. Each figure
+   comes from ``signoff sim signoff/msense.toml BENCH --corner CORNER --samples 0`` (schematic,
+   integrator1 extracted after ``make layout``), with ``--at vrail=...`` where a rail is named. thd
+   picks its own code, 14 at slow and 3 at fast in every run below, and noise gives the worst of
+   its drops, always -125 mV here. Attempts 4 to 7 ran from a copy of the worktree with only the
+   named change.
+
+   3. Units of W/L 0.45 (4.5u/10u), Cgc/6 of 4.77 um square, cross capacitors W 4.5 um for each
+      unit's worth, the degeneration kept at 155u (k near 1.15). thd at slow gives -65.77 /
+      -62.82 dBc at 1.14 V (0.232 V of margin) and -54.31 / -53.70 dBc at 1.26 V (HD2 -56.5 /
+      -57.0, HD3 -59.5 / -57.8 dBc, 0.150 V), with vc at 2.684 V at 1.26 V. thd at fast gives
+      -56.52 / -52.09 dBc at 1.14 V and -56.71 / -52.22 dBc at 1.26 V, nearly all HD3. noise at
+      fast gives 140.78 uVrms (81.33 with no drop), where main at 2f8d18c gives 132.35 (81.27).
+   4. Units of W/L 0.475 (4.75u/10u, Cgc/6 of 4.9 um square), 155u: noise at fast 144.90 uVrms.
+   5. Attempt 3 with the shunt's reference resistor (xshres) at 20u or 60u instead of 40u, so the
+      shunt turns on about 55 mV later or earlier. thd at slow, 1.26 V: -52.96 / -52.45 dBc
+      (0.145 V) with 20u and -55.87 / -55.11 dBc (0.155 V) with 60u. The shunt therefore helps:
+      it holds the rising line off its source's saturation edge, and that matters more than the
+      k it takes away.
+   6. Attempt 3 with the degeneration at 115u (k near 1.45). noise at fast 135.97 uVrms, so the
+      higher k lowers the noise under a drop. thd at fast, 1.14 V gives -61.68 / -60.15 dBc, but
+      at slow, 1.26 V -50.25 / -49.81 dBc with 0.134 V of margin, which misses thd_500k_rail. With
+      xshres at 60u and 100u slow gives -51.68 / -51.22 and -55.10 / -54.45 dBc.
+   7. Units of W/L 0.475 with 115u: noise at fast 139.94 uVrms, thd at slow, 1.26 V -54.81 /
+      -54.85 dBc (0.158 V).
+   8. Attempt 2 on top of main: units of W/L 0.5 (5u/10u), Cgc/6 of 5.03 um square, cross
+      capacitors W 5 um for each unit's worth, degeneration 115u. Kept (see Fix).
+
+   None of the variants below W/L 0.5 met -56 dBc at both slow, 1.26 V and fast. k near 1.15 leaves
+   HD3 at fast short, and k near 1.45 widens the lines' swing so much that at slow the rising
+   line leaves its source's saturation. W/L 0.5 lowers vc by about 0.19 V at slow, which leaves
+   room for the higher k.
+
+Fix
+   Attempt 8. The units are 5u/10u with a 5.03 um square cap_cmim (38.8 fF, Cgc/6), every
+   gate-oxide cross capacitor in the three integrators is W 5 um and L 5 um for each unit's worth,
+   integrator1's layout draws its units and cross capacitors 5 um wide, and msense_gateboot's
+   degeneration is 115u of rppd (k near 1.45). At slow, 1.26 V, code 14 the thd deck's operating
+   point puts vc at 2.597 V against 3.0 V of supply. ``signoff run signoff/msense_integrator1.toml
+   --only drc,lvs`` passes DRC and LVS (152,190 um2). The runs below are ``signoff sim
+   signoff/msense.toml BENCH --corner CORNER --samples 0`` from the branch (schematic, integrator1
+   extracted, except amp_loop, which wires integrator1's network from its schematic).
+
+   thd (dBc, 1 MHz / 500 kHz range, line margin to vdd):
+
+   =======  ====  ======  ===============  ===================  =======
+   corner   code  rail    THD              worst harmonic       margin
+   =======  ====  ======  ===============  ===================  =======
+   slow     14    1.14 V  -67.50 / -65.44  HD3 -70.30 / -67.85  0.283 V
+   slow     14    1.26 V  -60.55 / -60.71  HD2 -62.61 / -64.45  0.184 V
+   fast     3     1.14 V  -59.91 / -58.33  HD3 -60.11 / -58.65  1.253 V
+   fast     3     1.26 V  -60.17 / -58.66  HD3 -60.30 / -58.93  1.133 V
+   typical  8     1.14 V  -63.00 / -61.75  HD3 -63.56 / -62.25  0.826 V
+   typical  8     1.2 V   -63.77 / -62.61  HD3 -64.10 / -62.90  0.766 V
+   typical  8     1.26 V  -63.98 / -62.85  HD3 -64.26 / -63.12  0.706 V
+   =======  ====  ======  ===============  ===================  =======
+
+   At slow_cold (code 14) thd gives -63.40 / -62.25 dBc at 1.14 V, -65.61 / -64.54 dBc at 1.2 V and
+   -66.30 / -65.14 dBc at 1.26 V, with 0.311 V of margin or more. ``signoff sim signoff/msense.toml
+   thd --corner slow --samples 8`` gives -67.99 / -66.61 dBc for the corner at 1.2 V (0.230 V) and
+   -63.52 / -63.16 dBc at worst over the eight samples (samples 7 and 8), each at its own code (11
+   to 15), with 0.226 V of margin or more. Its gate_line_offset_mismatch row misses as on main
+   (3.5 to 8.1 mV against 2 mV, see "Gate line offset with a low-gain loop").
+
+   noise (uVrms, worst drop -125 mV in every run):
+
+   =========  ========  =======
+   corner     worst     no drop
+   =========  ========  =======
+   typical    134.83    82.40
+   slow       124.11    92.76
+   slow_cold  134.12    74.63
+   fast       143.86    81.41
+   =========  ========  =======
+
+   So the noise row keeps 6.1 uVrms at fast, 11.5 uVrms more than main (132.35 uVrms), and the
+   120 uVrms goal is further off. Attempt 6 shows that k near 1.45 takes about 5 uVrms off
+   what W/L alone would cost.
+
+   Other runs:
+
+   - ac at slow and fast: untrimmed edges -10.24 / -10.34% and +11.47 / +11.26%, stopband 32.3 /
+     32.3 and 31.9 / 28.6 dB at code 8, vcm error 1.30 and 1.03%, vc error 17.0 and 11.4% over the
+     band (0.274 and 0.173% at 100 kHz).
+   - amp_loop at fast: pm_diff_deg 64.40 and pm_cm_deg 58.78, with every operating point found by
+     gmin stepping.
+   - boot_ac at fast: edge split -0.0294 / -0.0294%, line poles 5.53 MHz (input lines), 17.7, 9.97
+     and 20.2 MHz (V1, V2, V3).
+   - trim at slow: code 14, edges -0.11 / -0.33% at 1.2 V, +0.00 / -0.21% at 1.14 V and -0.22 /
+     -0.44% at 1.26 V, stopband 32.3 dB or more. At fast: code 3, edges +0.93 / +0.82% at 1.2 V,
+     +1.01 / +0.90% at 1.14 V and +0.86 / +0.75% at 1.26 V, stopband 32.0 dB.
+   - ringing at fast: dc_shift_db -29.98 dB.
+   - channel at typical: settling 12.3 us at each rail value, supply current 1.645 mA, gain error
+     -0.55% (-0.56% at 1.14 V).
+
+Still open
+   - The noise row keeps only 6 uVrms at fast. Attempts 3 and 6 show that W/L 0.45 with k near
+     1.45 would keep about 14 uVrms but misses thd_500k_rail at slow, so a lower noise needs the
+     gate lines' own common-mode noise lowered (see "Gate line noise with a DC drop").
+   - vc tracking over the band misses as on main (17.0% at slow, 11.4% at fast). At 100 kHz vc's
+     error is 0.274% at slow, higher than main's 0.079%, because vg now sits further under vdd
+     (see attempt 2).
+   - Not run on this design: ac at typical and slow_cold, every mismatch row other than thd at
+     slow, amp_loop at typical, slow and slow_cold, boot_ac other than at fast, channel other than
+     at typical, ringing other than at fast, and model.
 
 Common-mode tracking over the band
 ----------------------------------
