@@ -1375,6 +1375,8 @@ Fix
      -0.44% at 1.26 V, stopband 32.3 dB or more. At fast: code 3, edges +0.93 / +0.82% at 1.2 V,
      +1.01 / +0.90% at 1.14 V and +0.86 / +0.75% at 1.26 V, stopband 32.0 dB.
    - ringing at fast: dc_shift_db -29.98 dB.
+   - servo_loop at slow_cold and fast: pm_servo 84.4 and 82.8, pm_buffer 90.1 and 83.1,
+     pm_local 65.6 and 60.9 degrees, and 139.5 degrees or more for the cells' common-mode loops.
    - channel at typical: settling 12.3 us at each rail value, supply current 1.645 mA, gain error
      -0.55% (-0.56% at 1.14 V).
 
