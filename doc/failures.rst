@@ -1380,6 +1380,12 @@ Fix
    - channel at typical: settling 12.3 us at each rail value, supply current 1.645 mA, gain error
      -0.55% (-0.56% at 1.14 V).
 
+   main moved on while these ran (to 8fee6a0, with the new vcm average). The branch merges with it
+   cleanly, and the merged tree, not committed here, gives -60.50 / -60.78 dBc with 0.184 V of
+   margin in thd at slow, 1.26 V, 143.91 uVrms in noise at fast, and in ac at slow untrimmed edges
+   of -10.24 / -10.34%, vcm tracking 0.249% and vc's error 0.186% at 100 kHz and 16.0% over the
+   band. Nothing else was run on it.
+
 Still open
    - The noise row keeps only 6 uVrms at fast. Attempts 3 and 6 show that W/L 0.45 with k near
      1.45 would keep about 14 uVrms but misses thd_500k_rail at slow, so a lower noise needs the
