@@ -16,7 +16,7 @@ iload inn 0 dc 0
 xbias iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 vdd 0 msense_bias
 xtrim ibias6 trim3 trim2 trim1 trim0 iservo vdd 0 msense_trimdac
 xservo inp inn vref iservo vc vg vcm ibias4 vdd 0 msense_servo
-xvcbuf vg vc ibias5 vdd 0 msense_vcbuf
+xvcbuf inp inn vg vc ibias5 vdd 0 msense_vcbuf
 xboot1 v1p v1n vc vc1p vc1n ibias7 vdd 0 msense_gateboot
 xbootin inp inn vc vcip vcin ibias7 vdd 0 msense_gateboot
 xboot3 outp outn vc vc3p vc3n ibias8 vdd 0 msense_gateboot

@@ -16,7 +16,7 @@ xbias iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 vdd 0 msense_
 xtrim ibias6 trim3 trim2 trim1 trim0 iservodac vdd 0 msense_trimdac
 vservo iservo iservodac dc 0
 xservo inp inn vref iservo vc vg vcm ibias4 vdd 0 msense_servo
-xvcbuf vg vc ibias5 vdd 0 msense_vcbuf
+xvcbuf inp inn vg vc ibias5 vdd 0 msense_vcbuf
 xwvc vc 0 cparasitic c=300f
 xwvcm vcm 0 cparasitic c=300f
 

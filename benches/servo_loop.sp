@@ -26,7 +26,7 @@ xtrim ibias6 vdd vss vss vss iservo vdd vss msense_trimdac
 * broken in place with all of its loads.
 xservo inp inn vref iservo vc vgservo vcm ladder ladderfb rephigh rephighfb ibias4 vdd vss
 + msense_servo_core
-xbuffer vgbuffer vc vcfb ibias5 vdd vss msense_vcbuf_core
+xbuffer inp inn vgbuffer vc vcfb ibias5 vdd vss msense_vcbuf_core
 
 * loop breaks, return side first
 vbreakservo vgservo vgbuffer dc 0 ac 0

@@ -6,7 +6,7 @@
 xbias iref ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 vdd vss msense_bias
 xtrim ibias6 trim3 trim2 trim1 trim0 iservo vdd vss msense_trimdac
 xservo inp inn vref iservo vc vg vcm ibias4 vdd vss msense_servo
-xvcbuf vg vc ibias5 vdd vss msense_vcbuf
+xvcbuf inp inn vg vc ibias5 vdd vss msense_vcbuf
 
 * bootstrapped gate lines, one pair for each node that drives units
 * Two cells share each 5 uA sink, so each runs at half the bias of a cell alone.

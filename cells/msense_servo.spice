@@ -73,6 +73,10 @@ xrl4 rl3 bottom vss rppd w=2u l=117.2u
 * replica
 xreplica rephigh iservo vc vcm msense_runit
 xrepbox vcm vdd vss isolbox w=12u l=16u
+* The replica's channel reaches the input common mode through vcm, the ladder and the follower, and
+* lags it by about 0.3% at 100 kHz, which the servo would copy onto vc. A small lag on the low end
+* turns into a lead of the servo's answer that cancels most of it.
+xreplag iservo vss cap_cmim w=7u l=7u
 
 * replica top follower
 * Holds rephigh at the ladder top while it sources iservo into the replica. rephigh must ride on
@@ -107,15 +111,19 @@ xrtbox rephigh vdd vss isolbox w=24u l=6u
 * compares the replica low end with the ladder bottom and integrates onto vg; the servo crosses over
 * at 0.15 to 0.4 MHz, below the follower loop. The output devices reach vdd - 0.1 V at 2 uA.
 xeatail eatail ibias vdd vdd sg13_hv_pmos w=4u l=2u
-* Longer loads or a larger integrating capacitor would cut this amplifier's offset (about 1% of
-* edge, sigma), but the servo then answers less of vcm's motion at 100 kHz and vc tracks the
-* input common mode worse there. The pair's well sits on its tail, as in the follower.
-xeain1 ead1 bottom eatail eatail sg13_hv_pmos w=20u l=4u ng=2
-xeain2 ead2 iservo eatail eatail sg13_hv_pmos w=20u l=4u ng=2
-xeaload1 ead1 ead1 vss vss sg13_hv_nmos w=2u l=4u
-xeaload2 ead2 ead2 vss vss sg13_hv_nmos w=2u l=4u
-xeadown vg ead1 vss vss sg13_hv_nmos w=2u l=4u
-xeacopy eap ead2 vss vss sg13_hv_nmos w=2u l=4u
+* Sized for matching, because its offset lands on the replica's drop like the others'. The NMOS
+* loads and mirror are long, so their gm is small against the pair's and vg rides on vcm through
+* cint with little lead of its own. The gate buffer's feedforward now keeps vc on the input common
+* mode, which the short loads' output conductance used to do near 100 kHz alone. The pair's well
+* sits on its tail, as in the follower.
+xeain1 ead1 bottom eatail eatail sg13_hv_pmos w=40u l=8u ng=4
+xeain2 ead2 iservo eatail eatail sg13_hv_pmos w=40u l=8u ng=4
+xeaload1 ead1 ead1 vss vss sg13_hv_nmos w=2u l=24u
+xeaload2 ead2 ead2 vss vss sg13_hv_nmos w=2u l=24u
+xeadown vg ead1 vss vss sg13_hv_nmos w=2u l=24u
+xeacopy eap ead2 vss vss sg13_hv_nmos w=2u l=24u
+* The PMOS mirror stays short. At 64u/16u, with vg 0.2 V under vdd at slow and code 14, THD in the
+* 500 kHz range was 0.4 dB worse.
 xeapdiode eap eap vdd vdd sg13_hv_pmos w=16u l=4u
 xeaup vg eap vdd vdd sg13_hv_pmos w=16u l=4u
 * hangs from vcm, so vg = vcm + control

@@ -18,29 +18,28 @@ xrncas ncasgate ngate vss rhigh w=1u l=17u
 xnref nref ngate vss vss sg13_hv_nmos w=50u l=16u ng=10
 xnrefcas ngate ncasgate nref vss sg13_hv_nmos w=50u l=1u ng=10
 
-* Fixed part and LSB. Code 8 gives 1.004 of iin, which puts the untrimmed corner spread in the
-* middle of the untrimmed rows' +-12% (slow -10.1%, fast +11.2%). At 27 C and 3.3 V the slow
-* corner needs 1.112 of the code-8 current and the fast corner 0.90, so the top code must reach
-* 1.112 plus three sigma of mismatch. It covers about 2.3%, three sigma only at the 0.7% sigma
-* that the servo is meant to reach, not at today's 1.56%. An LSB of 0.019 of iin gives 0.852 to 1.137
-* (-15% to +13.3% of code 8), with half an LSB of 0.85% at the slow corner's codes and 1.05% at
-* the fast corner's.
-* fixed part, 0.852 of iin (42.6 um)
+* Fixed part and LSB. Code 8 gives 1.000 of iin, which puts the untrimmed corner spread inside the
+* untrimmed rows' +-12% (slow -11.0%, fast +10.4%). At 27 C and 3.3 V the slow corner needs 1.114
+* of iin, so the top code must reach that plus three sigma of mismatch. An LSB of 0.0201 of iin
+* (2.0% of code 8) gives 0.838 to 1.141 (-16.2% to +14.1% of code 8), 2.4% above the slow need.
+* The slow need sits 0.7 LSB above code 13 on purpose. A slow part loses about 0.9% from 27 C to
+* 110 C and 0.3% more at the rail's top, so it must round up to code 14 at 27 C, not down to 13.
+* fixed part, 0.838 of iin (42.02 um)
 xfix nfix ngate vss vss sg13_hv_nmos w=40u l=16u ng=8
-xfixodd nfix ngate vss vss sg13_hv_nmos w=2.68u l=16u
-xfixcas iservo ncasgate nfix vss sg13_hv_nmos w=42.68u l=1u ng=9
+xfixodd nfix ngate vss vss sg13_hv_nmos w=2.02u l=16u
+xfixcas iservo ncasgate nfix vss sg13_hv_nmos w=42.02u l=1u ng=9
 
-* binary bits, 0.019 of iin at the LSB (0.95 um); narrow fingers are drawn wider for the same current
-xbit0 nb0 ngate vss vss sg13_hv_nmos w=1.08u l=16u
-xbit0cas sb0 ncasgate nb0 vss sg13_hv_nmos w=1.08u l=1u
+* binary bits, 0.0201 of iin at the LSB (1.004 um); narrow fingers are drawn wider for the same current
+xbit0 nb0 ngate vss vss sg13_hv_nmos w=1.14u l=16u
+xbit0cas sb0 ncasgate nb0 vss sg13_hv_nmos w=1.14u l=1u
 xbit0sw iservo trim0 sb0 vss sg13_hv_nmos w=2u l=0.5u
-xbit1 nb1 ngate vss vss sg13_hv_nmos w=2.02u l=16u
-xbit1cas sb1 ncasgate nb1 vss sg13_hv_nmos w=2.02u l=1u
+xbit1 nb1 ngate vss vss sg13_hv_nmos w=2.14u l=16u
+xbit1cas sb1 ncasgate nb1 vss sg13_hv_nmos w=2.14u l=1u
 xbit1sw iservo trim1 sb1 vss sg13_hv_nmos w=2u l=0.5u
-xbit2 nb2 ngate vss vss sg13_hv_nmos w=3.86u l=16u
-xbit2cas sb2 ncasgate nb2 vss sg13_hv_nmos w=3.86u l=1u
+xbit2 nb2 ngate vss vss sg13_hv_nmos w=4.08u l=16u
+xbit2cas sb2 ncasgate nb2 vss sg13_hv_nmos w=4.08u l=1u
 xbit2sw iservo trim2 sb2 vss sg13_hv_nmos w=4u l=0.5u
-xbit3 nb3 ngate vss vss sg13_hv_nmos w=7.72u l=16u ng=2
-xbit3cas sb3 ncasgate nb3 vss sg13_hv_nmos w=7.72u l=1u ng=2
+xbit3 nb3 ngate vss vss sg13_hv_nmos w=8.17u l=16u ng=2
+xbit3cas sb3 ncasgate nb3 vss sg13_hv_nmos w=8.17u l=1u ng=2
 xbit3sw iservo trim3 sb3 vss sg13_hv_nmos w=8u l=0.5u
 .ends msense_trimdac

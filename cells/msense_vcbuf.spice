@@ -1,10 +1,10 @@
 * msense_vcbuf: unity-gain buffer from vg onto the gate line
-.subckt msense_vcbuf vg vc ibias vdd vss
-xcore vg vc vc ibias vdd vss msense_vcbuf_core
+.subckt msense_vcbuf inp inn vg vc ibias vdd vss
+xcore inp inn vg vc vc ibias vdd vss msense_vcbuf_core
 .ends msense_vcbuf
 
 * The feedback input is a port of its own so that the loop bench can break it in place.
-.subckt msense_vcbuf_core vg vc vcfb ibias vdd vss
+.subckt msense_vcbuf_core inp inn vg vc vcfb ibias vdd vss
 
 * bias
 xbiasdiode ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u ng=2
@@ -28,4 +28,12 @@ xsink vc nbias vss vss sg13_hv_nmos w=56u l=2u ng=14
 * Miller compensation with its zero resistor
 xzero stage1 zero vss rppd w=2u l=40u
 xmiller zero vc cap_cmim w=35u l=35u
+
+* common-mode feedforward
+* On its own this buffer leaves vc behind vg by f/fc (fc is 6 to 10 MHz), about 10% at 1 MHz.
+* Half the Miller capacitance from each sense pin into the mirror diode takes the current out of
+* stage1 that the input common mode's motion needs through xmiller, so vc follows that motion
+* without waiting for the loop. The two halves cancel the differential signal.
+xffp inp diode cap_cmim w=24.75u l=24.75u
+xffn inn diode cap_cmim w=24.75u l=24.75u
 .ends msense_vcbuf_core

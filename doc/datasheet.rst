@@ -90,11 +90,11 @@ Using the channel
 -----------------
 
 Choosing the trim code
-   The code sets the servo current to iref (0.852 + 0.019 code), so one step moves the edge by
-   about 1.9% of the nominal, and the edge rises with the code. Codes 0 to 15 span -15% to
-   +13.3% of code 8. The code is chosen once, at 27 C and
+   The code sets the servo current to iref (0.838 + 0.0201 code), so one step moves the edge by
+   about 2.0% of the nominal, and the edge rises with the code. Codes 0 to 15 span -16.2% to
+   +14.1% of code 8. The code is chosen once, at 27 C and
    3.3 V, and held over supply and temperature. Measure the edge at code 8 in both ranges, and take
-   the code that brings the larger of the two errors closest to zero. For example, an edge 5.3% low
+   the code that brings the larger of the two errors closest to zero. For example, an edge 5.8% low
    at code 8 in both ranges needs three steps up, so code 11 leaves it 0.2% low. Both ranges share
    the code, because their capacitors are switched halves of the same arrays and move together.
    The table under Model records shows how far the edge moves from 27 C with the code held.

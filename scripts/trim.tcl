@@ -164,8 +164,8 @@ proc trim::run_deck {folder name deck names} {
 # msense_trimdac's nominal servo current, fixed part plus code times the LSB, in units of iin. The
 # search only predicts from it, so a part whose steps differ costs more runs but picks the same code.
 namespace eval trim {
-    variable dacFixed 0.852
-    variable dacStep 0.019
+    variable dacFixed 0.838
+    variable dacStep 0.0201
 }
 
 # Edge errors at every code, scaled from the errors measured at one code by the servo current

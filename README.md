@@ -129,7 +129,7 @@ The filter is a doubly terminated third-order elliptic ladder (C1 = C3 = 1.0933,
 
 In the 1 MHz range the second half of every capacitor is cut off at the virtual-ground end by an NMOS series switch, and a small tie switch joins its free plate to its other plate, so the parked half holds no charge and loads nothing. The series switches are sized for under 130 ohm at the slow corner, so their zeros sit far above the band. The Miller capacitor of every amplifier doubles with `sel_500k` too, so the amplifiers' bandwidth scales with the edge and both ranges droop alike.
 
-The units' resistance is held by a servo. One replica unit in the servo sits between vcm + vref/2 and vcm - vref/2, and an error amplifier integrates the difference between its current and iservo onto vg. The integrating capacitor hangs from vcm, so vg = vcm + control, and msense_vcbuf copies vg onto vc, the gate line of every unit. Each unit's overdrive then follows neither the rail's level nor the drop. iservo comes from the trim DAC, so the code moves every unit's resistance at once; one code step is 1.9% of iref.
+The units' resistance is held by a servo. One replica unit in the servo sits between vcm + vref/2 and vcm - vref/2, and an error amplifier integrates the difference between its current and iservo onto vg. The integrating capacitor hangs from vcm, so vg = vcm + control, and msense_vcbuf copies vg onto vc, the gate line of every unit. The buffer also takes a feedforward from the sense pins, equal to its Miller capacitance, so vc follows the input common mode without the buffer's lag. Each unit's overdrive then follows neither the rail's level nor the drop. iservo comes from the trim DAC, so the code moves every unit's resistance at once; one code step is 2.0% of iref.
 
 | cell | function |
 |---|---|
@@ -137,9 +137,9 @@ The units' resistance is held by a servo. One replica unit in the servo sits bet
 | msense_amp | two-stage fully balanced Miller amplifier, CMFB to vcm, Miller capacitor doubled by sel_500k |
 | msense_integrator1, 2, 3 | the three ladder integrators |
 | msense_servo | passive common-mode average with its supply switches, 0.3 V ladder on vcm, replica unit and error amplifier |
-| msense_vcbuf | gate-line buffer from vg to vc |
+| msense_vcbuf | gate-line buffer from vg to vc, with a common-mode feedforward from inp and inn |
 | msense_gateboot | bootstrapped gate lines vc +- k (vp - vn)/4 for the units driven from one node pair |
-| msense_trimdac | iservo = iref (0.852 + 0.019 code), sunk from the servo |
+| msense_trimdac | iservo = iref (0.838 + 0.0201 code), sunk from the servo |
 | msense_bias | six 10 uA sinks and two 5 uA sinks from iref, each 5 uA sink shared by two msense_gateboot cells |
 | msense_channel | top level |
 
