@@ -1183,30 +1183,150 @@ Attempts
       of 2u/8u, 1u/8u, 1u/6u and 1.5u/6u gave 0.155, 0.180, 0.125 and 0.109% at typical. A 12 uA
       tail with a 40u/4u pair gave 2.5% at slow, where the output devices run out of headroom.
 
+   5. The fix that stood until then. The V-to-I and the follower keep attempt 2 and 3's devices,
+      with both followers' pairs in wells on their tails. The error amplifier keeps its loads, its
+      output mirror and cint, with a 20u/4u pair whose well sits on its tail, because every longer
+      load failed the vc tracking row. The stand-in then gives 1.46% sigma (40 samples), in which
+      the error amplifier's 1.03% is the largest share, and its vc error at 100 kHz is 0.042, 0.124
+      and 0.097% at typical, slow and fast against 0.045, 0.146 and 0.096% before.
+
+      The trim DAC gives 0.852 of iin plus 0.019 a code (1.004 at code 8), which the DAC alone
+      reproduces within 0.1% at tt, ss and ff. Code 8 moves the untrimmed corner spread by +0.4%
+      into the middle of +-12%, and code 15 reaches 1.137, against the 1.112 that the slow corner
+      needs at 27 C and 3.3 V, so about 2.3% of mismatch is covered there. Half an LSB is 0.85% at
+      the slow corner's codes and 1.05% at the fast corner's.
+
+      Runs of the result (schematic, integrator1 extracted). ac at code 8 gives -0.52 / -0.61%
+      (1 MHz / 500 kHz range) at typical, -10.44 / -10.51% at slow, -10.01 / -9.98% at slow_cold and
+      +11.24 / +11.09% at fast, and cm_vc_err_100k_pct of 0.135, 0.079, 0.167 and 0.150%. The
+      sixteen typical samples give -3.58% to +2.89% (mean -0.43%, sigma 1.50%) in the 1 MHz range
+      and sigma 1.49% in the 500 kHz range, so the 0.7% goal is not met: the error amplifier,
+      msense_bias's copy into the DAC and the gate lines remain. trim picks codes 8, 14, 14 and 3
+      and gives -0.52 / -0.61%, -0.48 / -0.67%, +0.16 / +0.12% and +0.73 / +0.66%. Eight samples at
+      slow take codes 12 to 14 and land between -1.36% and -0.36%, and eight at fast take codes 1 to
+      3 and land between -0.69% and +1.04%. servo_loop gives pm_servo 83.8 to 87.7, pm_buffer 83.7
+      to 90.6 and pm_local 60.9 to 68.4 degrees over the four corners, and the channel's lines
+      settle within 9.4 to 12.8 us.
+
+   6. The error amplifier sized for matching throughout, and msense_bias's copy enlarged. The
+      stand-in of attempt 1 was rebuilt (plain ngspice, outside signoff, typical, code 8, 40
+      mismatch samples), with the probe unit replaced by vc - vcm and the unit's 0.19% of
+      conductance per mV, and gave 1.61% sigma for the design of attempt 5, with the error
+      amplifier's input offset at 2.90 mV. A 40u/8u pair in four fingers, loads and output NMOS of
+      2u/24u and a PMOS mirror of 64u/16u (W/L 4 as before, for vg's headroom at slow) took the
+      offset to 0.69 mV and the stand-in to 0.76%. msense_bias's reference and the DAC's sink at
+      16u/32u (512 um2 each) took it to 0.64%. Every other sink of msense_bias moved to L 32 um as
+      well, because a sink of 8u/8u beside a 16u/32u reference ran at 20 uA instead of 10 uA.
+
+      A copy of the ac deck's common-mode run (plain ngspice, the ac run's header, integrator1
+      extracted, code 8, 1 kHz to 2 MHz) then put vc 0.50% off the input common mode at 100 kHz at
+      typical, against 0.136% for attempt 5, and 0.08% at 10 kHz, against 0.43%. Without the short
+      loads' output conductance vg no longer leads vcm, so nothing cancels the gate buffer's lag any
+      more. The same deck also showed that attempt 5 was 0.43% off at 10 kHz at typical and 1.16% at
+      slow, because the lead that cancels the buffer near 100 kHz grows towards low frequencies.
+
+   7. A common-mode feedforward in msense_vcbuf: two cap_cmim of 24.75 um square, each half of the
+      Miller capacitance, from inp and inn into the buffer's mirror diode. The current that the
+      input common mode's motion needs through the Miller capacitor then comes from the sense pins
+      instead of from the loop, so the buffer's lag cancels for that motion whatever its gm. The
+      deck of attempt 6 gave 0.30% at 100 kHz and 3.0% at 1 MHz at typical (attempt 5: 0.136%, and
+      12.5% at worst over the band in the ac bench).
+
+      Probing the same deck at 100 kHz showed where the 0.30% came from. vc follows the replica's
+      channel, and that reaches the input common mode through vcm (0.13% behind in quadrature), the
+      ladder top (0.22%), the follower (rephigh 0.30%) and the replica (its low end 0.38%). The
+      servo's loop gain of about 3 at 100 kHz pulls vc onto that chain. With cint split between inp
+      and inn instead of vcm, vg followed the pins but vc was still 0.29% off, so that split was not
+      kept.
+
+   8. A capacitor from the replica's low end (iservo) to vss, which lags that end a little more, so
+      the servo answers with a lead of the same size. In the deck of attempt 6, 0, 36, 49 and 64 um2
+      of cap_cmim gave 0.30, 0.13, 0.076 and 0.067% at 100 kHz at typical and 0.37, 0.068, 0.056 and
+      0.18% at slow. 49 um2 (7 um square) was kept: 0.076, 0.056, 0.070 and 0.090% at typical, slow,
+      slow_cold and fast, and 0.08% or less from 1 kHz to 100 kHz at typical.
+
+   9. The trim DAC's LSB raised from 0.019 to 0.0201 of iin, with the fixed part at 0.843 of iin, so
+      code 8 stayed at 1.005 of iin and code 15 reached +14.1% of code 8 (DAC alone at tt, ss and
+      ff, within 0.02% of each other). ``signoff sim signoff/msense.toml trim --corner slow,fast
+      --samples 0 -j 2`` picked code 13 at slow and left -1.63 / -1.79% at 1.2 V and -1.95 / -2.11%
+      at 1.26 V, which missed edge_trimmed_500k_rail (schematic, integrator1 extracted). The slow
+      corner's need at 27 C fell 0.45 LSB above code 13, so the search rounded down, and the slow
+      part then loses about 0.9% from 27 C to 110 C and 0.3% more at the rail's top. With the fixed
+      part at 0.838 of iin the need sits 0.7 LSB above code 13 and the search rounds up to code 14.
+
+   10. With attempts 6 to 9 together, ``signoff sim signoff/msense.toml thd --corner slow --samples
+       0 -j 2`` picked code 14 and gave -51.51 / -49.83 dBc at 1.2 V and -49.95 / -44.97 dBc at
+       1.26 V, which missed thd_500k and thd_1m_rail (the design of attempt 5 gave -51.77 / -50.21
+       and -50.60 / -45.92 dBc in the CI run). Copies of that run's thd deck at code 14 (plain
+       ngspice, the run's header and netlists, integrator1 extracted), each with one block swapped
+       back to attempt 5's, gave -51.77 / -50.21 dBc with every block as in attempt 5, -51.43 /
+       -49.58 with the old msense_bias, -51.41 / -49.79 without the feedforward, -51.46 / -49.73
+       without the low-end capacitor and -51.92 / -50.34 with the old servo. Within the servo, the
+       error amplifier's PMOS mirror at 64u/8u gave -51.25 / -49.92, and at attempt 5's 16u/4u
+       -51.81 / -50.23 dBc. vg sits 0.2 V under vdd there, so the long mirror's output most likely
+       runs out of headroom on the crests, which was not probed. The mirror went back to 16u/4u,
+       which raises the stand-in's sigma from 0.64% to 0.80% (error amplifier offset 1.08 mV). The
+       shorter mirror's output conductance brings part of attempt 5's lead back, so vc's error at
+       100 kHz in the deck of attempt 6 became 0.11% at typical and 0.45% at slow (0.15% and 0.33%
+       without the low-end capacitor).
+
 Fix
-   The V-to-I and the follower keep attempt 2 and 3's devices, with both followers' pairs in wells
-   on their tails. The error amplifier keeps its loads, its output mirror and cint, with a 20u/4u
-   pair whose well sits on its tail, because every longer load failed the vc tracking row. The
-   stand-in then gives 1.46% sigma (40 samples), in which the error amplifier's 1.03% is the largest
-   share, and its vc error at 100 kHz is 0.042, 0.124 and 0.097% at typical, slow and fast against
-   0.045, 0.146 and 0.096% before.
+   The design now holds attempts 6 to 10. The error amplifier has a 40u/8u pair in four fingers with
+   its well on its tail, NMOS loads and mirror of 2u/24u, and attempt 5's PMOS mirror of 16u/4u.
+   msense_bias has every sink and its reference at L 32 um, with the reference and ibias6 at
+   16u/32u. msense_vcbuf takes the common-mode feedforward from inp and inn, and the replica's low
+   end has 49 um2 of cap_cmim to vss. The trim DAC gives 0.838 of iin plus 0.0201 a code (1.000 at
+   code 8, -16.2% to +14.1% of code 8), and code 15 is 2.4% above the slow corner's need at 27 C,
+   against 2.3% before. Every figure below is schematic with integrator1 extracted.
 
-   The trim DAC gives 0.852 of iin plus 0.019 a code (1.004 at code 8), which the DAC alone
-   reproduces within 0.1% at tt, ss and ff. Code 8 moves the untrimmed corner spread by +0.4%
-   into the middle of +-12%, and code 15 reaches 1.137, against the 1.112 that the slow corner
-   needs at 27 C and 3.3 V, so about 2.3% of mismatch is covered there. Half an LSB is 0.85% at the
-   slow corner's codes and 1.05% at the fast corner's.
+   ``signoff sim signoff/msense.toml ac --corner typical --samples 16 -j 2`` gives -2.32% to +0.93%
+   in the 1 MHz range (mean -0.81%, sigma 1.07%) and sigma 1.07% in the 500 kHz range, against 1.56%
+   and 1.65% in the CI run of attempt 5. The stopband of those samples is 31.9 dB or more. ``ac
+   --corner typical,slow,slow_cold,fast --samples 0 -j 2`` gives untrimmed edges of -1.06 / -1.14%
+   (1 MHz / 500 kHz range) at typical, -11.02 / -11.08% at slow, -10.37 / -10.34% at slow_cold and
+   +10.43 / +10.29% at fast. cm_vc_err_100k_pct is 0.106, 0.445, 0.108 and 0.046%, and
+   cm_vc_err_pct, the worst from 10 kHz to the edge, is 3.8, 4.6, 3.8 and 3.7% (11.6 to 17.0% in the
+   CI run of attempt 5). vcm's rows do not move (cm_vcm_err_5m_pct 5.3 to 7.1%).
 
-   Runs of the result (schematic, integrator1 extracted). ac at code 8 gives -0.52 / -0.61%
-   (1 MHz / 500 kHz range) at typical, -10.44 / -10.51% at slow, -10.01 / -9.98% at slow_cold and
-   +11.24 / +11.09% at fast, and cm_vc_err_100k_pct of 0.135, 0.079, 0.167 and 0.150%. The sixteen
-   typical samples give -3.58% to +2.89% (mean -0.43%, sigma 1.50%) in the 1 MHz range and sigma
-   1.49% in the 500 kHz range, so the 0.7% goal is not met: the error amplifier, msense_bias's copy
-   into the DAC and the gate lines remain. trim picks codes 8, 14, 14 and 3 and gives -0.52 / -0.61%,
-   -0.48 / -0.67%, +0.16 / +0.12% and +0.73 / +0.66%. Eight samples at slow take codes 12 to 14
-   and land between -1.36% and -0.36%, and eight at fast take codes 1 to 3 and land between -0.69%
-   and +1.04%. servo_loop gives pm_servo 83.8 to 87.7, pm_buffer 83.7 to 90.6 and pm_local 60.9 to
-   68.4 degrees over the four corners, and the channel's lines settle within 9.4 to 12.8 us.
+   ``servo_loop --corner typical,slow,slow_cold,fast -j 2`` gives pm_servo 75.6, 81.8, 75.9 and
+   71.4 degrees, pm_buffer 67.7, 67.5, 71.4 and 66.0, pm_local (the ladder and replica loops) 60.9
+   or more and pm_gateboot_cm 139.7 or more. The buffer lost about 18 degrees to the feedforward
+   capacitors on its mirror diode (a pole near 12 MHz by estimate). ``channel --corner slow_cold``
+   gives settling within 15.1 us at 1.2 V and 15.2 us or less at 1.14 and 1.26 V, a gain error of
+   -0.59% (-0.61% at worst over the rail) and 1.64 mA of supply.
+
+   ``thd --corner slow --samples 0 -j 2`` picks code 14 and gives -51.81 / -50.23 dBc at 1.2 V,
+   -55.81 / -55.36 dBc at 1.14 V and -50.59 / -45.81 dBc at 1.26 V, with 0.105 V of line margin at
+   1.26 V. The last figure misses thd_500k_rail as before (-45.92 dBc in the CI run, on the pending
+   list). ``trim --corner slow,fast --samples 0 -j 2`` picks code 14 at slow and 3 at fast and
+   leaves -0.43 / -0.62% and -0.72 / -0.81%. At slow it leaves -0.26 / -0.45% at 1.14 V and -1.03 /
+   -1.21% at 1.26 V, and at fast -0.68 / -0.77% and -0.76 / -0.84%. The stopband is 32.0 dB or more.
+
+Still open
+   The 0.7% goal. An operating point of each of the sixteen sample decks of the ac run above (plain
+   ngspice on signoff's own run folders, so with the same draws) splits the spread: vc - vcm, at the
+   unit's 0.19% per mV, gives the servo's share as 0.76% sigma, and what is left after it is 0.78%
+   and uncorrelated with it. That remainder is the gate lines' offsets from vc (up to 5.4 mV on
+   single lines in these samples, msense_gateboot) and the integrators' own units and capacitors, so
+   even an exact servo would leave about 0.78%. Inside the servo the stand-in's 0.80% is shared by
+   the error amplifier (1.08 mV sigma, about 0.36%), the ladder drop (0.80 mV, about 0.27%), the
+   follower and the servo current.
+
+   The trim span. Code 15 is 2.4% above the slow corner's need at 27 C. That is three sigma of the
+   servo's own share only if that share is 0.8% or less, and 2.2 sigma of the whole spread. A wider
+   span from four bits needs a larger LSB, and with the slow part's 0.9% to 1.2% loss from 27 C,
+   half a larger LSB would leave some slow parts outside 2% after trim. So the span can only grow
+   with a fifth bit or a smaller spread.
+
+   Margins. pm_buffer fell from 83.7 to 90.6 degrees to 66.0 to 71.4 degrees, and the channel's
+   settling at slow_cold is 15.1 us (9.4 to 12.8 us over the corners before). With the long PMOS
+   mirror of attempt 6 pm_servo had fallen to 57.2 degrees at fast, and with the short one it is
+   71.4 degrees or more.
+
+   vc_tracking over the whole band still misses, at 3.7% to 4.6% at the top of the band, and vc's
+   error at 100 kHz is 0.45% at slow against 0.08% for attempt 5, though THD at slow is no worse.
+   The feedforward removes the buffer's share, and what is left is vcm's own lag, the replica
+   chain's and the short PMOS mirror's lead.
 
 Gate headroom over the rail's range, and HD2 at slow
 ----------------------------------------------------
