@@ -1302,6 +1302,10 @@ Fix
    leaves -0.43 / -0.62% and -0.72 / -0.81%. At slow it leaves -0.26 / -0.45% at 1.14 V and -1.03 /
    -1.21% at 1.26 V, and at fast -0.68 / -0.77% and -0.76 / -0.84%. The stopband is 32.0 dB or more.
 
+   ``trim --corner slow --samples 8 -j 2`` gives eight slow samples that take codes 13 and 14 and
+   land between -1.51% and -0.27% (1 MHz range) and between -1.66% and -0.46% (500 kHz range).
+   The fast samples were not run.
+
 Still open
    The 0.7% goal. An operating point of each of the sixteen sample decks of the ac run above (plain
    ngspice on signoff's own run folders, so with the same draws) splits the spread: vc - vcm, at the
