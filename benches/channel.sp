@@ -1,6 +1,11 @@
 msense channel: power-on of vc and the gate lines in both supply orders, unpowered sense pin current, idle current, 100 kHz gain, range switch
 .include $ROOT/benches/fixture.sp
 
+* 1 Tohm from every node to ground, 1 pA at the rail, so that gmin stepping completes the reference
+* operating point. Without it Newton, gmin and source stepping all failed at slow_cold with the rail
+* at 1.14 V, and at fast 1.14 V the transient fallback left the gate lines 4.4 mV off the true point.
+.option rshunt=1e12
+
 * supply order: railfirst=1 brings the rail up at 1 us and vdd at 5 us, railfirst=0 the other way
 * powered=1 holds both supplies at their levels from time zero, for the reference operating point
 .param railfirst=1 powered=1

@@ -1559,3 +1559,34 @@ Still open
    wideband level shift with the servo setting only its DC. The vcm fix leaves vc at 10.8 to
    15.9% (the runs above). A common-mode tone near the edge is the one-sided drop's own common
    mode, so the lag adds HD2 only for tones near the edge, where the thd bench does not run.
+
+Reference operating point at the rail's low end
+-----------------------------------------------
+
+What failed
+   After the edge-spread and headroom changes were merged (7a50bf2), ``signoff sim
+   signoff/msense.toml channel --corner slow_cold --at vrail=1.14 --samples 0`` printed no figure:
+   the reference operating point failed by Newton, dynamic and true gmin stepping, source stepping
+   and the transient fallback ('timestep too small' on the replica's n-well diode), so
+   servo_settling_rail, gain_rail and range_switch had no value there (schematic, integrator1
+   extracted). At fast and 1.14 V the transient fallback did finish, but its point left all eight
+   gate lines 4.37 mV off the operating point that the powered transient reaches, so no line ever
+   counted as settled and servo_settling had no value either.
+
+Cause
+   Gmin stepping ends on nodes held only by transistors near cut-off while the stepped
+   conductance starves the bias chains (ngspice flagged singular matrices at the gateboot's
+   common-mode sense, a bias cascode and an integrator's degeneration node). The transient
+   fallback is not a DC solution: it stops while slow nodes are still moving.
+
+Attempts
+   Operating point alone, plain ngspice on the deck of the failing run at slow_cold and 1.14 V:
+   the deck as run fails; 100 gmin and source steps fail; ``rshunt=1e12``, ``rshunt=1e10`` and
+   ``gmin=1e-11`` each complete by dynamic gmin stepping, as does the deck at 1.16 and 1.2 V.
+
+Fix
+   The channel bench sets ``.option rshunt=1e12``, 1 pA from each node at the rail. ``signoff sim
+   signoff/msense.toml channel --samples 0`` then reaches the point by dynamic gmin stepping and
+   prints every figure: slow_cold 1.14 V settling 15.21 us, gain -0.61%, range switch 4.48 us;
+   fast 1.14 V settling 10.22 us, range switch 3.65 us; typical settling 12.20 us, gain -0.56%,
+   sense pin current 0.058 uA with vdd off (schematic, integrator1 extracted).
