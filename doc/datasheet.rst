@@ -216,6 +216,52 @@ row table, and THD against level from the model records below.
 
    THD against input level at 100 kHz, both ranges, typical corner, code 8 (model).
 
+THD against level on transistors, at 100 kHz and each corner's trimmed code (typical code 9,
+slow code 14), 1 MHz / 500 kHz range, in dBc (thd bench, schematic with integrator1 extracted).
+The 62.5 and 125 mVpp columns come from ``signoff sim signoff/msense.toml thd --corner
+typical,slow --samples 0 --at itone=3.125,6.25`` and the 250 mVpp column from the same command
+without ``--at itone``, both on commit 8525066. Only these levels and the two corners were run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, rail
+     - 62.5 mVpp
+     - 125 mVpp
+     - 250 mVpp
+   * - typical, 1.2 V
+     - -87.0 / -89.3
+     - -77.9 / -78.2
+     - -64.0 / -63.0
+   * - typical, 1.14 V
+     - -86.1 / -88.2
+     - -77.0 / -77.3
+     - -63.3 / -62.3
+   * - typical, 1.26 V
+     - -87.1 / -88.8
+     - -78.1 / -78.2
+     - -64.2 / -63.2
+   * - slow, 1.2 V
+     - -92.4 / -84.7
+     - -85.4 / -78.8
+     - -68.5 / -67.1
+   * - slow, 1.14 V
+     - -88.1 / -83.3
+     - -81.2 / -77.0
+     - -68.0 / -65.8
+   * - slow, 1.26 V
+     - -92.5 / -84.1
+     - -83.0 / -78.3
+     - -60.8 / -61.1
+
+On transistors HD3 falls faster than the cube law below 250 mVpp (at typical, 1 MHz range: -64.4,
+-80.9 and -100.9 dBc at 250, 125 and 62.5 mVpp), because the gate bootstrap cancels most of the
+units' third order and what is left is of higher order. The model's curve above comes from an
+earlier design (the model records below name their run) and holds only a cubic term: it reads
+-68.0 dBc at typical and 250 mVpp where the transistors give -64.0 dBc, and at slow it reads
+better than the transistors by 19 dB (the Model section), so the curve shows a trend and not
+a figure to design against.
+
 .. figure:: plots/noise.png
 
    Output noise density at every corner, 1 MHz range, code 8 (noise bench, .noise, schematic with
@@ -257,9 +303,10 @@ The model's -3 dB edge sits 0.54% to 0.82% below the transistors' at the four co
 table). Its noise is white at the input, with the power of the channel's own noise from 10 Hz to
 1 MHz, so it leaves out the shape of the amplifiers' 1/f noise. The model has no mismatch, and its
 THD holds only the units' third order and the second order of the common-mode tracking. At
-250 mVpp and 100 kHz in the 1 MHz range it gives -68.0 dBc at typical and -87.7 dBc at slow,
-where the transistors give -63.0 and -52.2 dBc at their trimmed codes. The model's THD therefore
-shows trends with level and frequency, and is not a figure to design against.
+250 mVpp and 100 kHz in the 1 MHz range it gives -68.0 dBc at typical and -87.7 dBc at slow
+(model records of 0b58c21), where the transistors give -64.0 and -68.5 dBc at their trimmed codes
+(thd bench on 8525066, the table under Curves). The model's THD therefore shows trends with level
+and frequency, and is not a figure to design against.
 
 Model records
 -------------
