@@ -1590,3 +1590,27 @@ Fix
    prints every figure: slow_cold 1.14 V settling 15.21 us, gain -0.61%, range switch 4.48 us;
    fast 1.14 V settling 10.22 us, range switch 3.65 us; typical settling 12.20 us, gain -0.56%,
    sense pin current 0.058 uA with vdd off (schematic, integrator1 extracted).
+
+Trimmed edge of a slow mismatch sample
+--------------------------------------
+
+What failed
+   In the clean-clone CI run of 2515098 (trim, schematic with integrator1 extracted),
+   edge_trimmed_500k_slow_mismatch missed at slow sample 8: -2.09% in the 500 kHz range and
+   -1.93% in the 1 MHz range after its own trim, where the other seven samples landed between
+   -1.71 and -0.18%. The eight slow samples of the edge-spread branch, before its merge with the
+   W/L 0.5 units, had stayed within -1.66%.
+
+Cause
+   The trim search chooses the code at 27 C and 3.3 V, and the part then runs at the corner.
+   Sample 8 sat at -0.68% (500 kHz range) on code 12 and at +1.11% on code 13 there, so the search
+   took code 12, half an LSB low already. From 27 C and 3.3 V to 110 C and 3.0 V its edge fell by
+   1.4%, where the nominal slow part's falls by 0.9% (code 14, +0.58% at 27 C, -0.31% at the
+   corner). The sample's mismatch adds to the drift, most likely through its gate lines, which sit
+   3 to 6 mV off vc in mismatch (gate_line_offset_mismatch) and move the units' resistance by a
+   share that changes with the overdrive between the two temperatures.
+
+Fix
+   None yet: the row stands in signoff/pending with its figure. A smaller LSB (a fifth bit) halves
+   the quantisation share, and a gate-line offset near the 2 mV row removes most of the extra
+   drift; both belong to the open rows edge_spread_mismatch and gate_line_offset_mismatch.

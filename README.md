@@ -228,23 +228,22 @@ against the schematic's 5.4 to 6.5 MHz (Design failures, Gate line pole).
 
 ### Supply current
 
-The channel draws 1.630 mA at typical against the 2 mA limit (channel bench, the run of the results
-table). The split below is older. It comes from the operating point of a copy of the channel
-bench's typical deck with a zero-volt source in each block's vdd pin (plain ngspice, schematic with
-integrator1 extracted), before msense_amp took its cascode bias, which draws 10 uA more in each
-amplifier by design. The split was not measured again. The bias mirrors draw nothing from vdd
-themselves, because their sinks are fed by the blocks they bias.
+The channel draws 1.644 mA at typical against the 2 mA limit (`signoff sim signoff/msense.toml
+channel --corner typical` on 8525066, schematic with integrator1 extracted). The split below comes
+from the operating point of a copy of that run's deck with a zero-volt source in each block's vdd
+pin (plain ngspice, the same design). The bias mirrors draw nothing from vdd themselves, because
+their sinks are fed by the blocks they bias.
 
 | block | current |
 |---|---|
-| three integrators (amplifiers) | 420 uA each, 1260 uA |
-| gate buffer (msense_vcbuf) | 124 uA |
-| four msense_gateboot cells | 33 uA each, 133 uA |
+| three integrators (amplifiers) | 431 uA each, 1294 uA |
+| gate buffer (msense_vcbuf) | 123 uA |
+| four msense_gateboot cells | 37 uA each, 150 uA |
 | servo | 58 uA |
 | trim DAC | 20 uA |
-| total | 1595 uA |
+| total | 1644 uA |
 
-The gate buffer and the bootstrap cells take 257 uA, where the first budget gave 150 uA to the
+The gate buffer and the bootstrap cells take 273 uA, where the first budget gave 150 uA to the
 buffer and two cells. Four cells are needed, because every unit is bootstrapped, and the buffer
 also sources the 26 uA that the cells' 360 kohm loads draw from vc. The servo, bias and trim DAC take
 78 uA of their 300 uA, so the total stays under the first budget's 1.65 mA.
