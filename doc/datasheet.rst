@@ -205,7 +205,7 @@ Curves
 ------
 
 The curves are drawn by ``make plots`` (``scripts/plots.tcl``) from the records of the run of the
-row table, and THD against level from the model records below.
+row table, and THD against level from the model records below, which come from an earlier design.
 
 .. figure:: plots/response.png
 
@@ -264,8 +264,8 @@ a figure to design against.
 
 .. figure:: plots/noise.png
 
-   Output noise density at every corner, 1 MHz range, code 8 (noise bench, .noise, schematic with
-   integrator1 extracted).
+   Output noise density at every corner with no DC drop, 1 MHz range, code 8 (noise bench, .noise,
+   schematic with integrator1 extracted).
 
 .. figure:: plots/powerup.png
 
@@ -315,8 +315,10 @@ Records too long for CI come from the model. ``make model-records`` runs the mod
 four corners and at 0, 55, 85 and 110 C (typical process, 3.3 V), then the model for THD against
 level and frequency, and for the edge over temperature with the code chosen at 27 C held. The
 tables below were made by its script, ``scripts/model_records.tcl``, from the model bench runs of
-the make test run of the row table and from ``signoff sim signoff/msense.toml model --corner
-typical --at temp=0,55,85,110 --samples 0`` on the same design.
+the make test run of 0b58c21 and from ``signoff sim signoff/msense.toml model --corner typical
+--at temp=0,55,85,110 --samples 0`` on the same design. That design predates the gate-line noise,
+servo, trim DAC and headroom changes, and the records were not made again for the design of the
+row table: a ``make model-records`` started beside its CI run hit the model bench's time-out.
 
 In the model HD3 grows by 12 dB for each doubling of the level, as a cubic term must, and THD in
 the 1 MHz range rises by 4 dB (typical, slow_cold and fast) to 9 dB (slow) from 100 to 300 kHz.

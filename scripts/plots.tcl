@@ -141,7 +141,8 @@ proc plots::load {rundir modeldir} {
         set corners [linsert [lreplace $corners $index $index] 0 typical]
     }
     foreach corner $corners {
-        set path [file join $noiseFolder $corner noise.dat]
+        # the noise bench's record with no DC drop
+        set path [file join $noiseFolder $corner noise_0.dat]
         set columns [read_record $path {frequency onoise_spectrum}]
         check_axis $path frequency [dict get $columns frequency] 1
         foreach value [dict get $columns onoise_spectrum] {
@@ -247,7 +248,7 @@ proc plots::noise_script {data png} {
         incr color
     }
     lappend lines \
-        {set title "Differential output noise, 1 MHz range, trim code 8"} \
+        {set title "Differential output noise, no DC drop, 1 MHz range, trim code 8"} \
         {set logscale xy} \
         {set format x "%.0s%c"} \
         {set xlabel "Frequency (Hz)"} \

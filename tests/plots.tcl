@@ -101,7 +101,7 @@ proc make_run {folder} {
     }
     foreach corner {fast typical typical_sample_1} level {60e-9 80e-9 90e-9} {
         set values [lmap f $freqs {expr {$level * sqrt(1 + 1e4 / $f)}}]
-        write_wrdata [file join $folder run noise $corner noise.dat] \
+        write_wrdata [file join $folder run noise $corner noise_0.dat] \
             {frequency onoise_spectrum} [list $freqs $values]
     }
 
@@ -183,12 +183,12 @@ check draw_missing_corner_draws_nothing {
 }
 file rename [file join $run ac fast_aside] [file join $run ac fast]
 
-set channel [open [file join $run noise fast noise.dat] a]
+set channel [open [file join $run noise fast noise_0.dat] a]
 puts $channel " 2.0000000000e+06  bad"
 close $channel
 fails draw_garbled_noise {
     plots::draw $run $model [file join $scratch out]
-} {noise/fast/noise\.dat line [0-9]+: "bad" in column onoise_spectrum is not a number}
+} {noise/fast/noise_0\.dat line [0-9]+: "bad" in column onoise_spectrum is not a number}
 check draw_garbled_noise_keeps_old_pngs {
     set out [file join $scratch out]
     expr {[pngs $out] eq {noise.png powerup.png response.png thd_level.png}

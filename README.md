@@ -27,65 +27,55 @@ channel runs from 3.0 to 3.6 V and from 0 to 110 C.
 
 ## Results
 
-The last whole `.ci/run`, on a clean clone of de7418e on 2026-12-23 (15:18 to about 16:25), ended
-msense in SIGNOFF FAIL before this list was written from it, because thd_500k_rail was not yet on
-the pending list. The failing rows of that run are exactly those under `msense:spec:` in
-`signoff/pending`, so the same design now ends SIGNOFF OPEN. Its main figures (schematic with
-integrator1 extracted) are below. The longer table after them comes from the earlier run of
-0b58c21 and predates the gate-line noise, servo and trim DAC changes.
+The last whole `.ci/run`, on a clean clone of d0294d7 on 2026-12-23 (23:52 to 00:59 the next day,
+4033 s, with `make crossings` running beside it at the lowest priority), ended msense in SIGNOFF OPEN:
+everything that failed is under `msense:spec:` in `signoff/pending`. msense_integrator1, the drawn
+integrator1, ended in SIGNOFF PASS. Its design is that of the run before it, of 2515098 (22:47 to
+23:50), which printed the same figures and ended msense in SIGNOFF FAIL only because
+edge_trimmed_500k_slow_mismatch was not yet on the pending list.
 
-| row | limit | worst figure, run of de7418e | where |
-|---|---|---|---|
-| output noise, worst of 0, +-62.5 and +-125 mV, to the part's own edge | 150 uVrms or less | 132.3 uVrms (no drop: 92.6 at slow) | fast |
-| dynamic range at the worst drop, from the model | 67 dB or more (70 dB stretch) | 68.4 dB | fast |
-| edge after trim, 1 MHz / 500 kHz | within 2% | +0.78% / -0.75% | fast / slow |
-| edge after trim, 8 samples at slow / at fast | within 2% | -1.88% / +1.28% | slow / fast |
-| edge before trim, mismatch, sigma over 16 samples | 0.7% goal | 1.56% / 1.65% | typical |
-| THD at the trimmed code, 1 MHz / 500 kHz | -50 dBc or less | -51.77 / -50.21 dBc | slow |
-| THD, 8 samples at slow, each at its own code | -50 dBc or less | -51.38 / -50.04 dBc | slow |
-| THD at 1.14 / 1.26 V, 500 kHz range | -50 dBc or less | -55.23 / -45.92 dBc, missed at 1.26 V | slow |
-| gate line margin at 1.26 V | 0.1 V or more | 0.105 V | slow |
-| integrator1's common-mode phase margin, extracted | 50 degrees or more | 56.96 degrees (single run at fast while working, on the same integrator1) | fast |
-| gate bootstrap common-mode loops | 50 degrees or more | 139.7 degrees | slow_cold |
-| gain at 100 kHz, 500 kHz range | within 3% | -1.52% | slow |
-| supply current | 2 mA or less | 1.647 mA | typical |
-| servo settling, both rail ends included | 20 us or less | 15.3 us | slow_cold |
-| vcm / vc tracking, 10 kHz to the edge | 0.3% / 0.2% or less | 1.31% / 16.99%, missed | slow |
-| gate line pole, phase fit | 10 MHz or more | 6.51 MHz, missed | slow_cold |
-
-
-Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold at 3.0 V and 0 C; fast at 3.6 V and 0 C) or over the typical corner's mismatch samples. They come from one whole `make test` run of commit 0b58c21 on 2026-12-23 (05:25 to 06:00), the design as committed. Every channel bench, the command benches (trim, thd, boot_ac, model) among them, simulates integrator1's extracted netlist (Magic, capacitance only) with every other block from its schematic, which the source column calls "channel, integrator1 extracted". doc/datasheet.rst has every row at every corner. `signoff/pending` lists every row that is not met.
+Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold
+at 3.0 V and 0 C; fast at 3.6 V and 0 C), over the rail's ends where the row runs there, or over the
+mismatch samples named, each corner at the code that its own trim search picks. Every channel
+bench, the command benches (trim, thd, boot_ac, model) among them, simulates integrator1's
+extracted netlist (Magic, capacitance only) with every other block from its schematic, which the
+source column calls "channel, integrator1 extracted". amp_loop wires integrator1's schematic with
+estimated wiring, because the drawn cell cannot be broken at the schematic's ports, and
+integrator1_loop breaks the extracted one. doc/datasheet.rst has every row at every corner.
 
 | row | limit | worst figure | where | bench | source |
 |---|---|---|---|---|---|
-| edge before trim, 1 MHz / 500 kHz range | within 12% | +11.1% / -10.6% | fast / slow | ac | channel, integrator1 extracted |
-| edge before trim, mismatch, 1 MHz / 500 kHz | within 12% | -4.3% / -4.4% | typical, 16 samples | ac | channel, integrator1 extracted |
-| edge after trim, 1 MHz / 500 kHz | within 2% | +1.16% / -1.18% | fast / slow | trim | channel, integrator1 extracted |
-| stopband after trim, 1 MHz / 500 kHz range | 28 dB or more | 32.0 / 32.0 dB | fast | trim | channel, integrator1 extracted |
-| stopband at code 8, mismatch, 1 MHz / 500 kHz | 28 dB or more | 32.0 / 32.0 dB | typical, 16 samples | ac | channel, integrator1 extracted |
-| THD at the trimmed code, 1 MHz range | -50 dBc or less | -52.2 dBc | slow | thd | channel, integrator1 extracted |
-| THD at the trimmed code, 500 kHz range | -50 dBc or less | -50.7 dBc | slow | thd | channel, integrator1 extracted |
-| THD at code 8, mismatch, 1 MHz / 500 kHz | -50 dBc or less | -60.2 / -57.1 dBc | typical, 8 samples | thd | channel, integrator1 extracted |
-| output noise, 10 Hz to 1 MHz | 150 uVrms or less | 96.4 uVrms | slow | noise | channel, integrator1 extracted |
-| dynamic range, 1 Vpp against the model's noise | 67 dB or more (70 dB stretch) | 70.8 dB | slow | model | model |
-| model edge against the transistors, 1 MHz / 500 kHz | within 2% | -0.81% / -0.82% | fast | model | model against channel, integrator1 extracted |
-| amplifier phase margin, differential | 55 degrees or more | 64.7 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
-| amplifier phase margin, common mode | 50 degrees or more | 59.3 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
-| integrator1's amplifier, differential, in place | 55 degrees or more | 69.4 degrees | fast | integrator1_loop | integrator1 extracted |
-| servo, gate buffer, servo's local loops | 50 degrees or more | 85.0, 83.8, 70.4 degrees | fast | servo_loop | schematic |
-| servo settling from power-on, vc and the eight gate lines | 20 us or less | 10.1 us | slow_cold | channel | channel, integrator1 extracted |
-| supply current | 2 mA or less | 1.63 mA | typical | channel | channel, integrator1 extracted |
-| gain against 4 at 100 kHz | within 3% | -0.67% | slow | channel | channel, integrator1 extracted |
-| supply rejection at 100 kHz (stretch) | 40 dB or more | 99.3 dB | typical, 16 samples | ac | channel, integrator1 extracted |
-| DC shift from 5 MHz ringing (own row) | -28 dB or less | -29.3 dB | fast | ringing | channel, integrator1 extracted |
-| sense pin current with vdd at 0 V (own row) | 3 uA or less | 3.2 nA | slow | channel | channel, integrator1 extracted |
-| vcm tracking at 100 kHz / 5 MHz (own rows) | 0.3% / 10% or less | 0.15% / 6.9% | slow | ac | channel, integrator1 extracted |
-| vc tracking at 100 kHz (own row) | 0.2% or less | 0.15% | slow_cold | ac | channel, integrator1 extracted |
-| gate line offset from vc (own row) | within 2 mV | 0.59 mV | typical | thd | channel, integrator1 extracted |
-| gate line offset from vc, mismatch (own row) | within 2 mV | 11.2 mV, missed | typical, 8 samples | thd | channel, integrator1 extracted |
-| gate line margin to vdd (own row) | 0.1 V or more | 0.13 V | slow | thd | channel, integrator1 extracted |
-| edge split, bootstrap working against held, 1 MHz / 500 kHz (own rows) | within 0.05% | -0.019% / -0.021% | fast | boot_ac | channel, integrator1 extracted |
-| gate line pole, every line (own row) | 10 MHz or more | 4.25 MHz (input lines), missed | slow_cold | boot_ac | channel, integrator1 extracted |
+| edge before trim, 1 MHz / 500 kHz range | within 12% | -10.86% / -10.94% | slow | ac | channel, integrator1 extracted |
+| edge before trim, mismatch, 1 MHz / 500 kHz | within 12% | -2.43% / -2.51% (sigma 1.20% / 1.20%, 0.7% goal) | typical, 16 samples | ac | channel, integrator1 extracted |
+| edge after trim, 1 MHz / 500 kHz | within 2% | +1.01% / +0.92% | typical | trim | channel, integrator1 extracted |
+| edge after trim, 8 samples at slow, 1 MHz / 500 kHz | within 2% | -1.93% / -2.09%, missed at sample 8 | slow | trim | channel, integrator1 extracted |
+| edge after trim, 8 samples at fast, 1 MHz / 500 kHz | within 2% | +1.30% / +1.20% | fast | trim | channel, integrator1 extracted |
+| edge after trim at 1.14 and 1.26 V, 1 MHz / 500 kHz | within 2% | -0.16% / -0.39% | slow, 1.26 V | trim | channel, integrator1 extracted |
+| stopband after trim, 1 MHz / 500 kHz | 28 dB or more | 32.0 / 32.0 dB | fast | trim | channel, integrator1 extracted |
+| stopband at code 8, mismatch, 1 MHz / 500 kHz | 28 dB or more | 31.9 / 32.0 dB | typical, 16 samples | ac | channel, integrator1 extracted |
+| THD at the trimmed code, 1 MHz / 500 kHz | -50 dBc or less | -59.81 / -58.30 dBc | fast | thd | channel, integrator1 extracted |
+| THD, 8 samples at typical / at slow, 500 kHz | -50 dBc or less | -60.29 / -63.87 dBc | typical / slow | thd | channel, integrator1 extracted |
+| THD at 1.14 and 1.26 V, 1 MHz / 500 kHz | -50 dBc or less | -60.75 / -61.14 dBc | slow, 1.26 V | thd | channel, integrator1 extracted |
+| gate line margin to vdd, at 1.2 V / at the rail's ends | 0.1 V or more | 0.230 / 0.184 V | slow / slow, 1.26 V | thd | channel, integrator1 extracted |
+| gate line offset from vc, nominal / 8 typical samples | within 2 mV | 0.63 mV / 6.17 mV, missed in samples | fast / typical | thd | channel, integrator1 extracted |
+| output noise, worst of 0, +-62.5 and +-125 mV, to the part's own edge | 150 uVrms or less (120 goal) | 144.3 uVrms (no drop: 92.6 at slow) | fast | noise | channel, integrator1 extracted |
+| dynamic range at the worst drop, from the model | 67 dB or more (70 dB stretch) | 67.6 dB | fast | model | model |
+| model edge against the transistors, 1 MHz / 500 kHz | within 2% | -0.97% / -0.99% | fast | model | model against channel, integrator1 extracted |
+| amplifier phase margin, differential / common mode | 55 / 50 degrees or more | 64.4 / 60.0 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
+| integrator1's amplifier in place, differential / common mode | 55 / 50 degrees or more | 68.5 / 58.1 degrees | fast | integrator1_loop | integrator1 extracted |
+| servo, gate buffer, servo's local loops | 50 degrees or more | 68.9, 66.1, 60.9 degrees | fast | servo_loop | schematic |
+| gate bootstrap common-mode loops | 50 degrees or more | 139.5 degrees | slow_cold | servo_loop | schematic |
+| servo settling from power-on, vc and the eight gate lines, rail's ends included | 20 us or less | 15.2 us | slow_cold, 1.14 V | channel | channel, integrator1 extracted |
+| range switch, back within 1% | 10 us or less | 4.55 us | slow | channel | channel, integrator1 extracted |
+| supply current | 2 mA or less | 1.644 mA | typical | channel | channel, integrator1 extracted |
+| gain against 4 at 100 kHz, 1 MHz range, rail's ends included / 500 kHz range | within 3% | -0.72% / -1.54% | slow | channel / ac | channel, integrator1 extracted |
+| sense pin current with vdd off | 3 uA or less | 0.087 uA | slow | channel | channel, integrator1 extracted |
+| supply rejection at 100 kHz (stretch) | 40 dB or more | 77.7 dB | typical, 16 samples | ac | channel, integrator1 extracted |
+| vcm tracking, 10 kHz to the edge / at 5 MHz | 0.3% / 10% or less | 0.251% / 1.33% | slow | ac | channel, integrator1 extracted |
+| vc tracking, 10 kHz to the edge | 0.2% or less | 4.68%, missed | slow | ac | channel, integrator1 extracted |
+| DC shift from 5 MHz ringing | -28 dB or less | -34.9 dB | fast | ringing | channel, integrator1 extracted |
+| edge split, bootstrap working against held, 1 MHz / 500 kHz | within 0.05% | -0.030% / -0.030% | fast | boot_ac | channel, integrator1 extracted |
+| gate line pole, every line, phase fit | 10 MHz or more | 4.72 MHz (input lines), missed | slow_cold | boot_ac | channel, integrator1 extracted |
 
 The drawn integrator1, 355.2 by 427.9 um, has no DRC errors in the kit's KLayout deck and matches its schematic in LVS (125 devices, 19 ports), and LVS catches the planted layout fault unit_on_wrong_ground. `make layout` followed by `signoff run signoff/msense_integrator1.toml` gives SIGNOFF PASS for it. The six MOS cross capacitors sit in the isolation box at the right end of the two unit rows. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
 
@@ -165,9 +155,9 @@ ground and the body on vcm, so it follows the units' gate capacitance over the c
 cap_cmim does not.
 
 Every cell drives its lines through 20 kohm from vc, so a line's pole falls with the units on it.
-The V1 and V3 lines (two units each) sit at 15 MHz or more at every corner, the V2 lines (four
-units) show no -3 dB point below 1 GHz, and the input lines (eight units) sit at 4.3 to 5.1 MHz
-with integrator1 extracted.
+By boot_ac's phase fit in the run of the results table, the V1 and V3 lines (two units each) sit
+at 14.8 MHz or more at every corner, the V2 lines (four units) at 8.4 to 10.0 MHz and the input
+lines (eight units) at 4.7 to 5.5 MHz, with integrator1 extracted.
 line_pole asks for 10 MHz on every line and stays open. The input lines are left slow on purpose,
 because they keep a one-sided 5 MHz ringing of the rail off the input units' gates. With 6.8 kohm
 input lines ringing_dc_shift missed by 1.5 dB. Shorter V2 line resistors (11.4 kohm) brought the V2
@@ -186,23 +176,23 @@ moves every unit together and leaves the gain, a ratio of units, nearly unchange
 is the noise that each cell makes on its own. Most of it came from the cells' bias chain mirrored
 into the tails. The tails now take their bias through a 1.4 Mohm and 1.25 pF filter, every NMOS
 sink drops 0.2 V on rhigh, and the common-mode loop's pole sits on pg behind 62 kohm and 16 pF.
-At a 125 mV drop the output noise fell from 236 to about 125 uVrms at typical (noise bench,
-integrator1 extracted, runs while working; the results table has the run of record).
+At a 125 mV drop the output noise at typical fell from 236 to 135.0 uVrms, against 82.3 uVrms
+with no drop (noise bench, the run of the results table, integrator1 extracted).
 
 Two cells share each 5 uA sink, so each runs with 12 uA in each tail. Each cell also carries a
 360 kohm rhigh from vc to vss, which keeps the gate buffer sourcing while gmin stepping starves the
 cells' tails. Without it the four cells push more current into vc than the buffer can sink and the
 operating point fails.
 
-| figure, thd bench | typical, code 8 | fast, code 3 | slow, code 14 | slow_cold, code 14 |
+| figure, thd bench | typical, code 9 | fast, code 3 | slow, code 14 | slow_cold, code 14 |
 |---|---|---|---|---|
-| line offset from vc | 0.59 mV | 0.50 mV | 0.23 mV | 0.52 mV |
-| least margin from a line's peak to vdd | 0.69 V | 1.13 V | 0.13 V | 0.29 V |
+| line offset from vc | 0.33 mV | 0.63 mV | 0.05 mV | 0.33 mV |
+| least margin from a line's peak to vdd | 0.76 V | 1.20 V | 0.23 V | 0.37 V |
 
 These come from the run of the results table, each corner at the code that its own trim search
 picks (channel, integrator1 extracted).
 
-In eight typical mismatch samples the worst line sits 3.5 to 11.2 mV off vc, against the 2 mV of
+In eight typical mismatch samples the worst line sits 3.1 to 6.2 mV off vc, against the 2 mV of
 gate_line_offset_mismatch, which is still open.
 
 The boot_ac bench runs the channel's AC at code 8 twice, once as built and once with every cell's
@@ -217,11 +207,12 @@ failures, Edge split from the gate bootstrap).
 
 | figure, boot_ac bench | typical | fast | slow | slow_cold |
 |---|---|---|---|---|
-| edge split, 1 MHz range | -0.016% | -0.019% | -0.014% | -0.017% |
-| edge split, 500 kHz range | -0.017% | -0.021% | -0.015% | -0.018% |
-| input lines' -3 dB point | 4.64 MHz | 5.11 MHz | 4.45 MHz | 4.25 MHz |
-| V2 lines' -3 dB point | none below 1 GHz | none below 1 GHz | none below 1 GHz | none below 1 GHz |
-| V1 and V3 lines' -3 dB point | 17.0 MHz | 18.8 MHz | 15.5 MHz | 15.9 MHz |
+| edge split, 1 MHz range | -0.024% | -0.030% | -0.024% | -0.025% |
+| edge split, 500 kHz range | -0.026% | -0.030% | -0.024% | -0.026% |
+| input lines' -3 dB point | 5.13 MHz | 5.54 MHz | 4.87 MHz | 4.72 MHz |
+| V2 lines' -3 dB point | 9.12 MHz | 9.97 MHz | 8.53 MHz | 8.41 MHz |
+| V1 lines' -3 dB point | 16.2 MHz | 17.7 MHz | 14.8 MHz | 15.0 MHz |
+| V3 lines' -3 dB point | 18.4 MHz | 20.2 MHz | 17.0 MHz | 17.2 MHz |
 
 The layout adds about 0.24 pF of wiring to each input line, which lowers the input lines' pole
 against the schematic's 5.4 to 6.5 MHz (Design failures, Gate line pole).
