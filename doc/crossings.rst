@@ -12,11 +12,18 @@ every row and limit is the same as in CI.
    make crossings
 
 That runs `signoff sim crossings/msense_crossings.toml ac amp_loop servo_loop channel --corner ...
---samples 0` and leaves its log in `build/crossings.log`. The figures below come from that run on
-the schematic of the design with the passive vcm, the cascoded replica follower and the gate
-bootstrap of every unit, at code 8. The run predates the resized cross capacitors, the drawn
-integrator1 in the channel, the MOS cross capacitors and the amplifier's common-mode cascodes, and
-``make crossings`` was not run again after those changes.
+--samples 0` and leaves its log in `build/crossings.log`. The channel bench also runs each crossing
+at the rail's ends (1.14 and 1.26 V), because its rail rows carry their own `at`.
+
+The figures below come from `make crossings` on 4266cda's design (the design of the clean-clone CI
+run of d0294d7), started on 2026-12-23 at 23:53 beside that CI run at the lowest priority, and
+ended at 01:03. It gave every channel and servo_loop figure below, but its ac and amp_loop runs
+hit signoff's 30-minute time-out while CI held the cores. Those two benches were run again alone,
+``signoff sim crossings/msense_crossings.toml ac amp_loop --corner ... --samples 0 -j 8`` on the
+same design (01:09 on), and their figures come from that run. Everything is the schematic with
+integrator1 extracted (amp_loop: integrator1's schematic with estimated wiring; servo_loop:
+schematic), at code 8. THD, noise and the trim search were not run at the crossings, because
+their benches are the long ones.
 
 .. list-table::
    :header-rows: 1
@@ -24,71 +31,98 @@ integrator1 in the channel, the MOS cross capacitors and the amplifier's common-
    * - crossing
      - process, supply, temperature, passives
      - edge 1 MHz / 500 kHz
+     - stopband 1 MHz / 500 kHz
      - PM differential / common mode
      - PM servo / buffer / local
-     - settling
-     - gain error
+     - PM gate bootstrap CM
+     - settling, rail's ends included
+     - gain 1 MHz / 500 kHz
+     - vc / vcm tracking to the edge
    * - fast_hot_low
      - ff, 3.0 V, 110 C, bcs
-     - +10.5% / +10.2%
-     - 60.2 / 52.5 deg
-     - 87.1 / 65.9 / 67.8 deg
-     - 6.9 us
-     - -0.92%
+     - +10.2% / +9.9%
+     - 32.2 / 29.6 dB
+     - 59.7 / 50.8 deg
+     - 76.1 / 62.8 / 64.2 deg
+     - no crossover (peak -0.62 dB)
+     - 8.7 us
+     - -0.93% / -1.51%
+     - 4.48% / 0.234%
    * - slow_cold_high
      - ss, 3.6 V, 0 C, wcs
-     - -9.7% / -9.8%
-     - 73.9 / 70.7 deg
-     - 86.1 / 81.4 / 74.4 deg
-     - 9.3 us
-     - -0.22%
+     - -10.0% / -10.0%
+     - 32.1 / 32.1 dB
+     - 73.8 / 72.9 deg
+     - 73.7 / 71.5 / 65.5 deg
+     - 139.0 deg
+     - 15.2 us
+     - -0.63% / -1.40%
+     - 3.11% / 0.222%
    * - slow_fastpassives_cold
      - ss, 3.3 V, 0 C, bcs
-     - +9.6% / +9.4%
-     - 64.7 / 59.5 deg
-     - 85.6 / 70.6 / 71.1 deg
-     - 7.6 us
-     - +0.11%
+     - +10.2% / +10.0%
+     - 32.1 / 29.5 dB
+     - 64.6 / 60.2 deg, with 1 Tohm shunts
+     - 71.3 / 65.8 / 62.5 deg
+     - 164.1 deg
+     - 10.0 us
+     - -0.52% / -1.07%
+     - 3.19% / 0.210%
    * - slow_fastpassives_hot
      - ss, 3.3 V, 110 C, bcs
      - +10.0% / +9.7%
-     - 61.5 / 53.2 deg
-     - 87.7 / 67.3 / 70.2 deg
-     - 7.6 us
-     - -0.31%
+     - 32.2 / 29.7 dB
+     - 61.2 / 52.4 deg
+     - 78.0 / 62.7 / 65.4 deg
+     - no crossover (peak -1.11 dB)
+     - 8.7 us
+     - -0.57% / -1.16%
+     - 4.60% / 0.225%
    * - fast_slowpassives_cold
      - ff, 3.3 V, 0 C, wcs
-     - -9.2% / -9.3%
-     - 70.9 / 70.3 deg
-     - 85.5 / 80.1 / 73.6 deg
-     - 8.9 us
-     - -0.67%
+     - -10.0% / -10.0%
+     - 32.1 / 32.1 dB
+     - 72.2 / 72.7 deg
+     - 71.6 / 71.9 / 64.1 deg
+     - 134.8 deg
+     - 15.7 us
+     - -0.66% / -1.43%
+     - 2.93% / 0.231%
    * - fast_slowpassives_hot
      - ff, 3.3 V, 110 C, wcs
-     - -9.1% / -9.3%
-     - 66.6 / 63.8 deg
-     - 87.4 / 75.9 / 72.0 deg
-     - 7.8 us
-     - -1.61%
+     - -9.9% / -10.0%
+     - 32.2 / 32.3 dB
+     - 66.0 / 63.5 deg
+     - 78.0 / 67.5 / 66.9 deg
+     - 149.4 deg
+     - 13.1 us
+     - -1.51% / -2.28%
+     - 4.44% / 0.245%
 
-Every locked row that these benches print is met at every crossing. The supply current is 1.59 to
-1.62 mA, the sense pin current with vdd at 0 V stays under 8 nA, and vcm tracks the input common
-mode within 0.14% at 100 kHz and 6.5% at 5 MHz.
+Settling and the 1 MHz gain are the worst of 1.14, 1.2 and 1.26 V; the rail's ends moved settling
+by 0.07 us or less and the gain by 0.04% or less. Over all crossings and rail levels the supply
+current is 1.637 to 1.663 mA, the sense pin current with vdd at 0 V stays under 0.121 uA, and the
+range switch takes 3.63 to 4.51 us. vcm tracks the input common mode within 0.245% to the edge and
+1.28% at 5 MHz.
 
-One row of the project's own misses. vc tracks the input common mode within 0.25% at 100 kHz at
-fast_slowpassives_hot against the 0.2% that `vc_tracking_100k` holds at the locked corners (0.04 to
-0.21% at the other crossings). It is listed in signoff/pending. The attempts at it, none of
-which holds 0.2% there and at the four locked corners, are in Design failures, section vc tracking
-at the crossings.
+Every locked row and own row that these benches print is met at every crossing, with three
+exceptions, each in signoff/pending:
 
-The 100 kHz point of that row sits near a null. An AC sweep of the input common mode on copies of
-the ac run folders' decks (plain ngspice, schematic with integrator1 extracted) puts vc's
-error at 0.40, 0.12 and 0.50% at 25, 100 and 150 kHz at typical, and at 0.38, 0.25 and 1.10% at
-50, 100 and 150 kHz at fast_slowpassives_hot. The servo's vg lags vcm by 1.1 to 1.4% at 100 kHz,
-and the gate buffer's own error partly cancels it there. By the estimate of the first HD2 finding
-(HD2 near n e v/(4 Vov), -53.6 dBc for e = 3%) even 1.1% of error adds HD2 near -62 dBc, and the
-THD rows themselves are run at 100 kHz only. THD, noise and the trim search were
-not run at the crossings, because their benches are the long ones. The servo_loop figures above
-come from the bench as it was before its gate line carried the four bootstrap cells; at the locked
-corners that change raised the buffer's margin from 69.0 to 83.8 degrees at worst and left the
-servo's and the local loops' margins within 0.1 degree.
+- vc_tracking: vc follows the input common mode within 2.93 to 4.60% up to the edge, against
+  0.2%, as at the locked corners (3.04 to 4.68% in the CI run of d0294d7). At 100 kHz it is
+  0.088 to 0.249%, the worst at fast_slowpassives_hot.
+- At fast_hot_low and slow_fastpassives_hot, the two hot crossings with bcs passives, the gate
+  bootstrap cells' common-mode loop gain peaks at -0.62 and -1.11 dB, so the loop never crosses
+  0 dB. servo_loop treats a loop with no crossover as an error, so signoff gives that run no figure
+  at all; the servo, buffer and local margins in the table are read from its log. The diode load
+  holds this loop's gain near 1 by design, and at the locked corners it peaks just above 0 dB. A
+  peak just under it is stable and still removes about half of a line's offset, but
+  pm_gateboot_cm has no figure at these two crossings.
+- amp_loop at slow_fastpassives_cold: Newton, gmin and source stepping failed on its operating
+  point, and the transient fallback was still running when signoff's 30-minute time-out ended it,
+  so signoff had no figure. A copy of its deck with ``.option rshunt=1e12``, the 1 Tohm shunts that
+  the channel bench now carries for the same failure at the rail's low end (Design failures,
+  Reference operating point at the rail's low end), reached the point by dynamic gmin stepping
+  and gave 64.6 / 60.2 degrees (plain ngspice on that run's deck, the table's figure). amp_loop
+  does not carry the shunts yet, because it runs in CI and was not changed after the CI run of
+  d0294d7.

@@ -1614,3 +1614,30 @@ Fix
    None yet: the row stands in signoff/pending with its figure. A smaller LSB (a fifth bit) halves
    the quantisation share, and a gate-line offset near the 2 mV row removes most of the extra
    drift; both belong to the open rows edge_spread_mismatch and gate_line_offset_mismatch.
+
+Crossings of the design of d0294d7
+----------------------------------
+
+What failed
+   ``make crossings`` and its ac and amp_loop benches run again alone, on 4266cda (schematic with
+   integrator1 extracted; doc/crossings.rst has every figure). At fast_hot_low and
+   slow_fastpassives_hot, the hot crossings with bcs passives, the gate bootstrap cells'
+   common-mode loop gain peaked at -0.62 and -1.11 dB, so servo_loop found no crossover, printed
+   an error and signoff took no figure from it. At slow_fastpassives_cold amp_loop's operating
+   point failed by Newton, gmin and source stepping, and the transient fallback ran into the
+   30-minute time-out.
+
+Cause
+   The gate bootstrap loop's diode load holds its gain near 1 on purpose (Gate line offset with a
+   low-gain loop); hot with bcs passives the rhigh sense resistors and the degenerated tail leave
+   it just under 1. The amp_loop deck fails the way the channel bench did at the rail's low end
+   (Reference operating point at the rail's low end).
+
+Attempts
+   amp_loop: a copy of the failing deck with ``.option rshunt=1e12`` reached the point by dynamic
+   gmin stepping and gave 64.6 / 60.2 degrees (plain ngspice). The gate bootstrap loop has had no
+   attempt at the crossings.
+
+Still open
+   Both stay in signoff/pending (crossing_gateboot_cm_loop, crossing_amp_loop_op). amp_loop takes
+   the shunts in a change that CI then runs whole.
