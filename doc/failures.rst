@@ -1629,8 +1629,8 @@ What failed
 
 Cause
    The gate bootstrap loop's diode load holds its gain near 1 on purpose (Gate line offset with a
-   low-gain loop); hot with bcs passives the rhigh sense resistors and the degenerated tail leave
-   it just under 1. The amp_loop deck fails the way the channel bench did at the rail's low end
+   low-gain loop), so it sits near 0 dB at every corner; hot with bcs passives it lands just under.
+   Which device sets the last fraction of a dB there was not looked into. The amp_loop deck fails the way the channel bench did at the rail's low end
    (Reference operating point at the rail's low end).
 
 Attempts
