@@ -119,8 +119,8 @@ exceptions, each in signoff/pending:
   peak just under it is stable and still removes about half of a line's offset, but
   pm_gateboot_cm has no figure at these two crossings.
 - amp_loop at slow_fastpassives_cold: Newton, gmin and source stepping failed on its operating
-  point, and the transient fallback was still running when signoff's 30-minute time-out ended it,
-  so signoff had no figure. A copy of its deck with ``.option rshunt=1e12``, the 1 Tohm shunts that
+  point, and the transient fallback stopped on 'timestep too small' after about 26 minutes, so
+  signoff had no figure. A copy of its deck with ``.option rshunt=1e12``, the 1 Tohm shunts that
   the channel bench now carries for the same failure at the rail's low end (Design failures,
   Reference operating point at the rail's low end), reached the point by dynamic gmin stepping
   and gave 64.6 / 60.2 degrees (plain ngspice on that run's deck, the table's figure). amp_loop

@@ -1624,8 +1624,8 @@ What failed
    slow_fastpassives_hot, the hot crossings with bcs passives, the gate bootstrap cells'
    common-mode loop gain peaked at -0.62 and -1.11 dB, so servo_loop found no crossover, printed
    an error and signoff took no figure from it. At slow_fastpassives_cold amp_loop's operating
-   point failed by Newton, gmin and source stepping, and the transient fallback ran into the
-   30-minute time-out.
+   point failed by Newton, gmin and source stepping, and the transient fallback stopped on
+   'timestep too small'.
 
 Cause
    The gate bootstrap loop's diode load holds its gain near 1 on purpose (Gate line offset with a
