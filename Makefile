@@ -16,13 +16,20 @@ sim: layout
 	if [ -n "$$missed" ]; then echo "make sim: missed or unmeasured rows in:$$missed"; exit 1; fi
 
 # Crossings of the supply, temperature and process ranges outside the locked corners, run
-# outside CI; doc/crossings.rst records what it printed.
+# outside CI; doc/crossings.rst records what it printed. The drawn integrator1 also runs at the
+# hot corners of fast passives at both supply ends. Both runs go on after a miss.
 CROSSINGS := fast_hot_low,slow_cold_high,slow_fastpassives_cold,slow_fastpassives_hot,fast_slowpassives_cold,fast_slowpassives_hot
-crossings:
-	mkdir -p build
+INTEGRATOR1_CROSSINGS := $(CROSSINGS),fast_hot_high,slow_fastpassives_hot_low
+crossings: layout
+	status=0; \
 	signoff sim crossings/msense_crossings.toml ac amp_loop servo_loop channel \
-		--corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log 2>&1; \
-		status=$$?; cat build/crossings.log; exit $$status
+		--corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log 2>&1 || status=1; \
+	cat build/crossings.log; \
+	signoff sim crossings/msense_integrator1_crossings.toml integrator1_loop \
+		--corner $(INTEGRATOR1_CROSSINGS) --samples 0 --out build/crossings_integrator1 \
+		> build/crossings_integrator1.log 2>&1 || status=1; \
+	cat build/crossings_integrator1.log; \
+	exit $$status
 
 # integrator1 drawn: Magic places and wires the kit's devices, then the resistors get the layers
 # that Magic leaves out of its GDS

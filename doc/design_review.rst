@@ -8,7 +8,8 @@ covers it. Rows 13 to 22 come from a reading of the first whole-channel netlists
 records, and from a review of the revised design (passive vcm and gate bootstrap) by reading and
 arithmetic. The figures that these benches print are in the README's results table. Rows 23 to 31 come from runs of the channel at the edges of
 its use (a DC drop, the rail's ends, mismatch at slow) and a reading of the cells, benches and
-documents, and rows 32 to 36 from a reading of the eight-lane plan by arithmetic.
+documents, rows 32 to 36 from a reading of the eight-lane plan by arithmetic, and row 37 from
+a crossing run of the drawn integrator1.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +296,9 @@ documents, and rows 32 to 36 from a reading of the eight-lane plan by arithmetic
      - CI time
      - In CI msense8 runs only an eight-lane AC trim search and one power-up transient a corner.
      - msense8, not built yet
+   * - 37
+     - The drawn amplifier's cmgate carried 101 fF of wiring, so its common-mode margin was 48.5
+       degrees at fast and 110 C.
+     - fails a margin at a crossing
+     - The tail and cmgate's spine sit beside the CMFB devices, 47 fF.
+     - integrator1_loop at the crossings

@@ -1641,3 +1641,34 @@ Attempts
 Still open
    Both stay in signoff/pending (crossing_gateboot_cm_loop, crossing_amp_loop_op). amp_loop takes
    the shunts in a change that CI then runs whole.
+
+Common-mode margin of the drawn amplifier when hot
+--------------------------------------------------
+
+What failed
+   integrator1_loop at crossings outside the locked corners (``signoff sim
+   crossings/msense_integrator1_crossings.toml integrator1_loop``, integrator1 extracted, 1 MHz
+   range) gave a common-mode margin of 48.5 degrees at ff, bcs, 3.0 V, 110 C, 48.5 at 3.6 V,
+   110 C and 49.1 at ss with bcs passives, 3.0 V, 110 C, against 50. The locked fast corner is
+   cold and gave 58.1, and amp_loop, which wires integrator1's schematic, gave 54.7 at the first
+   of these.
+
+Cause
+   The CMFB amplifier's output, cmgate, carried about 101 fF of wiring in the drawn cell, 27 fF of
+   it to cmdump, the CMFB pair's other drain, which moves in antiphase, and 22 fF to ibias. Its
+   tracks ran from the tail's gate at the left of the PMOS row, and from the CMFB devices at the
+   right, out to a spine at the cell's right edge, beside cmdump's and ibias's. That pole costs
+   about 6 degrees, and the schematic already loses about 9 degrees from cold to hot at fast.
+
+Attempts
+   1. The tail and its cascode moved to the right of the input pair, beside the CMFB diode, and
+      cmgate's spine moved from the cell's edge to just right of the amplifier rows. The wiring on
+      cmgate fell to 47 fF (6 fF to cmdump, 5 fF to ibias), and the margin to 52.1 degrees at
+      ff, bcs, 3.0 V, 110 C, 52.2 at 3.6 V, 110 C and 52.9 at ss with bcs passives, 3.0 V, 110 C.
+      The differential margin moved by 0.1 degrees or less.
+
+Fix
+   Attempt 1. The layout has no DRC errors and matches in LVS, and the planted layout fault is
+   still caught (``signoff run signoff/msense_integrator1.toml``, SIGNOFF PASS). Over the four
+   locked corners and the eight crossings of integrator1_loop the common-mode margin is 52.1 to
+   74.5 degrees and the differential margin 67.5 to 75.7 degrees.

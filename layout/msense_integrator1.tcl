@@ -222,7 +222,8 @@ mos cmdump sg13_hv_pmos 1 5.6 0.7 cmdump cmdump vdd vdd
 mos cascodediode sg13_hv_pmos 1 2 4 cascodebias cascodebias vdd vdd
 mos invp sg13_hv_pmos 1 2 0.45 sel1m sel_500k vdd vdd
 mos rangep sg13_hv_pmos 1 1 0.45 range sel_500k vdd vdd
-row bias nref lref tail tailcascode inp1 inn2 inn3 inp4 inn5 inp6 inp7 inn8 cmdiode cmcascode cmdump cascodediode invp 2 rangep
+# the tail sits beside the CMFB diode, so that cmgate stays short
+row bias nref lref inp1 inn2 inn3 inp4 inn5 inp6 inp7 inn8 tailcascode tail cmdiode cmcascode cmdump cascodediode invp 2 rangep
 
 # output sources and the resistors
 mos sourcep sg13_hv_pmos 23 5 2 outp ibias vdd vdd
@@ -429,13 +430,37 @@ foreach members $rows {
 	incr index
 }
 
-# tracks out to the spines, one spine a net
+# tracks out to the spines, one spine a net. cmgate, the CMFB amplifier's output, is a pole of
+# the common-mode loop, so its spine stands just right of the rows that it joins, which keeps its
+# tracks short and away from the nets that run the cell's width.
+set localnets {cmgate}
 set allnets [lsort -unique [concat {*}$channels]]
 set spine [dict create]
 set x [expr {$right + 3.0}]
 foreach net $allnets {
+	if {$net in $localnets} continue
 	dict set spine $net [snap $x]
 	set x [expr {$x + 1.0}]
+}
+
+# local spines, past the last device of every row that they cross
+set x 0.0
+foreach net $localnets {
+	set ks [lsort -integer [lmap k [dict keys $trackat] {
+		if {![dict exists $trackat $k $net]} continue
+		set k
+	}]]
+	set edge 0.0
+	for {set k [expr {max(0, [lindex $ks 0] - 1)}]} {$k <= min([lindex $ks end], [llength $rows] - 1)} {incr k} {
+		foreach name [lindex $rows $k] {
+			dict with device $name {
+				set edge [expr {max($edge, $cx + ($x2 - $x1) / 2.0)}]
+				foreach p $pins { set edge [expr {max($edge, $cx + [lindex $p 1])}] }
+			}
+		}
+	}
+	set x [expr {max($x + 1.0, $edge + 3.0)}]
+	dict set spine $net [snap $x]
 }
 foreach k [dict keys $trackat] {
 	dict for {net ytrack} [dict get $trackat $k] {
