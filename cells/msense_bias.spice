@@ -3,7 +3,7 @@
 
 * reference diode
 * iref lands on the cascode gate line and drops 0.25 V across rcas before the diode gate, so every
-* mirror device runs at the same Vds of about 0.3 V and the pin sits near 1.05 V
+* mirror device runs at the same Vds of about 0.3 V and the pin sits 0.25 V above the diode's gate
 xrcas iref gate vss rhigh w=1u l=17u
 * W/L 0.5 at 10 uA keeps the mirror in strong inversion. ibias6 sets the servo current and so the
 * edge one for one, hence 512 um2 a device (about 0.2% sigma for the copy). Every copy has the

@@ -43,7 +43,9 @@ Pins
        half the drop); up to 2 pF a side, no resistive load
    * - iref
      - current in
-     - 10 uA reference current into the pin, which sits near 1.05 V
+     - 10 uA reference current into the pin. The pin sits about 0.25 V above the reference
+       diode's gate (the drop across rcas), well above 1.05 V, and the iref source must comply
+       with that
    * - vref
      - analog in
      - 0.3 V reference of the servo; a MOS gate, so a source impedance of 10 kohm is fine
@@ -91,14 +93,24 @@ Using the channel
 -----------------
 
 Choosing the trim code
-   The code sets the servo current to iref (0.838 + 0.0201 code), so one step moves the edge by
-   about 2.0% of the nominal, and the edge rises with the code. Codes 0 to 15 span -16.2% to
-   +14.1% of code 8. The code is chosen once, at 27 C and
-   3.3 V, and held over supply and temperature. Measure the edge at code 8 in both ranges, and take
-   the code that brings the larger of the two errors closest to zero. For example, an edge 5.8% low
-   at code 8 in both ranges needs three steps up, so code 11 leaves it 0.2% low. Both ranges share
-   the code, because their capacitors are switched halves of the same arrays and move together.
-   The table under Model records shows how far the edge moves from 27 C with the code held.
+   The code sets the servo current to iref (0.838 + 0.0201 code), and the edge follows the servo
+   current. Code N gives the code-8 edge times (0.838 + 0.0201 N) / (0.838 + 0.0201 × 8), so a step
+   is 2.0% of the part's own code-8 edge, about 1.8% of the nominal for a part 10% low. Codes 0 to
+   15 span -16.1% to +14.1% of code 8. The code is chosen once, at 27 C and 3.3 V, and held over
+   supply and temperature. Measure the edge at code 8 in both ranges, and take the code whose
+   larger error of the two ranges is closest to zero by that ratio, or measure that code and its
+   neighbours and take the best. For example, an edge 5.8% low at code 8 in both ranges comes to
+   -2.0% at code 10, -0.1% at code 11 and +1.8% at code 12, so code 11 is taken.
+
+   A slow part must not be rounded down. The slow corner (ss, wcs passives) reads -10.2% and
+   -10.4% at code 8 at 27 C and 3.3 V (1 MHz and 500 kHz range). By the ratio that is -1.2% and
+   -1.4% at code 13 and +0.6% and +0.4% at code 14, so code 14 is taken, as the trim bench's own
+   search does. Dividing 10.4% by a 2.0% step counts 5.2 steps and takes code 13, which leaves the
+   part about 1.5% low at 27 C and, held, fails the 2% row at 3.0 V and 110 C in the 500 kHz range.
+
+   Both ranges share the code, because their capacitors are switched halves of the same arrays
+   and move together. The table under Model records shows how far the edge moves from 27 C with
+   the code held.
 
 Edge against iref and vref
    The servo holds each unit at vref / iservo (with a fixed ratio of 1.01 from its ladder), so the
@@ -196,8 +208,9 @@ was simulated: "schematic, integrator1 extracted" is the whole channel with inte
 extracted by Magic (capacitance only) and every other block from its schematic with estimated
 wiring, "schematic" is a loop bench wired from schematics, "extracted" is the drawn integrator1
 alone, and "model" is the real-number model with parameters from block runs at the same corner.
-Noise comes from .noise, because ngspice devices are silent in transient. A row listed in
-signoff/pending is unmet in that run, and the README says which.
+Noise comes from .noise, because ngspice devices are silent in transient, and is integrated from
+10 Hz to the part's own -3 dB edge at code 8 in the 1 MHz range, not at the trimmed code. A row
+listed in signoff/pending is unmet in that run, and the README says which.
 
 .. include:: datasheet_rows.rst
 

@@ -36,7 +36,8 @@ edge_trimmed_500k_slow_mismatch was not yet on the pending list.
 
 Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold
 at 3.0 V and 0 C; fast at 3.6 V and 0 C), over the rail's ends where the row runs there, or over the
-mismatch samples named, each corner at the code that its own trim search picks. Every channel
+mismatch samples named, each corner at the code that its own trim search picks. Noise is
+integrated from 10 Hz to the part's own edge at code 8, not at the trimmed code. Every channel
 bench, the command benches (trim, thd, boot_ac, model) among them, simulates integrator1's
 extracted netlist (Magic, capacitance only) with every other block from its schematic, which the
 source column calls "channel, integrator1 extracted". amp_loop wires integrator1's schematic with
@@ -58,7 +59,7 @@ integrator1_loop breaks the extracted one. doc/datasheet.rst has every row at ev
 | THD at 1.14 and 1.26 V, 1 MHz / 500 kHz | -50 dBc or less | -60.75 / -61.14 dBc | slow, 1.26 V | thd | channel, integrator1 extracted |
 | gate line margin to vdd, at 1.2 V / at the rail's ends | 0.1 V or more | 0.230 / 0.184 V | slow / slow, 1.26 V | thd | channel, integrator1 extracted |
 | gate line offset from vc, nominal / 8 typical samples | within 2 mV | 0.63 mV / 6.17 mV, missed in samples | fast / typical | thd | channel, integrator1 extracted |
-| output noise, worst of 0, +-62.5 and +-125 mV, to the part's own edge | 150 uVrms or less (120 goal) | 144.3 uVrms (no drop: 92.6 at slow) | fast | noise | channel, integrator1 extracted |
+| output noise from 10 Hz to the part's own edge at code 8, worst of 0, +-62.5 and +-125 mV | 150 uVrms or less (120 goal) | 144.3 uVrms (no drop: 92.6 at slow) | fast | noise | channel, integrator1 extracted |
 | dynamic range at the worst drop, from the model | 67 dB or more (70 dB stretch) | 67.6 dB | fast | model | model |
 | model edge against the transistors, 1 MHz / 500 kHz | within 2% | -0.97% / -0.99% | fast | model | model against channel, integrator1 extracted |
 | amplifier phase margin, differential / common mode | 55 / 50 degrees or more | 64.4 / 60.0 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
