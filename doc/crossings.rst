@@ -4,25 +4,23 @@ Crossing runs
 The locked corners tie slow transistors to slow passives, low supply and one temperature end, and
 fast transistors to fast passives, high supply and cold. A real part can sit at the other crossings
 too, so we run the short benches of every block there once, outside CI. The six crossings live in
-`crossings/msense_crossings.toml`, which includes `signoff/msense.toml` and adds only corners, so
-every row and limit is the same as in CI.
+`crossings/corners.toml`. `crossings/msense_crossings.toml` includes it and `signoff/msense.toml`,
+and `crossings/msense_integrator1_crossings.toml` includes it and
+`signoff/msense_integrator1.toml` and adds two corners of its own, so every row and limit is the
+same as in CI.
 
 .. code-block:: sh
 
    make crossings
 
 That runs `signoff sim crossings/msense_crossings.toml ac amp_loop servo_loop channel --corner ...
---samples 0` and leaves its log in `build/crossings.log`. The channel bench also runs each crossing
-at the rail's ends (1.14 and 1.26 V), because its rail rows carry their own `at`.
+--samples 0` and leaves its log in `build/crossings.log`, then integrator1_loop on the drawn
+integrator1 with its log in `build/crossings_integrator1.log`. The channel bench also runs each
+crossing at the rail's ends (1.14 and 1.26 V), because its rail rows carry their own `at`.
 
-The figures below come from `make crossings` on 4266cda's design (the design of the clean-clone CI
-run of d0294d7), started on 2026-12-23 at 23:53 beside that CI run at the lowest priority, and
-ended at 01:03. It gave every channel and servo_loop figure below, but its ac and amp_loop runs
-hit signoff's 30-minute time-out while CI held the cores. Those two benches were run again alone,
-``signoff sim crossings/msense_crossings.toml ac amp_loop --corner ... --samples 0 -j 8`` on the
-same design (01:09 on), and their figures come from that run. Everything is the schematic with
-integrator1 extracted (amp_loop: integrator1's schematic with estimated wiring; servo_loop:
-schematic), at code 8. THD, noise and the trim search were not run at the crossings, because
+The figures below come from `make crossings` on 8599cba, started on 2026-12-24 at 15:26 and ended
+at 15:55 with no other run on the machine. Everything is the schematic with integrator1 extracted
+(amp_loop: integrator1's schematic with estimated wiring; servo_loop: schematic), at code 8. THD, noise and the trim search were not run at the crossings, because
 their benches are the long ones.
 
 .. list-table::
@@ -67,7 +65,7 @@ their benches are the long ones.
      - 164.1 deg
      - 10.0 us
      - -0.52% / -1.07%
-     - 3.19% / 0.210%
+     - 3.19% / 0.209%
    * - slow_fastpassives_hot
      - ss, 3.3 V, 110 C, bcs
      - +10.0% / +9.7%
@@ -77,7 +75,7 @@ their benches are the long ones.
      - no crossover (peak -1.11 dB)
      - 8.7 us
      - -0.57% / -1.16%
-     - 4.60% / 0.225%
+     - 4.60% / 0.224%
    * - fast_slowpassives_cold
      - ff, 3.3 V, 0 C, wcs
      - -10.0% / -10.0%
@@ -87,7 +85,7 @@ their benches are the long ones.
      - 134.8 deg
      - 15.7 us
      - -0.66% / -1.43%
-     - 2.93% / 0.231%
+     - 2.93% / 0.230%
    * - fast_slowpassives_hot
      - ff, 3.3 V, 110 C, wcs
      - -9.9% / -10.0%
@@ -97,12 +95,12 @@ their benches are the long ones.
      - 149.4 deg
      - 13.1 us
      - -1.51% / -2.28%
-     - 4.44% / 0.245%
+     - 4.44% / 0.244%
 
 Settling and the 1 MHz gain are the worst of 1.14, 1.2 and 1.26 V; the rail's ends moved settling
 by 0.07 us or less and the gain by 0.04% or less. Over all crossings and rail levels the supply
 current is 1.637 to 1.663 mA, the sense pin current with vdd at 0 V stays under 0.121 uA, and the
-range switch takes 3.63 to 4.51 us. vcm tracks the input common mode within 0.245% to the edge and
+range switch takes 3.66 to 4.51 us. vcm tracks the input common mode within 0.244% to the edge and
 1.28% at 5 MHz.
 
 Every locked row and own row that these benches print is met at every crossing, with three
@@ -119,10 +117,54 @@ exceptions, each in signoff/pending:
   peak just under it is stable and still removes about half of a line's offset, but
   pm_gateboot_cm has no figure at these two crossings.
 - amp_loop at slow_fastpassives_cold: Newton, gmin and source stepping failed on its operating
-  point, and the transient fallback stopped on 'timestep too small' after about 26 minutes, so
+  point, and the transient fallback stopped on 'timestep too small' after about 24 minutes, so
   signoff had no figure. A copy of its deck with ``.option rshunt=1e12``, the 1 Tohm shunts that
   the channel bench now carries for the same failure at the rail's low end (Design failures,
   Reference operating point at the rail's low end), reached the point by dynamic gmin stepping
-  and gave 64.6 / 60.2 degrees (plain ngspice on that run's deck, the table's figure). amp_loop
-  does not carry the shunts yet, because it runs in CI and was not changed after the CI run of
-  d0294d7.
+  and gave 64.6 / 60.2 degrees (plain ngspice on the deck of an earlier run of the same
+  schematic, the table's figure). amp_loop does not carry the shunts yet.
+
+The drawn integrator1
+---------------------
+
+integrator1_loop opens the extracted integrator1 in the channel (Magic, capacitance only) and
+gives its amplifier's margins in the worse range. It runs at the six crossings and at two more hot
+corners with bcs passives, fast_hot_high (ff, 3.6 V, 110 C) and slow_fastpassives_hot_low (ss,
+3.0 V, 110 C), because the common-mode loop is slowest hot with fast passives. The figures come from
+the integrator1 part of the same `make crossings`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - PM differential
+     - PM common mode
+   * - fast_hot_low
+     - 67.5 deg
+     - 52.1 deg
+   * - fast_hot_high
+     - 67.5 deg
+     - 52.2 deg
+   * - slow_fastpassives_hot_low
+     - 68.4 deg
+     - 52.9 deg
+   * - slow_fastpassives_hot
+     - 68.4 deg
+     - 53.0 deg
+   * - slow_fastpassives_cold
+     - 68.6 deg
+     - 61.3 deg
+   * - fast_slowpassives_hot
+     - 73.2 deg
+     - 64.7 deg
+   * - slow_cold_high
+     - 75.7 deg
+     - 74.0 deg
+   * - fast_slowpassives_cold
+     - 75.1 deg
+     - 74.5 deg
+
+Both margins are met at every crossing, the common-mode one by 2.1 degrees at the worst. The
+common-mode margin falls by about 9 degrees from cold to hot at fast, and wiring on the CMFB
+amplifier's output, cmgate, adds a pole to that loop, so the layout keeps cmgate's wiring near
+47 fF (the tail sits beside the CMFB diode and cmgate's spine beside the amplifier rows).

@@ -287,7 +287,7 @@ a figure to design against.
 
 .. figure:: msense_integrator1.png
 
-   integrator1 as drawn, 355.2 by 427.9 um: the amplifier, 22 units with dummies and the six MOS
+   integrator1 as drawn, 354.2 by 428.4 um: the amplifier, 22 units with dummies and the six MOS
    cross capacitors in one isolation box, and the capacitor arrays with their switches.
 
 Model

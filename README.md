@@ -78,7 +78,7 @@ integrator1_loop breaks the extracted one. doc/datasheet.rst has every row at ev
 | edge split, bootstrap working against held, 1 MHz / 500 kHz | within 0.05% | -0.030% / -0.030% | fast | boot_ac | channel, integrator1 extracted |
 | gate line pole, every line, phase fit | 10 MHz or more | 4.72 MHz (input lines), missed | slow_cold | boot_ac | channel, integrator1 extracted |
 
-The drawn integrator1, 355.2 by 427.9 um, has no DRC errors in the kit's KLayout deck and matches its schematic in LVS (125 devices, 19 ports), and LVS catches the planted layout fault unit_on_wrong_ground. `make layout` followed by `signoff run signoff/msense_integrator1.toml` gives SIGNOFF PASS for it. The six MOS cross capacitors sit in the isolation box at the right end of the two unit rows. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
+The drawn integrator1, 354.2 by 428.4 um, has no DRC errors in the kit's KLayout deck and matches its schematic in LVS (125 devices, 19 ports), and LVS catches the planted layout fault unit_on_wrong_ground. `make layout` followed by `signoff run signoff/msense_integrator1.toml` gives SIGNOFF PASS for it. The six MOS cross capacitors sit in the isolation box at the right end of the two unit rows. Runs at crossings of the ranges outside the four corners are in doc/crossings.rst.
 
 ## Tools
 
@@ -101,6 +101,7 @@ of its GDS, and the PNG) are Python, because KLayout scripts in Python or Ruby; 
 | `make datasheet-table RUN="..."` | writes `doc/datasheet_rows.rst`, the datasheet's row table, from the last `signoff run` of both configurations, naming that run |
 | `make plots` | draws the datasheet plots into `doc/plots/` from the last `signoff run` (`build/signoff/msense/spec`) and the model's `build/model/thd_level.txt`, installing gnuplot-nox if gnuplot is missing |
 | `make plots-test` | runs the plot script's tests, `tclsh tests/plots.tcl` |
+| `make crossings` | runs the channel's short benches at the six crossings of the ranges that the locked corners leave out, and integrator1_loop on the drawn integrator1 at those and at the two other hot corners of fast passives (`crossings/`), outside CI; doc/crossings.rst records what they printed |
 | `make test` | runs `make unit`, then draws the layout and runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what it needs and calls `make test`.
