@@ -222,8 +222,7 @@ mos cmdump sg13_hv_pmos 1 5.6 0.7 cmdump cmdump vdd vdd
 mos cascodediode sg13_hv_pmos 1 2 4 cascodebias cascodebias vdd vdd
 mos invp sg13_hv_pmos 1 2 0.45 sel1m sel_500k vdd vdd
 mos rangep sg13_hv_pmos 1 1 0.45 range sel_500k vdd vdd
-# the tail sits beside the CMFB diode, so that cmgate stays short
-row bias nref lref inp1 inn2 inn3 inp4 inn5 inp6 inp7 inn8 tailcascode tail cmdiode cmcascode cmdump cascodediode invp 2 rangep
+row bias nref lref tail tailcascode inp1 inn2 inn3 inp4 inn5 inp6 inp7 inn8 cmdiode cmcascode cmdump cascodediode invp 2 rangep
 
 # output sources and the resistors
 mos sourcep sg13_hv_pmos 23 5 2 outp ibias vdd vdd
@@ -354,12 +353,18 @@ foreach members $rows {
 	incr index
 }
 
-# rows and channels bottom to top
+# rows and channels bottom to top. cmgate, the CMFB amplifier's output, is a pole of the
+# common-mode loop, so its tracks take the bottom of each channel, with one neighbour only, and its
+# spine stands just right of the rows that it joins rather than beside the nets that run the
+# cell's width. Devices stay where they were, so the extracted netlist keeps its device order.
+set localnets {cmgate}
 set y 0.0
 set trackat [dict create]
 set rowline {}
 for {set k 0} {$k <= [llength $rows]} {incr k} {
 	set nets [lsort [lindex $channels $k]]
+	set nets [concat [lmap net $nets {expr {$net in $localnets ? $net : [continue]}}] \
+		[lmap net $nets {expr {$net in $localnets ? [continue] : $net}}]]
 	set y [expr {$y + $channelmargin}]
 	foreach net $nets {
 		dict set trackat $k $net [snap $y]
@@ -430,10 +435,7 @@ foreach members $rows {
 	incr index
 }
 
-# tracks out to the spines, one spine a net. cmgate, the CMFB amplifier's output, is a pole of
-# the common-mode loop, so its spine stands just right of the rows that it joins, which keeps its
-# tracks short and away from the nets that run the cell's width.
-set localnets {cmgate}
+# tracks out to the spines, one spine a net
 set allnets [lsort -unique [concat {*}$channels]]
 set spine [dict create]
 set x [expr {$right + 3.0}]
