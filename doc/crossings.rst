@@ -18,8 +18,8 @@ That runs `signoff sim crossings/msense_crossings.toml ac amp_loop servo_loop ch
 integrator1 with its log in `build/crossings_integrator1.log`. The channel bench also runs each
 crossing at the rail's ends (1.14 and 1.26 V), because its rail rows carry their own `at`.
 
-The figures below come from `make crossings` on 8599cba, started on 2026-12-24 at 15:26 and ended
-at 15:55 with no other run on the machine. Everything is the schematic with integrator1 extracted
+The figures below come from `make crossings` on c508952, started on 2026-12-24 at 17:16 and ended
+at 17:48 with no other run on the machine. Everything is the schematic with integrator1 extracted
 (amp_loop: integrator1's schematic with estimated wiring; servo_loop: schematic), at code 8. THD, noise and the trim search were not run at the crossings, because
 their benches are the long ones.
 
@@ -65,7 +65,7 @@ their benches are the long ones.
      - 164.1 deg
      - 10.0 us
      - -0.52% / -1.07%
-     - 3.19% / 0.209%
+     - 3.19% / 0.210%
    * - slow_fastpassives_hot
      - ss, 3.3 V, 110 C, bcs
      - +10.0% / +9.7%
@@ -85,7 +85,7 @@ their benches are the long ones.
      - 134.8 deg
      - 15.7 us
      - -0.66% / -1.43%
-     - 2.93% / 0.230%
+     - 2.93% / 0.231%
    * - fast_slowpassives_hot
      - ff, 3.3 V, 110 C, wcs
      - -9.9% / -10.0%
@@ -95,12 +95,12 @@ their benches are the long ones.
      - 149.4 deg
      - 13.1 us
      - -1.51% / -2.28%
-     - 4.44% / 0.244%
+     - 4.44% / 0.245%
 
 Settling and the 1 MHz gain are the worst of 1.14, 1.2 and 1.26 V; the rail's ends moved settling
 by 0.07 us or less and the gain by 0.04% or less. Over all crossings and rail levels the supply
 current is 1.637 to 1.663 mA, the sense pin current with vdd at 0 V stays under 0.121 uA, and the
-range switch takes 3.66 to 4.51 us. vcm tracks the input common mode within 0.244% to the edge and
+range switch takes 3.65 to 4.51 us. vcm tracks the input common mode within 0.245% to the edge and
 1.28% at 5 MHz.
 
 Every locked row and own row that these benches print is met at every crossing, with three
@@ -140,31 +140,31 @@ the integrator1 part of the same `make crossings`.
      - PM differential
      - PM common mode
    * - fast_hot_low
-     - 67.5 deg
-     - 52.1 deg
+     - 67.6 deg
+     - 51.3 deg
    * - fast_hot_high
-     - 67.5 deg
-     - 52.2 deg
+     - 67.6 deg
+     - 51.3 deg
    * - slow_fastpassives_hot_low
-     - 68.4 deg
-     - 52.9 deg
+     - 68.5 deg
+     - 52.1 deg
    * - slow_fastpassives_hot
-     - 68.4 deg
-     - 53.0 deg
+     - 68.5 deg
+     - 52.1 deg
    * - slow_fastpassives_cold
-     - 68.6 deg
-     - 61.3 deg
+     - 68.8 deg
+     - 60.5 deg
    * - fast_slowpassives_hot
-     - 73.2 deg
-     - 64.7 deg
+     - 73.3 deg
+     - 64.0 deg
    * - slow_cold_high
-     - 75.7 deg
-     - 74.0 deg
+     - 75.9 deg
+     - 73.4 deg
    * - fast_slowpassives_cold
-     - 75.1 deg
-     - 74.5 deg
+     - 75.3 deg
+     - 73.8 deg
 
-Both margins are met at every crossing, the common-mode one by 2.1 degrees at the worst. The
+Both margins are met at every crossing, the common-mode one by 1.3 degrees at the worst. The
 common-mode margin falls by about 9 degrees from cold to hot at fast, and wiring on the CMFB
 amplifier's output, cmgate, adds a pole to that loop, so the layout keeps cmgate's wiring near
-47 fF (the tail sits beside the CMFB diode and cmgate's spine beside the amplifier rows).
+59 fF (its spine sits beside the amplifier rows and its tracks on their channels' edges).

@@ -300,5 +300,5 @@ a crossing run of the drawn integrator1.
      - The drawn amplifier's cmgate carried 101 fF of wiring, so its common-mode margin was 48.5
        degrees at fast and 110 C.
      - fails a margin at a crossing
-     - The tail and cmgate's spine sit beside the CMFB devices, 47 fF.
+     - cmgate's spine sits beside the amplifier rows and its tracks on their channels' edges, 59 fF.
      - integrator1_loop at the crossings

@@ -1650,25 +1650,39 @@ What failed
    crossings/msense_integrator1_crossings.toml integrator1_loop``, integrator1 extracted, 1 MHz
    range) gave a common-mode margin of 48.5 degrees at ff, bcs, 3.0 V, 110 C, 48.5 at 3.6 V,
    110 C and 49.1 at ss with bcs passives, 3.0 V, 110 C, against 50. The locked fast corner is
-   cold and gave 58.1, and amp_loop, which wires integrator1's schematic, gave 54.7 at the first
-   of these.
+   cold and gave 58.1, so CI never saw it.
 
 Cause
    The CMFB amplifier's output, cmgate, carried about 101 fF of wiring in the drawn cell, 27 fF of
    it to cmdump, the CMFB pair's other drain, which moves in antiphase, and 22 fF to ibias. Its
    tracks ran from the tail's gate at the left of the PMOS row, and from the CMFB devices at the
-   right, out to a spine at the cell's right edge, beside cmdump's and ibias's. That pole costs
-   about 6 degrees, and the schematic already loses about 9 degrees from cold to hot at fast.
+   right, out to a spine at the cell's right edge, beside cmdump's and ibias's. That wiring is a
+   pole of the common-mode loop, whose margin already falls by about 9 degrees from cold to hot
+   at fast.
 
 Attempts
    1. The tail and its cascode moved to the right of the input pair, beside the CMFB diode, and
       cmgate's spine moved from the cell's edge to just right of the amplifier rows. The wiring on
       cmgate fell to 47 fF (6 fF to cmdump, 5 fF to ibias), and the margin to 52.1 degrees at
       ff, bcs, 3.0 V, 110 C, 52.2 at 3.6 V, 110 C and 52.9 at ss with bcs passives, 3.0 V, 110 C.
-      The differential margin moved by 0.1 degrees or less.
+      The clean-clone CI run of 6f0324d, which carried it, ended msense in SIGNOFF FAIL:
+      edge_trimmed_1m_slow_mismatch missed at slow sample 8 with -2.006%, where it had held at
+      -1.93%. Moving devices reordered Magic's extracted netlist, and ngspice draws the seeded
+      mismatch in netlist order, so sample 8 became another part. The nominal figures stayed put
+      (slow untrimmed edge -10.86 / -10.94% in both runs), while the worst typical sample's
+      untrimmed edge moved from -2.43 to -2.16% in the 1 MHz range. The attempt was dropped because
+      a row that held no longer did.
+   2. The devices stay where they were, so the extracted netlist keeps its device order. cmgate
+      keeps its spine beside the amplifier rows and takes the bottom track of each of its
+      channels, so its only neighbour there is cascodebias, a quiet bias line, and it no longer
+      runs beside cmdump. Its wiring is 59 fF (20 fF to cascodebias, 0.7 fF to cmdump), and
+      integrator1_loop gives 51.3 degrees at ff, bcs, 3.0 V, 110 C, 51.3 at 3.6 V, 110 C and 52.1
+      at ss with bcs passives, 3.0 V, 110 C. ``signoff sim signoff/msense.toml trim --corner slow
+      --samples 8`` gives sample 8 at -1.93 / -2.09% again, as before the change.
 
 Fix
-   Attempt 1. The layout has no DRC errors and matches in LVS, and the planted layout fault is
+   Attempt 2. The layout has no DRC errors and matches in LVS, and the planted layout fault is
    still caught (``signoff run signoff/msense_integrator1.toml``, SIGNOFF PASS). Over the four
-   locked corners and the eight crossings of integrator1_loop the common-mode margin is 52.1 to
-   74.5 degrees and the differential margin 67.5 to 75.7 degrees.
+   locked corners and the eight crossings of integrator1_loop the common-mode margin is 51.3 to
+   73.8 degrees and the differential margin 67.6 to 75.9 degrees (``signoff sim
+   crossings/msense_integrator1_crossings.toml integrator1_loop``, extracted).
