@@ -107,7 +107,7 @@ Every locked row and own row that these benches print is met at every crossing, 
 exceptions, each in signoff/pending:
 
 - vc_tracking: vc follows the input common mode within 2.93 to 4.60% up to the edge, against
-  0.2%, as at the locked corners (3.04 to 4.68% in the CI run of d0294d7). At 100 kHz it is
+  0.2%, as at the locked corners (3.04 to 4.68% in the CI run of af0a905). At 100 kHz it is
   0.088 to 0.249%, the worst at fast_slowpassives_hot.
 - At fast_hot_low and slow_fastpassives_hot, the two hot crossings with bcs passives, the gate
   bootstrap cells' common-mode loop gain peaks at -0.62 and -1.11 dB, so the loop never crosses

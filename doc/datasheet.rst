@@ -102,11 +102,13 @@ Choosing the trim code
    neighbours and take the best. For example, an edge 5.8% low at code 8 in both ranges comes to
    -2.0% at code 10, -0.1% at code 11 and +1.8% at code 12, so code 11 is taken.
 
-   A slow part must not be rounded down. The slow corner (ss, wcs passives) reads -10.2% and
-   -10.4% at code 8 at 27 C and 3.3 V (1 MHz and 500 kHz range). By the ratio that is -1.2% and
-   -1.4% at code 13 and +0.6% and +0.4% at code 14, so code 14 is taken, as the trim bench's own
-   search does. Dividing 10.4% by a 2.0% step counts 5.2 steps and takes code 13, which leaves the
-   part about 1.5% low at 27 C and, held, fails the 2% row at 3.0 V and 110 C in the 500 kHz range.
+   A slow part must not be rounded down. In the trim bench of the clean-clone CI run of af0a905
+   (schematic with integrator1 extracted), the slow corner (ss, wcs passives) reads -10.19% in
+   both ranges at code 8, 27 C and 3.3 V. By the ratio that is -1.15% at code 13 and +0.65% at
+   code 14, and the bench measured -1.19 / -1.26% and +0.64 / +0.58% there (1 MHz / 500 kHz), so
+   code 14 is taken, as the bench's own search does. Dividing 10.19% by a 2.0% step counts 5.1
+   steps and takes code 13. Held at 3.0 V and 110 C, code 14 falls by 0.74 / 0.90% in that run, and
+   the same drift takes code 13 to about -1.9 / -2.2%, outside the 2% row in the 500 kHz range.
 
    Both ranges share the code, because their capacitors are switched halves of the same arrays
    and move together. The table under Model records shows how far the edge moves from 27 C with

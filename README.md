@@ -27,12 +27,10 @@ channel runs from 3.0 to 3.6 V and from 0 to 110 C.
 
 ## Results
 
-The last whole `.ci/run`, on a clean clone of d0294d7 on 2026-12-23 (23:52 to 00:59 the next day,
-4033 s, with `make crossings` running beside it at the lowest priority), ended msense in SIGNOFF OPEN:
-everything that failed is under `msense:spec:` in `signoff/pending`. msense_integrator1, the drawn
-integrator1, ended in SIGNOFF PASS. Its design is that of the run before it, of 2515098 (22:47 to
-23:50), which printed the same figures and ended msense in SIGNOFF FAIL only because
-edge_trimmed_500k_slow_mismatch was not yet on the pending list.
+The last whole `.ci/run`, on a clean clone of af0a905 on 2026-12-24 (18:01 to 19:04, 3770 s, with
+nothing beside it), ended msense in SIGNOFF OPEN: everything that failed is under `msense:spec:` in
+`signoff/pending`. msense_integrator1, the drawn integrator1, ended in SIGNOFF PASS. Later commits
+change only documents and plots.
 
 Every figure below is the worst over the four corners (typical; slow at 3.0 V and 110 C; slow_cold
 at 3.0 V and 0 C; fast at 3.6 V and 0 C), over the rail's ends where the row runs there, or over the
@@ -63,7 +61,7 @@ integrator1_loop breaks the extracted one. doc/datasheet.rst has every row at ev
 | dynamic range at the worst drop, from the model | 67 dB or more (70 dB stretch) | 67.6 dB | fast | model | model |
 | model edge against the transistors, 1 MHz / 500 kHz | within 2% | -0.97% / -0.99% | fast | model | model against channel, integrator1 extracted |
 | amplifier phase margin, differential / common mode | 55 / 50 degrees or more | 64.4 / 60.0 degrees | fast | amp_loop | schematic, integrator1 with estimated wiring |
-| integrator1's amplifier in place, differential / common mode | 55 / 50 degrees or more | 68.5 / 58.1 degrees | fast | integrator1_loop | integrator1 extracted |
+| integrator1's amplifier in place, differential / common mode | 55 / 50 degrees or more | 68.5 / 60.8 degrees | fast | integrator1_loop | integrator1 extracted |
 | servo, gate buffer, servo's local loops | 50 degrees or more | 68.9, 66.1, 60.9 degrees | fast | servo_loop | schematic |
 | gate bootstrap common-mode loops | 50 degrees or more | 139.5 degrees | slow_cold | servo_loop | schematic |
 | servo settling from power-on, vc and the eight gate lines, rail's ends included | 20 us or less | 15.2 us | slow_cold, 1.14 V | channel | channel, integrator1 extracted |
