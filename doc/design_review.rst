@@ -297,8 +297,7 @@ a crossing run of the drawn integrator1.
      - In CI msense8 runs only an eight-lane AC trim search and one power-up transient a corner.
      - msense8, not built yet
    * - 37
-     - The drawn amplifier's cmgate carried 101 fF of wiring, so its common-mode margin was 48.5
-       degrees at fast and 110 C.
-     - fails a margin at a crossing
-     - cmgate's spine sits beside the amplifier rows and its tracks on their channels' edges, 59 fF.
+     - cmgate's 101 fF of wiring left 48.5 degrees of common-mode margin at fast and 110 C.
+     - fails a crossing
+     - cmgate's spine beside the amplifier rows, its tracks on channel edges, 59 fF.
      - integrator1_loop at the crossings
