@@ -130,7 +130,7 @@ The drawn integrator1
 integrator1_loop opens the extracted integrator1 in the channel (Magic, capacitance only) and
 gives its amplifier's margins in the worse range. It runs at the six crossings and at two more hot
 corners with bcs passives, fast_hot_high (ff, 3.6 V, 110 C) and slow_fastpassives_hot_low (ss,
-3.0 V, 110 C), because the common-mode loop is slowest hot with fast passives. The figures come from
+3.0 V, 110 C), because the common-mode margin is least hot with fast passives. The figures come from
 the integrator1 part of the same `make crossings`.
 
 .. list-table::
