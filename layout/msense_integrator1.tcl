@@ -356,7 +356,8 @@ foreach members $rows {
 # rows and channels bottom to top. cmgate, the CMFB amplifier's output, is a pole of the
 # common-mode loop, so its tracks take the bottom of each channel, with one neighbour only, and its
 # spine stands just right of the rows that it joins rather than beside the nets that run the
-# cell's width. Devices stay where they were, so the extracted netlist keeps its device order.
+# cell's width. Note that moving a device reorders the extracted netlist, and with it the
+# seeded mismatch draws of every bench.
 set localnets {cmgate}
 set y 0.0
 set trackat [dict create]
